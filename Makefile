@@ -1,0 +1,33 @@
+BUILD := build
+RTL := rtl/altshift_sequencer.sv rtl/altshift_cosim.sv
+COSIM := $(BUILD)/cosim/altshift_cosim.so
+PYTHON ?= python3
+
+.PHONY: all cosim convert rtl-test test clean
+
+all: convert
+
+cosim: $(COSIM)
+
+# vlnggen names its library after a .v source, so the .sv build comes out as .so and is renamed
+$(COSIM): $(RTL)
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module altshift_cosim $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
+	test -f $(BUILD)/cosim/.so
+	mv $(BUILD)/cosim/.so $@
+
+convert: $(COSIM)
+	signoff sim signoff/altshift.toml conv --corner tt --out $(BUILD)/convert -j 1
+
+rtl-test:
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $(BUILD)/rtl/tb_sequencer rtl/altshift_sequencer.sv tests/rtl/tb_sequencer.sv
+	vvp -n $(BUILD)/rtl/tb_sequencer | tee $(BUILD)/rtl/tb_sequencer.log
+	grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/rtl/tb_sequencer.log
+
+test: $(COSIM)
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/altshift.toml
+
+clean:
+	rm -rf $(BUILD)

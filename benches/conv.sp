@@ -1,0 +1,90 @@
+altshift whole converter: start-up trim, then eight conversions
+
+.include $ROOT/cells/altshift_core.spice
+.include $ROOT/cells/altshift.spice
+.model altshift_sequencer_model d_cosim simulation="$ROOT/build/cosim/altshift_cosim.so"
+
+* supplies and references, 50 ohm and 10 pF at each pin
+vsupply vdd 0 {vdd}
+vreference vref_source 0 {vref}
+rref vref_source vref 50
+cref vref 0 10p
+vcommon vcm_source 0 {vcm}
+rcm vcm_source vcm 50
+ccm vcm 0 10p
+
+* 16 MHz clock and reset through 100 ohm with 0.5 ns edges
+vclock clk_source 0 pulse(0 {vdd} 31.25n 0.5n 0.5n 30.75n 62.5n)
+rclock clk_source clk 100
+vreset rst_source 0 pwl(0 {vdd} 5n {vdd} 5.5n 0 200n 0 200.5n {vdd})
+rreset rst_source rst_n 100
+
+* input through 1 kohm, centres of codes 3 131 250 509 515 700 893 1020, each moved after its sampling instant
+vinput vin_source 0 pwl(0n 0.004102 1781.25n 0.004102 1782.25n 0.154102 2781.25n 0.154102 2782.25n 0.293555
++ 3781.25n 0.293555 3782.25n 0.597070 4781.25n 0.597070 4782.25n 0.604102 5781.25n 0.604102 5782.25n 0.820898
++ 6781.25n 0.820898 6782.25n 1.047070 7781.25n 1.047070 7782.25n 1.195898)
+rinput vin_source vin 1k
+
+xadc vdd 0 vref vcm vin clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done cal_done
++ altshift
+
+.control
+set num_threads=1
+save v(vdd) v(vref_source) v(done) v(cal_done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
++ v(code8) v(code9) i(vsupply) i(vreference)
+tran 0.1n 9.5u
+
+meas tran supply_volts avg v(vdd) from=0 to=9u
+meas tran reference_volts avg v(vref_source) from=0 to=9u
+let half = supply_volts / 2
+let period = 62.5e-9
+meas tran release when v(rst_n)=$&half rise=1
+meas tran calibrated when v(cal_done)=$&half rise=1
+let cal_cycles = ceil((calibrated - release) / period)
+print cal_cycles
+
+let word = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half)
++ + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half)
++ + 256*(v(code8) gt half) + 512*(v(code9) gt half)
+let ideal = vector(8)
+let ideal[0] = 3
+let ideal[1] = 131
+let ideal[2] = 250
+let ideal[3] = 509
+let ideal[4] = 515
+let ideal[5] = 700
+let ideal[6] = 893
+let ideal[7] = 1020
+let codes = vector(8)
+let err_lsb = 0
+let k = 0
+repeat 8
+  let n = k + 1
+  meas tran read find word when v(done)=$&half fall=$&n
+  let codes[k] = read
+  let miss = abs(read - ideal[k])
+  if miss > err_lsb
+    let err_lsb = miss
+  end
+  let k = k + 1
+end
+let code_3 = codes[0]
+let code_131 = codes[1]
+let code_250 = codes[2]
+let code_509 = codes[3]
+let code_515 = codes[4]
+let code_700 = codes[5]
+let code_893 = codes[6]
+let code_1020 = codes[7]
+print code_3 code_131 code_250 code_509 code_515 code_700 code_893 code_1020
+print err_lsb
+
+* eight whole frames after the trim, at 1 MS/s
+let from = calibrated + period
+let until = from + 8u
+meas tran supply_current avg i(vsupply) from=$&from to=$&until
+meas tran reference_current avg i(vreference) from=$&from to=$&until
+let power_uw = -1e6 * (supply_current * supply_volts + reference_current * reference_volts)
+print power_uw
+.endc
+.end
