@@ -23,7 +23,7 @@ module tb_sequencer;
 
   always @(negedge clk)
     if (en) begin
-      trip_mv = offset_mv + (int'(trim) - 16) * TRIM_STEP_MV;
+      trip_mv = offset_mv + (trim - 16.0) * TRIM_STEP_MV;
       if (!cal_done) dout <= 0.0 > trip_mv;
       else if (!shift) dout <= (dac[6:4] * 128.0 + small_error_lsb - vin_lsb) * LSB_MV > trip_mv;
       else dout <= (dac - vin_lsb) * LSB_MV > trip_mv;
@@ -31,6 +31,7 @@ module tb_sequencer;
 
   int failures = 0;
   int checks = 0;
+  int unknown_outputs = 0;
 
   task automatic fail(input string what);
     failures++;
@@ -38,7 +39,7 @@ module tb_sequencer;
   endtask
 
   // edge order within a frame
-  realtime t_rst_fall, t_shift_fall, t_shift_rise, t_ph_fall;
+  realtime t_rst_fall, t_shift_fall;
 
   always @(negedge rst)
     if (cal_done) begin
@@ -55,13 +56,11 @@ module tb_sequencer;
     end
   always @(negedge ph)
     if (cal_done) begin
-      t_ph_fall = $realtime;
       if (!clk) fail("ph fell on a falling edge");
       if ($realtime - t_shift_fall < PERIOD * 0.49) fail("ph fell before the shift switch was open for half a cycle");
     end
   always @(posedge shift)
     if (cal_done) begin
-      t_shift_rise = $realtime;
       #0.001;
       if (hiz_large) fail("shift closed with the large side still floating");
     end
@@ -77,13 +76,15 @@ module tb_sequencer;
     #(PERIOD * 2.3);
     // the reset must leave every output known
     outputs = {ph, rst, shift, en, trim, hiz_large, dac, code, done, cal_done};
+    foreach (outputs[i])
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_outputs++;
     if ((^outputs) === 1'bx)
       fail($sformatf("unknown output during reset: %b", outputs));
     if (rst || shift || ph) fail("a boosted switch is closed during reset");
     rst_n = 1'b1;
     t_release = $realtime;
     wait (cal_done);
-    cycles = int'(($realtime - t_release) / PERIOD + 0.999);
+    cycles = $rtoi($ceil(($realtime - t_release) / PERIOD));
   endtask
 
   task automatic convert(input real vin, input real small_error, output int result);
@@ -91,12 +92,12 @@ module tb_sequencer;
     small_error_lsb = small_error;
     @(posedge done);
     @(posedge done);
-    #1 result = code;
+    #1 result = int'(code);
   endtask
 
   function automatic int expected(input real vin, input real residual_mv);
     real effective = vin + residual_mv / LSB_MV;
-    int floor_code = $floor(effective);
+    int floor_code = $rtoi($floor(effective));
     if (floor_code < 0) return 0;
     if (floor_code > 1023) return 1023;
     return floor_code;
@@ -106,6 +107,8 @@ module tb_sequencer;
   real inputs[14] = '{3.5, 131.5, 250.5, 509.5, 515.5, 700.5, 893.5, 1020.5,
                       0.0, 0.2, 127.9, 128.1, 1023.2, 1023.9};
   real errors[5] = '{0.0, 40.0, -40.0, 63.0, -63.0};
+  real ends[4] = '{0.0, 0.3, 1023.5, 1023.95};
+  real signs[2] = '{0.5, -0.5};
 
   initial begin
     int cycles, result, want;
@@ -113,7 +116,7 @@ module tb_sequencer;
 
     foreach (offsets[i]) begin
       start(offsets[i], cycles);
-      residual = offset_mv + (int'(trim) - 16) * TRIM_STEP_MV;
+      residual = offset_mv + (trim - 16.0) * TRIM_STEP_MV;
       checks++;
       if (cycles > 20) fail($sformatf("cal_done after %0d cycles", cycles));
       if (residual > 0.0 || residual < -TRIM_STEP_MV)
@@ -134,11 +137,9 @@ module tb_sequencer;
     // residual offsets of both signs at both ends of the range
 
     begin
-      real ends[4] = '{0.0, 0.3, 1023.5, 1023.95};
-      real signs[2] = '{0.5, -0.5};
       foreach (signs[s]) begin
         start(0.0, cycles);
-        offset_mv = signs[s] - (int'(trim) - 16) * TRIM_STEP_MV;
+        offset_mv = signs[s] - (trim - 16.0) * TRIM_STEP_MV;
         foreach (ends[e]) begin
           convert(ends[e], 0.0, result);
           want = expected(ends[e], signs[s]);
@@ -150,6 +151,7 @@ module tb_sequencer;
       end
     end
 
+    $display("unknown outputs during reset: %0d", unknown_outputs);
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;
   end
