@@ -2,6 +2,8 @@ altshift whole converter: start-up trim, then eight conversions
 
 .include $ROOT/cells/altshift_core.spice
 .include $ROOT/cells/altshift.spice
+* the default trapezoidal method stopped with a too small timestep at ss_cold and ff_hot
+.options method=gear
 .model altshift_sequencer_model d_cosim simulation="$ROOT/build/cosim/altshift_cosim.so"
 
 * supplies and references, 50 ohm and 10 pF at each pin
