@@ -136,6 +136,7 @@ xshiftdm top g_shift top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * boost capacitors discharged at the start, top plate at its reset level
 .ic v(top)={vcm} v(xdut.smp_top)=0 v(xdut.smp_bot)=0 v(xdut.rst_top)=0 v(xdut.rst_bot)=0 v(xdut.sh_top)=0 v(xdut.sh_bot)=0
 
+* the default charge tolerance of 1e-14 C is 10 mV on a 1 fF node and upsets the stacked nodes
 .options method=gear chgtol=1e-16
 .control
 set num_threads=1

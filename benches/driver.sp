@@ -90,9 +90,10 @@ xcr30 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr31 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr32 top vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* top plate bias, bench only: 1 Tohm to vcm moves the floating top by far less than a microvolt per step
+* top plate bias through 1 Tohm, which moves the floating plate by far less than a microvolt per step
 rtop top vcm 1e12
 
+* the default charge tolerance of 1e-14 C is 10 mV on a 1 fF node and upsets the stacked nodes
 .options method=gear chgtol=1e-16
 .control
 set num_threads=1
@@ -135,8 +136,6 @@ while k < 3
   let tpre = t0 - 1n
   let tlong = t0 + 60n
   meas tran qboth integ both from=$&tpre to=$&tstop
-  meas tran ipmax max ip from=$&tpre to=$&tstop
-  meas tran inmax max in from=$&tpre to=$&tstop
   meas tran esup integ psupply from=$&tpre to=$&tlong
   meas tran qr integ iref from=$&tpre to=$&tlong
   let tau[k] = (t1 - t10)/ln(10)

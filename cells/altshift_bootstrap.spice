@@ -1,11 +1,5 @@
 .subckt altshift_bootstrap vin vcm ph rst shift g_rst g_shift b_s1 b_s2 b_s4 b_sx b_b8 b_b16 b_b32 vdd vss
 
-* The three boosters are the same circuit. On the falling control edge the gate discharge, the
-* capacitor bottom clear and the pass gate pull-up all start together, so the capacitor is never
-* left floating while its top is boosted. On the rising edge the bottom stays grounded until the
-* kick has turned the pass device on, because a floating bottom is dragged below vss when the
-* capacitor first shares its charge with the gate.
-
 * sampling booster, phase chain
 xsa1 smp_d1 ph vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsb1 smp_d1 ph vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -25,15 +19,19 @@ xskc smp_nor smp_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xskd smp_kick smp_d3 smp_nor vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sampling booster, boost core
+* gate discharge, bottom clear and pass pull-up start together on the falling edge, so the
+* capacitor never floats while boosted. m4h holds the bottom on the rising edge until the kick
+* has turned m8 on, because a floating bottom is dragged below vss by the first charge share.
 xscap smp_top smp_bot sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xsm3 smp_top smp_gate vdd smp_top sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsm8 smp_gate smp_pass smp_top smp_top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsm8 smp_gate smp_pass smp_top smp_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsm9 smp_pass smp_gate smp_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsmk smp_pass smp_kick smp_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsmk smp_pass smp_kick smp_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsm5 smp_pass smp_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xscpass smp_pass vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xsmi vin smp_gate smp_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsm4 smp_bot smp_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsm4h smp_bot smp_d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsm4h smp_bot smp_d5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsm7 smp_gate vdd smp_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsm10 smp_mid smp_d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -72,11 +70,12 @@ xrcap rst_top rst_bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrm3 rst_top g_rst vdd rst_top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrm8 g_rst rst_pass rst_top rst_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrm9 rst_pass g_rst rst_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrmk rst_pass rst_kick rst_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrmk rst_pass rst_kick rst_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrm5 rst_pass rst_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrcpass rst_pass vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xrmi vcm g_rst rst_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrm4 rst_bot rst_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrm4h rst_bot rst_d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrm4h rst_bot rst_d5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrm7 g_rst vdd rst_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrm10 rst_mid rst_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -103,11 +102,12 @@ xhcap sh_top sh_bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xhm3 sh_top g_shift vdd sh_top sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhm8 g_shift sh_pass sh_top sh_top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhm9 sh_pass g_shift sh_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhmk sh_pass sh_kick sh_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhmk sh_pass sh_kick sh_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhm5 sh_pass sh_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhcpass sh_pass vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xhmi vcm g_shift sh_bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhm4 sh_bot sh_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhm4h sh_bot sh_d5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhm4h sh_bot sh_d5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhm7 g_shift vdd sh_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhm10 sh_mid sh_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

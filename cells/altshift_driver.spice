@@ -35,9 +35,9 @@ xmtn p_on p_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 xmtp p_on p_gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * output switches
-* the vref switch has its n-well on vref: a well on vdd would raise |Vt| by body effect and
-* cost most of the overdrive at ss_cold, and a floating plate coupled a little above vref
-* stays well short of forward-biasing the drain junction.
+* the vref switch has its n-well on vref, because a well on vdd would raise |Vt| by body
+* effect and cost most of the overdrive at ss_cold. A floating plate coupled a little above
+* vref stays well short of forward-biasing the drain junction.
 xmp bot p_gate vref vref sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmn bot n_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
