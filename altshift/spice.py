@@ -1,0 +1,404 @@
+"""Block simulations that give the model its parameters at one corner."""
+
+import math
+import re
+
+import numpy as np
+
+from altshift.model import GROUPS, LARGE, LSB_SIDE, MSB_SIDE, SMALL, UNITS, Array, Comparator, weights
+from altshift.offset import MeasurementError, bisect_trip, check_errors, logic_level, parse_value, trim_bits
+
+MODEL_CELLS = ("altshift_bootstrap", "altshift_cdac", "altshift_comparator")
+
+AC_FREQUENCY = 1e6
+HELD = 1e-3
+FLOATING = 1e12
+
+PERIOD = 62.5e-9
+EDGE_CLOCK = 0.5e-9
+EDGE_DIGITAL = 0.2e-9
+SHIFT_RISE = 1e-9
+RESET_RISE = 2e-9
+RESET_FALL = 0.5 * PERIOD
+SHIFT_FALL = 1.5 * PERIOD
+# en follows the rising clock edge as from a flip-flop: an en edge that leads the clock lets
+# the latch start an evaluation that kicks the floating top plate
+ENABLE_RISE = 2 * PERIOD + 1e-9
+EVALUATION = 2.5 * PERIOD
+READ_TIME = 3 * PERIOD - 0.5e-9
+
+TRIP_SPAN = 40e-3
+SMALL_SPAN = 60e-3
+TRIP_MARGIN = 0.5e-3
+TRIP_RESOLUTION = 20e-6
+
+
+def missing_cells(netlist_text, cells=MODEL_CELLS):
+    defined = {name.lower() for name in
+               re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.IGNORECASE | re.MULTILINE)}
+    return [cell for cell in cells if cell not in defined]
+
+
+def subckt_text(netlist_text, name):
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s.*?^\s*\.ends\b[^\n]*\n?",
+                      netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise MeasurementError(f"the netlist has no subcircuit {name}")
+    return match.group(0)
+
+
+def read_values(spice, command, names):
+    lines = spice.command(command)
+    check_errors(lines)
+    return {name: parse_value(lines, name) for name in names}
+
+
+# array weights and parasitics
+
+def array_deck(header, netlist):
+    lines = [
+        "* altshift_cdac weights and parasitics, small signal",
+        f".include {header}",
+        f".include {netlist}",
+        ".csparam mim_mismatch = {sw_mm_cmim}",
+        ".csparam mim_area = {sw_cap_mim_ca}",
+        "",
+        "vdd vdd 0 {vdd}",
+        "vvcm vcm 0 {vcm}",
+        "",
+        "* switches held: rst and lrst open, shift closed (altered to open)",
+        "vgrst g_rst 0 0",
+        "vgshift g_shift 0 {vcm+vdd}",
+        "vlrst lrst 0 0",
+        "",
+        "* bottom plates, one driven at a time",
+    ]
+    for g in GROUPS:
+        lines.append(f"vb_{g} b_{g} 0 dc 0 ac 0")
+    lines += [
+        "",
+        "* top on vcm through rtop: 1 mohm holds it, 1 tohm leaves it floating",
+        "vsense sense 0 dc {vcm}",
+        f"rtop top sense {FLOATING:g}",
+        "",
+        "* comparator in reset as the load of top",
+        "vclk clk 0 {vdd}",
+        "ven en 0 {vdd}",
+    ]
+    for bit, level in enumerate(trim_bits(16)):
+        lines.append(f"vt{bit} t{bit} 0 {'{vdd}' if level else '0'}")
+    bottoms = " ".join(f"b_{g}" for g in ("s1", "s2", "s4", "sx", "b8", "b16", "b32",
+                                            "l1", "l2", "l4", "l8", "ld"))
+    lines += [
+        f"xdac top vcm {bottoms} g_rst g_shift lrst vdd 0 altshift_cdac",
+        "xcomp top vcm clk en t0 t1 t2 t3 t4 dout vdd 0 altshift_comparator",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def array_runs(spice, supply, common):
+    """Top and lnode steps and the bottom and top currents for every group, as capacitances."""
+    check_errors(spice.command("set numdgt=10"))
+    constants = read_values(spice, "print mim_mismatch mim_area", ("mim_mismatch", "mim_area"))
+    omega = 2 * math.pi * AC_FREQUENCY
+    results = {}
+    for joined, held in ((True, True), (True, False), (False, False)):
+        gate = common + supply if joined else 0.0
+        check_errors(spice.command(f"alter vgshift dc = {gate:.6g}"))
+        check_errors(spice.command(f"alter rtop = {HELD if held else FLOATING:g}"))
+        for g in GROUPS:
+            check_errors(spice.command(f"alter @vb_{g}[acmag] = 1"))
+            names = ("step_top", "step_lnode", "bottom_c", "top_c")
+            command = "\n".join([
+                f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                "let step_top = real(v(top))",
+                "let step_lnode = real(v(xdac.lnode))",
+                f"let bottom_c = -imag(i(vb_{g}))/{omega:.10g}",
+                f"let top_c = imag(i(vsense))/{omega:.10g}",
+                "print " + " ".join(names),
+            ])
+            results[(joined, held, g)] = read_values(spice, command, names)
+            check_errors(spice.command(f"alter @vb_{g}[acmag] = 0"))
+            check_errors(spice.command("destroy all"))
+    return results, constants
+
+
+def array_from_runs(results):
+    """Array whose steps equal the netlist's: units from the held top, parasitics from the floating one."""
+    def run(joined, held, g):
+        return results[(joined, held, g)]
+
+    # MSB side: coupling to the held top and the rest of the bottom current
+    coupling = {g: run(True, True, g)["top_c"] for g in MSB_SIDE}
+    unit = sum(coupling.values()) / sum(UNITS[g] for g in MSB_SIDE)
+    spread = max(abs(coupling[g] / UNITS[g] / unit - 1) for g in MSB_SIDE)
+    if spread > 1e-3:
+        raise MeasurementError(f"units of the MSB side differ by {spread:.2%}")
+    bottom_parasitic = {g: run(True, True, g)["bottom_c"] - coupling[g] for g in MSB_SIDE}
+
+    # LSB side: every unit is the same instance as the MSB side's
+    bridges, lsb_totals = [], []
+    for g in LSB_SIDE:
+        values = run(True, True, g)
+        if not values["step_lnode"] > 0:
+            raise MeasurementError(f"lnode does not follow {g}")
+        bridges.append(values["top_c"] / values["step_lnode"])
+        lsb_totals.append(UNITS[g] * unit / values["step_lnode"])
+        bottom_parasitic[g] = values["bottom_c"] - UNITS[g] * unit * (1 - values["step_lnode"])
+    bridge = float(np.mean(bridges))
+    lsb_total = float(np.mean(lsb_totals))
+    lnode_parasitic = lsb_total - 16 * unit - bridge
+    lsb_load = bridge * (lsb_total - bridge) / lsb_total
+
+    # top loads from the floating top, joined and small side
+    joined_total = np.mean([coupling[g] / run(True, False, g)["step_top"] for g in MSB_SIDE])
+    small_total = np.mean([coupling[g] / run(False, False, g)["step_top"] for g in SMALL])
+    top_parasitic = small_total - sum(coupling[g] for g in SMALL) - lsb_load
+    topl_parasitic = joined_total - small_total - sum(coupling[g] for g in LARGE)
+
+    for name, value in (("bridge", bridge), ("top", top_parasitic), ("topl", topl_parasitic),
+                        ("lnode", lnode_parasitic)):
+        if not value > 0:
+            raise MeasurementError(f"{name} capacitance {value:.4g} F is not positive")
+    for g, value in bottom_parasitic.items():
+        if not value > 0:
+            raise MeasurementError(f"bottom parasitic of {g} {value:.4g} F is not positive")
+
+    array = Array({g: np.full(UNITS[g], unit) for g in GROUPS}, bridge, top_parasitic,
+                  topl_parasitic, lnode_parasitic, bottom_parasitic)
+    return array
+
+
+def weight_error(array, results):
+    """Largest relative difference between the model's steps of top and the netlist's."""
+    worst = 0.0
+    for joined in (True, False):
+        model = weights(array, joined)
+        for g, value in model.items():
+            measured = results[(joined, False, g)]["step_top"]
+            worst = max(worst, abs(value / measured - 1))
+    return worst
+
+
+# comparator trip points on the floating top plate
+
+def trip_deck(header, netlist):
+    clock = (f"pulse({{vdd}} 0 {RESET_FALL:g} {EDGE_CLOCK:g} {EDGE_CLOCK:g} "
+             f"{0.5 * PERIOD - EDGE_CLOCK:g} {PERIOD:g})")
+    rise = f"0 0 {SHIFT_RISE:g} 0 {SHIFT_RISE + EDGE_DIGITAL:g} {{vdd}}"
+    lines = [
+        "* altshift comparator trip points at mid-scale",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "vdd vdd 0 {vdd}",
+        "",
+        "* pins through 50 ohm with 10 pF, inn on its own vcm source",
+        "vvref vref_source 0 {vref}",
+        "rvref vref_source vref 50",
+        "cvref vref 0 10p",
+        "vvcm vcm_source 0 {vcm}",
+        "rvcm vcm_source vcm 50",
+        "cvcm vcm 0 10p",
+        "vinn inn_source 0 dc {vcm}",
+        "rinn inn_source inn 50",
+        "cinn inn 0 10p",
+        "vvin vin_source 0 {vcm}",
+        "rvin vin_source vin 1k",
+        "",
+        "* controls: top reset, shift held closed or opened after the reset",
+        f"vclk clk_source 0 {clock}",
+        "rclk clk_source clk 100",
+        f"vshift shift_source 0 pwl({rise})",
+        "rshift shift_source shift 100",
+        f"vrst rst_source 0 pwl(0 0 {RESET_RISE:g} 0 {RESET_RISE + EDGE_DIGITAL:g} {{vdd}} "
+        f"{RESET_FALL:g} {{vdd}} {RESET_FALL + EDGE_DIGITAL:g} 0)",
+        "rrst rst_source rst 100",
+        "rlrst rst_source lrst 100",
+        "rph 0 ph 100",
+        f"ven en_source 0 pwl(0 0 {ENABLE_RISE:g} 0 {ENABLE_RISE + EDGE_DIGITAL:g} {{vdd}})",
+        "ren en_source en 100",
+    ]
+    for bit, level in enumerate(trim_bits(16)):
+        lines.append(f"vt{bit} t{bit}_source 0 dc {{{level}*vdd}}")
+        lines.append(f"rt{bit} t{bit}_source t{bit} 100")
+    lines += [
+        "",
+        "* mid-scale: B32 on vref, every other bottom plate on vss",
+        "xboot vin vcm ph rst shift g_rst g_shift 0 0 0 0 0 0 vref vdd 0 altshift_bootstrap",
+        "xdac top vcm 0 0 0 0 0 0 vref 0 0 0 0 0 g_rst g_shift lrst vdd 0 altshift_cdac",
+        "xcomp top inn clk en t0 t1 t2 t3 t4 dout vdd 0 altshift_comparator",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class TripBench:
+    def __init__(self, spice, supply, common, tstep=0.1e-9):
+        self.spice = spice
+        self.supply = supply
+        self.common = common
+        self.tstep = tstep
+        self.code = 16
+        self.joined = True
+        self.runs = 0
+
+    def set_state(self, code, joined):
+        if code != self.code:
+            for bit, level in enumerate(trim_bits(code)):
+                check_errors(self.spice.command(f"alter vt{bit} dc = {level * self.supply:.6g}"))
+            self.code = code
+        if joined != self.joined:
+            high = f"{self.supply:.6g}"
+            points = f"0 0 {SHIFT_RISE:g} 0 {SHIFT_RISE + EDGE_DIGITAL:g} {high}"
+            if not joined:
+                points += f" {SHIFT_FALL:g} {high} {SHIFT_FALL + EDGE_DIGITAL:g} 0"
+            check_errors(self.spice.command(f"alter @vshift[pwl] = [ {points} ]"))
+            self.joined = joined
+
+    def decide(self, code, joined):
+        def decision(difference):
+            self.set_state(code, joined)
+            check_errors(self.spice.command(f"alter vinn dc = {self.common - difference:.9g}"))
+            check_errors(self.spice.command(f"save dout\ntran {self.tstep:g} {READ_TIME + 0.5e-9:g}"))
+            values = read_values(self.spice, f"meas tran dout_read find v(dout) at={READ_TIME:g}",
+                                 ("dout_read",))
+            check_errors(self.spice.command("destroy all"))
+            self.runs += 1
+            return logic_level(values["dout_read"], self.supply)
+        return decision
+
+    def trip(self, code, low, high, joined=True):
+        steps = max(1, math.ceil(math.log2((high - low) / TRIP_RESOLUTION)))
+        return bisect_trip(self.decide(code, joined), low, high, steps)
+
+    def integration_time(self):
+        """Time from eval rising to the latch nodes leaving vdd, with inp 1 mV above inn."""
+        self.set_state(16, True)
+        check_errors(self.spice.command(f"alter vinn dc = {self.common - 1e-3:.9g}"))
+        check_errors(self.spice.command(
+            f"save v(xcomp.eval) v(xcomp.reg_p) v(xcomp.reg_n)\ntran {self.tstep:g} {READ_TIME:g}"))
+        start = f"{EVALUATION - 2e-9:g}"
+        high = 0.5 * self.supply
+        low = 0.9 * self.supply
+        command = "\n".join([
+            "let latch = (v(xcomp.reg_p) + v(xcomp.reg_n))/2",
+            f"meas tran eval_rise when v(xcomp.eval)={high:.6g} rise=1 from={start}",
+            f"meas tran latch_fall when latch={low:.6g} fall=1 from={start}",
+            "let integration = latch_fall - eval_rise",
+            "print integration",
+        ])
+        lines = self.spice.command(command)
+        for line in lines:
+            if "failed" in line.lower() or "out of interval" in line.lower():
+                raise MeasurementError(f"ngspice: {line.strip()}")
+        check_errors(lines)
+        value = parse_value(lines, "integration")
+        check_errors(self.spice.command("destroy all"))
+        self.runs += 1
+        if not 0 < value < 0.5 * PERIOD:
+            raise MeasurementError(f"integration time {value:.3g} s is outside the half period")
+        return value
+
+    def measure(self):
+        """Trips at the reset code, both ends and every single bit, and the small-side trip."""
+        trips = {16: self.trip(16, -TRIP_SPAN, TRIP_SPAN)}
+        trips[0] = self.trip(0, trips[16] - TRIP_SPAN, trips[16])
+        trips[31] = self.trip(31, trips[16], trips[16] + TRIP_SPAN)
+        step = (trips[16] - trips[0]) / 16
+        for code in (1, 2, 4, 8):
+            trips[code] = self.trip(code, trips[0] - TRIP_MARGIN, trips[0] + 2 * code * step + TRIP_MARGIN)
+        small = self.trip(16, -SMALL_SPAN, SMALL_SPAN, joined=False)
+        try:
+            comparator = Comparator.from_trips(trips, small - trips[16])
+        except ValueError as error:
+            raise MeasurementError(str(error)) from error
+        return comparator, trips, small
+
+
+# comparator noise
+
+def noise_deck(header, netlist_text):
+    """The comparator biased as at the start of evaluation: clk low, en high, and the
+    integration and latch nodes held at vdd by noiseless 10 ohm resistors."""
+    body = subckt_text(netlist_text, "altshift_comparator")
+    for node in ("int_p", "int_n", "reg_p", "reg_n"):
+        if not re.search(rf"\s{node}\s", body):
+            raise MeasurementError(f"the comparator has no node {node}")
+    body = re.sub(r"(\.subckt\s+)altshift_comparator(\s)", r"\1altshift_comparator_open\2", body,
+                  count=1, flags=re.IGNORECASE)
+    holds = "\n".join(f"rhold_{node} {node} vdd 10 noisy=0" for node in ("int_p", "int_n", "reg_p", "reg_n"))
+    body = re.sub(r"^(\s*\.ends\b)", holds + r"\n\1", body, count=1, flags=re.IGNORECASE | re.MULTILINE)
+    others = netlist_text.replace(subckt_text(netlist_text, "altshift_comparator"), "")
+    lines = [
+        "* altshift_comparator input-referred noise at the start of evaluation",
+        f".include {header}",
+        others,
+        body,
+        ".options sparse",
+        "vdd vdd 0 {vdd}",
+        "vinp inp 0 dc {vcm} ac 1",
+        "vinn inn 0 dc {vcm}",
+        "vclk clk 0 0",
+        "ven en 0 {vdd}",
+    ]
+    for bit, level in enumerate(trim_bits(16)):
+        lines.append(f"vt{bit} t{bit} 0 {'{vdd}' if level else '0'}")
+    lines += [
+        "xcomp inp inn clk en t0 t1 t2 t3 t4 dout vdd 0 altshift_comparator_open",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+NOISE_START = 1e3
+NOISE_STOP = 1e12
+NOISE_POINTS = 20
+
+
+def noise_density(spice, workdir):
+    """Input-referred noise density (V/sqrt(Hz)) against frequency from .noise."""
+    listing = workdir / "noise.txt"
+    if listing.exists():
+        listing.unlink()
+    lines = spice.command(f"noise v(xcomp.int_p, xcomp.int_n) vinp dec {NOISE_POINTS} "
+                          f"{NOISE_START:g} {NOISE_STOP:g}")
+    check_errors(lines)
+    check_errors(spice.command(f"setplot noise1\nwrdata {listing.name} inoise_spectrum"))
+    if not listing.exists():
+        raise MeasurementError("ngspice wrote no noise listing")
+    return parse_spectrum(listing.read_text())
+
+
+def parse_spectrum(text):
+    """Rows 'frequency density' of an ngspice wrdata listing."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise MeasurementError(f"garbled noise listing: {line.strip()}")
+        try:
+            rows.append((float(fields[0]), float(fields[1])))
+        except ValueError as error:
+            raise MeasurementError(f"garbled noise listing: {line.strip()}") from error
+    if len(rows) < 10:
+        raise MeasurementError("the noise listing has too few points")
+    frequency, density = np.array(rows).T
+    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(np.diff(frequency) > 0)):
+        raise MeasurementError("the noise listing holds a bad value")
+    return frequency, density
+
+
+def integrated_noise(frequency, density, integration):
+    """rms of the noise integrated for a time T: the one-sided density through |sinc(f T)|^2."""
+    if not integration > 0:
+        raise ValueError("integration time must be positive")
+    response = np.sinc(frequency * integration) ** 2
+    variance = np.trapezoid(density ** 2 * response, frequency)
+    return math.sqrt(variance)

@@ -1,0 +1,341 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from altshift.model import (CODES, GROUPS, MSB_SIDE, SMALL, UNITS, Array, Comparator,
+                            Converter, Network, bottom, dnl, kt_c_noise, rank_lowest, sine_input,
+                            sndr_db, transition_levels, weights, worst_magnitude)
+from altshift.offset import MeasurementError
+from altshift import spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+UNIT = 19.845e-15
+VREF = 1.2
+VCM = 0.9
+LSB = VREF / CODES
+
+
+def ideal_converter(trip=0.0, small_shift=0.0, noise=0.0):
+    comparator = Comparator(trip, (0.0,) * 5, small_shift, noise)
+    return Converter(Array.ideal(UNIT), comparator, VREF, VCM, 27.0)
+
+
+def joined_lsb_at_top(array):
+    return weights(array, True)["l1"] * VREF
+
+
+def centres(codes):
+    return (np.asarray(codes) + 0.5) * LSB
+
+
+# conversion
+
+def test_ideal_array_converts_every_code_centre():
+    codes, _ = ideal_converter().convert(centres(np.arange(CODES)), 16)
+    assert np.array_equal(codes, np.arange(CODES))
+
+
+def test_conventional_search_converts_every_code_centre():
+    codes, _ = ideal_converter().convert_conventional(centres(np.arange(CODES)))
+    assert np.array_equal(codes, np.arange(CODES))
+
+
+@pytest.mark.parametrize("shift_lsb", [3, -3])
+def test_trip_point_shifts_codes_its_own_way(shift_lsb):
+    # a trip above vcm needs the dac above vin, so the codes move up
+    array = Array.ideal(UNIT)
+    trip = shift_lsb * joined_lsb_at_top(array)
+    converter = ideal_converter(trip=trip)
+    inside = np.arange(200, 800)
+    codes, _ = converter.convert(centres(inside), 16)
+    assert np.array_equal(codes, inside + shift_lsb)
+
+
+@pytest.mark.parametrize("offset_lsb", [40, -40])
+def test_redundancy_takes_up_a_small_side_offset(offset_lsb):
+    array = Array.ideal(UNIT)
+    small_lsb = weights(array, False)["s4"] * VREF / 512
+    converter = ideal_converter(small_shift=offset_lsb * small_lsb)
+    codes, _ = converter.convert(centres(np.arange(CODES)), 16)
+    assert np.array_equal(codes, np.arange(CODES))
+
+
+def test_small_side_offset_past_the_redundancy_breaks_codes():
+    array = Array.ideal(UNIT)
+    small_lsb = weights(array, False)["s4"] * VREF / 512
+    converter = ideal_converter(small_shift=100 * small_lsb)
+    codes, _ = converter.convert(centres(np.arange(CODES)), 16)
+    assert not np.array_equal(codes, np.arange(CODES))
+
+
+def test_joined_weights_are_binary():
+    step = weights(Array.ideal(UNIT), True)
+    for bit, group in enumerate(("l1", "l2", "l4", "l8", "s1", "s2", "s4", "b8", "b16", "b32")):
+        assert step[group] / step["l1"] == pytest.approx(2 ** bit, rel=1e-9)
+
+
+def test_small_side_s4_is_half_the_sampled_side():
+    array = Array.ideal(UNIT)
+    step = weights(array, False)
+    sampled = sum(step[g] for g in SMALL)
+    assert step["s4"] / sampled == pytest.approx(0.5, rel=1e-12)
+
+
+def test_mid_scale_shift_charge_is_below_conventional():
+    converter = ideal_converter()
+    mid = centres([512])
+    _, shifted = converter.convert(mid, 16)
+    _, conventional = converter.convert_conventional(mid)
+    assert 0 < shifted[0] < conventional[0]
+
+
+# calibration
+
+@pytest.mark.parametrize("trip_zero, expected", [(-5.3e-3, 10), (-30e-3, 31), (5e-3, 0)])
+def test_trim_search_stops_below_zero(trip_zero, expected):
+    steps = tuple(0.5e-3 * 2 ** b for b in range(5))
+    converter = Converter(Array.ideal(UNIT), Comparator(trip_zero, steps), VREF, VCM, 27.0)
+    code = converter.calibrate()
+    assert code == expected
+    assert converter.comparator.trip(code) < 0 or code == 0
+
+
+def test_comparator_trip_adds_bit_steps():
+    comparator = Comparator(-1e-3, (1e-4, 2e-4, 4e-4, 8e-4, 16e-4), small_shift=5e-3)
+    assert comparator.trip(0) == pytest.approx(-1e-3)
+    assert comparator.trip(5) == pytest.approx(-1e-3 + 5e-4)
+    assert comparator.trip(16, joined=False) == pytest.approx(-1e-3 + 16e-4 + 5e-3)
+    with pytest.raises(ValueError):
+        comparator.trip(32)
+
+
+# noise
+
+def test_kt_c_of_known_capacitances():
+    assert kt_c_noise(1e-12, 26.85) == pytest.approx(64.36e-6, rel=1e-3)
+    assert kt_c_noise(1.27e-12, 125) == pytest.approx(65.8e-6, rel=2e-3)
+    with pytest.raises(ValueError):
+        kt_c_noise(0.0, 27)
+
+
+def test_integrated_white_noise_over_integration_time():
+    frequency = np.logspace(3, 13, 4001)
+    density = np.full_like(frequency, 20e-9)
+    assert spice.integrated_noise(frequency, density, 2e-9) == pytest.approx(
+        20e-9 / math.sqrt(2 * 2e-9), rel=1e-2)
+
+
+# figures
+
+def test_sndr_of_an_ideal_ten_bit_quantiser():
+    points, cycles = 4096, 1021
+    vin = sine_input(VREF, points, cycles, VREF / 2 * (1 - 1e-9))
+    codes = np.clip(np.floor(vin / LSB), 0, CODES - 1)
+    assert sndr_db(codes, cycles) == pytest.approx(61.96, abs=0.1)
+
+
+def test_sndr_loses_six_db_a_bit():
+    points, cycles = 4096, 1021
+    vin = sine_input(VREF, points, cycles, VREF / 2 * (1 - 1e-9))
+    codes = np.clip(np.floor(vin / (2 * LSB)), 0, CODES // 2 - 1)
+    assert sndr_db(codes, cycles) == pytest.approx(61.96 - 6.02, abs=0.15)
+
+
+def test_rank_picks_the_eleventh_lowest_in_either_order():
+    values = np.random.default_rng(3).permutation(np.linspace(40.0, 60.0, 200))
+    for order in (values, values[::-1]):
+        index = rank_lowest(order, 10)
+        assert order[index] == pytest.approx(np.sort(values)[10])
+    with pytest.raises(ValueError):
+        rank_lowest(values, 200)
+
+
+def test_worst_magnitude_takes_either_sign():
+    assert worst_magnitude([0.1, -0.4, 0.3]) == pytest.approx(0.4)
+    assert worst_magnitude([-0.1, 0.4, -0.3]) == pytest.approx(0.4)
+    assert worst_magnitude([0.3, -0.1]) == pytest.approx(0.3)
+
+
+def test_dnl_of_a_wide_and_a_narrow_code():
+    levels = np.arange(1, CODES, dtype=float)
+    levels[500:] += 0.3
+    levels[700:] -= 0.3
+    result = dnl(levels)
+    assert result[499] == pytest.approx(0.3, abs=1e-3)
+    assert result[699] == pytest.approx(-0.3, abs=1e-3)
+    assert worst_magnitude(result) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_transition_levels_of_the_ideal_array():
+    converter = ideal_converter()
+    levels = transition_levels(lambda v: converter.convert(v, 16)[0], -8 * LSB, VREF + 8 * LSB, LSB / 8)
+    assert np.max(np.abs(levels / LSB - np.arange(1, CODES))) < 1e-3
+    assert worst_magnitude(dnl(levels)) < 1e-3
+
+
+def test_mismatch_draws_are_fixed_by_the_seed():
+    array = Array.ideal(UNIT)
+    first = array.drawn(np.random.default_rng(7), 1.5e-3, 1.4e-3)
+    second = array.drawn(np.random.default_rng(7), 1.5e-3, 1.4e-3)
+    assert np.array_equal(first.units["b32"], second.units["b32"])
+    assert np.std(first.units["b32"] / UNIT - 1) == pytest.approx(1.5e-3, rel=0.5)
+    assert len(set(first.units["b32"])) == 32
+
+
+# network
+
+def test_charge_sharing_of_two_capacitors():
+    network = Network([("a", "vss", 1e-12), ("b", "vss", 3e-12)])
+    volts, _ = network.step(network.initial(), {"a": 1.0, "b": 0.0})
+    volts, _ = network.step(volts, {}, [("a", "b")])
+    assert volts["a"] == pytest.approx(0.25)
+    assert volts["b"] == pytest.approx(0.25)
+
+
+def test_isolated_island_keeps_its_voltage():
+    network = Network([("a", "b", 1e-12), ("c", "vss", 1e-12)])
+    volts = {"a": 0.3, "b": 0.7, "c": 0.0, "vss": 0.0}
+    volts, _ = network.step(volts, {"c": 1.0})
+    assert volts["a"] == pytest.approx(0.3)
+    assert volts["b"] == pytest.approx(0.7)
+
+
+# block measurements
+
+def synthetic_runs(array):
+    """What the small-signal deck reads from an array, worked out on the model's network."""
+    network = array.network()
+    results = {}
+    for joined, held in ((True, True), (True, False), (False, False)):
+        joins = [("top", "topl")] if joined else []
+        for g in GROUPS:
+            drive = {bottom(other): 0.0 for other in GROUPS}
+            if held:
+                drive["top"] = 0.0
+            base, _ = network.step(network.initial(), drive, joins)
+            drive[bottom(g)] = 1.0
+            moved, delta = network.step(base, drive, joins)
+            results[(joined, held, g)] = {
+                "step_top": moved["top"],
+                "step_lnode": moved["lnode"],
+                "bottom_c": delta[bottom(g)],
+                "top_c": -(delta["top"] + delta.get("topl", 0.0)) if held else 0.0,
+            }
+    return results
+
+
+def known_array():
+    array = Array.ideal(UNIT)
+    array.top_parasitic = 40e-15
+    array.topl_parasitic = 12e-15
+    array.lnode_parasitic = 4e-15
+    array.bridge = (16 * UNIT + 4e-15) / 15
+    array.bottom_parasitic = {g: 0.03 * UNITS[g] * UNIT + 1.7e-15 for g in GROUPS}
+    return array
+
+
+def test_array_from_runs_recovers_a_known_array():
+    array = known_array()
+    found = spice.array_from_runs(synthetic_runs(array))
+    assert found.unit_mean() == pytest.approx(UNIT, rel=1e-9)
+    assert found.bridge == pytest.approx(array.bridge, rel=1e-9)
+    assert found.top_parasitic == pytest.approx(array.top_parasitic, rel=1e-6)
+    assert found.lnode_parasitic == pytest.approx(array.lnode_parasitic, rel=1e-6)
+    for g in GROUPS:
+        assert found.bottom_parasitic[g] == pytest.approx(array.bottom_parasitic[g], rel=1e-6)
+
+
+def test_array_from_runs_refuses_a_negative_parasitic():
+    array = known_array()
+    results = synthetic_runs(array)
+    for g in MSB_SIDE:
+        results[(True, True, g)]["bottom_c"] = results[(True, True, g)]["top_c"] * 0.9
+    with pytest.raises(MeasurementError):
+        spice.array_from_runs(results)
+
+
+def test_array_from_runs_refuses_a_missing_run():
+    results = synthetic_runs(known_array())
+    del results[(False, False, "s4")]
+    with pytest.raises(KeyError):
+        spice.array_from_runs(results)
+
+
+class FakeSpice:
+    def __init__(self, lines):
+        self.lines = lines
+
+    def command(self, text):
+        return list(self.lines)
+
+
+def test_read_values_takes_the_printed_numbers():
+    fake = FakeSpice(["step_top = 1.5e-02", "bottom_c = 2.0e-14"])
+    assert spice.read_values(fake, "print", ("step_top", "bottom_c")) == {
+        "step_top": 1.5e-2, "bottom_c": 2.0e-14}
+
+
+@pytest.mark.parametrize("lines", [
+    ["step_top = 1.5e-02"],
+    ["step_top = 1.5e-02", "bottom_c = nan"],
+    ["step_top = 1.5e-02", "bottom_c = 1.0e-14junk"],
+    ["step_top = 1.5e-02", "bottom_c = 2.0e-14", "Error: no such vector"],
+])
+def test_read_values_refuses_missing_or_garbled_output(lines):
+    with pytest.raises(MeasurementError):
+        spice.read_values(FakeSpice(lines), "print", ("step_top", "bottom_c"))
+
+
+def test_noise_listing_is_parsed():
+    frequency, density = spice.parse_spectrum((CASES / "noise_listing.txt").read_text())
+    assert len(frequency) == 12
+    assert density[0] == pytest.approx(6.0e-7)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "1e3 6e-7\n1e4 2e-7\n",
+    (CASES / "noise_listing.txt").read_text().replace("2.1e-08", "2.1e-0x"),
+    (CASES / "noise_listing.txt").read_text().replace("2.1e-08", "nan"),
+    (CASES / "noise_listing.txt").read_text().replace("2.1e-08", "2.1e-08 4"),
+])
+def test_noise_listing_refuses_missing_or_garbled_text(text):
+    with pytest.raises(MeasurementError):
+        spice.parse_spectrum(text)
+
+
+def test_missing_cells_are_named():
+    text = ".subckt altshift_cdac top\n.ends\n.SUBCKT altshift_comparator inp\n.ends\n"
+    assert spice.missing_cells(text) == ["altshift_bootstrap"]
+
+
+def test_noise_deck_holds_the_comparator_nodes():
+    netlist = (ROOT / "cells/altshift_comparator.spice").read_text()
+    deck = spice.noise_deck(Path("header.spice"), netlist)
+    assert "altshift_comparator_open" in deck
+    assert deck.count("noisy=0") == 4
+    assert ".options sparse" in deck
+    with pytest.raises(MeasurementError):
+        spice.noise_deck(Path("header.spice"), netlist.replace("int_p", "ip"))
+
+
+@pytest.mark.parametrize("saturation", [0.0, 25.0, -10.0])
+def test_trim_model_from_its_own_trips(saturation):
+    known = Comparator(-11e-3, (0.8e-3, 1.5e-3, 3.1e-3, 6.0e-3, 12.5e-3), saturation=saturation)
+    trips = {code: known.trip(code) for code in (0, 1, 2, 4, 8, 16, 31)}
+    found = Comparator.from_trips(trips)
+    assert found.saturation == pytest.approx(saturation, abs=1e-6)
+    for code in range(32):
+        assert found.trip(code) == pytest.approx(known.trip(code), abs=1e-9)
+
+
+def test_trim_model_refuses_a_falling_bit():
+    trips = {0: -10e-3, 1: -10.5e-3, 2: -8e-3, 4: -6e-3, 8: -2e-3, 16: 5e-3, 31: 14e-3}
+    with pytest.raises(ValueError):
+        Comparator.from_trips(trips)

@@ -1,0 +1,83 @@
+# Converter model
+
+altshift/model.py models the converter as a network of capacitors between named nodes (top, topl, lnode, one bottom plate per group, and vss). Each step of a frame drives some nodes, joins top and topl while shift is closed, and solves charge conservation on every floating group of nodes. A step returns the charge that each driven node took, so the VREF charge of a frame is the sum over the bottom plates that sit on vref after each step. A floating island with no capacitor to a driven node keeps its voltages, which is the case of the large bottom plates while the small side converts. Voltages are numpy arrays, so one call converts a whole record.
+
+The frame follows rtl/altshift_sequencer.sv step by step.
+
+| Step | Model |
+|---|---|
+| track | top and topl on vcm with shift closed, MSB bottoms on vin, LSB bottoms and lnode on vss |
+| sampling instant | kT/C noise is added to top (joined load with lnode held) and to lnode (its own load with top held) |
+| shift opens | top and topl split, every bottom plate unchanged |
+| bits 9, 8, 7 | S4, S2, S1 trials on the small side, SX and the LSB side on vss, large bottoms floating, small-side trip |
+| shift | B32, B16, B8 take D, the small and LSB sides take D + 64, top and topl joined |
+| joined search | eight decisions, moves of 64 to 1, test codes clamped to 0 and 1023, code = test - dout |
+| calibration | top reset once (one kT/C draw), trim search from the MSB, each bit kept when two of three decisions give dout = 1 |
+
+dout is 1 when top - vcm exceeds the trip point plus a Gaussian noise draw with the comparator's rms noise. The trip point of trim code c is trip(0) + S / (1 + k S), where S is the sum of the steps of the bits set in c. The saturation k is needed because the trim capacitance adds to the integration node, so the bit steps do not add. The small side uses the same trip plus the small-side shift, which holds the latch kick on the 220 fF side and the charge of the shift switch as it opens.
+
+## Parameters
+
+benches/model.py takes every parameter from its own ngspice runs of the corner's netlists (altshift_bootstrap, altshift_cdac, altshift_comparator).
+
+| Parameter | Source |
+|---|---|
+| unit Cu, bottom-plate parasitic of every group | AC run at 1 MHz of altshift_cdac with g_rst low, g_shift at VCM + VDD, top held on vcm through 1 mohm: the top current for each MSB group is its capacitance, the rest of the bottom current its parasitic |
+| bridge, lnode parasitic | the same run for the LSB groups, from the lnode step and the top current, with every LSB unit equal to the MSB unit |
+| top and topl parasitics | the top step of every group with top floating (1 Tohm), shift closed and open, with the comparator on top in reset |
+| mismatch per unit and bridge | the kit's sw_mm_cmim over the square root of the area Cu / sw_cap_mim_ca, read from the model parameters |
+| trip points | bisection on inn with top floating at mid-scale (transient, bootstrap, array and comparator) at codes 16, 0, 31, 1, 2, 4, 8 with the joined load, and at code 16 with shift opened after the reset, one period before the evaluation as in the frame |
+| integration time | eval rising through VDD/2 to the latch nodes' mean falling through 0.9 VDD, 1 mV input |
+| comparator noise | .noise of the comparator with clk low and en high, int_p, int_n, reg_p and reg_n held at vdd by noiseless 10 ohm resistors, input-referred density from 1 kHz to 1 THz integrated through sinc^2(f T) over the integration time T |
+
+The bench stops with a non-zero exit when the model's steps of top differ from the netlist's by more than 0.2 % for any group, when a capacitance comes out negative, or when any ngspice run, measure or parse fails. Transients are noiseless, so the comparator noise is an estimate from .noise and the bench says so.
+
+The mismatch run converts a coherent sine of 4096 points and 1021 cycles, 2 LSB inside each end of the range, in each of 200 draws (numpy default_rng, seed 1). Every unit of the small, large and LSB sides and the bridge has its own draw. Each draw runs its own noisy trim search and then converts with kT/C and comparator noise on every decision. sndr_p5_db is the eleventh lowest SNDR. dnl_max_lsb is the worst |DNL| of that draw from noise-free transition levels (a ramp at LSB/8, then bisection), with the end-point LSB.
+
+The VREF charge figure converts the centre of code 512 once on the nominal array with an ideal comparator, bit-shift against conventional MSB-first switching on the joined array with the same sampling.
+
+## Results
+
+Runs of `signoff sim` with the model bench at each corner (schematic netlists of altshift_bootstrap, altshift_cdac and altshift_comparator, ngspice-45). Every figure is from the model except the block parameters, which are from the schematic runs named above.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_p5_db | 59.93 | 60.52 | 59.01 |
+| sndr_median_db | 60.15 | 60.77 | 59.23 |
+| dnl_max_lsb | 0.218 | 0.280 | 0.265 |
+| residual offset mean (mV) | -0.32 | -0.36 | -0.44 |
+| residual offset sigma (mV) | 0.075 | 0.24 | 0.094 |
+| residual offset worst (mV) | 1.07 | 0.49 | 1.38 |
+| Cu (fF) | 19.84 | 23.48 | 16.61 |
+| unit sigma (%) | 0.149 | 0.145 | 0.154 |
+| bridge (fF) | 21.45 | 25.33 | 18.00 |
+| beta | 0.0339 | 0.0287 | 0.0405 |
+| top, topl, lnode parasitic (fF) | 38.0, 12.4, 4.1 | 37.7, 12.8, 4.1 | 39.1, 12.3, 4.1 |
+| sampled top (fF) | 1342 | 1579 | 1133 |
+| model against netlist steps (%) | 0.004 | 0.007 | 0.021 |
+| kT/C (uV rms) | 56 | 45 | 70 |
+| comparator noise, estimate (uV rms) | 213 | 166 | 282 |
+| integration time (ns) | 9.57 | 11.88 | 8.25 |
+| trim step, mean (mV) | 0.75 | 0.57 | 0.94 |
+| trip at code 16 (mV) | 0.44 | 0.63 | 0.48 |
+| small-side trip shift (mV) | -4.5 | -2.8 | -7.1 |
+| VREF charge, mid-scale (fC) | 893 | 1049 | 754 |
+| over conventional switching | 0.635 | 0.634 | 0.635 |
+| transients | 83 | 82 | 83 |
+| ngspice CPU (s) | 262 | 195 | 255 |
+
+The small-side shift is small_offset_mv minus pre_offset_mv. Nearly all of the CPU time goes into the trip bisections, and the model itself takes about 5 s. The estimated comparator noise is above the 0.25 mV budget at ff_hot, and it is the largest error term after quantisation at every corner (an ideal 10-bit quantiser gives 61.96 dB). The residual offset stays below 1.5 mV in all 200 trim searches at every corner.
+
+## Failures met
+
+| Case | Cause | Fix |
+|---|---|---|
+| LinAlgError (singular matrix) on the first small-side step | the large bottoms float with topl while shift is open, and without parasitics that island has no capacitor to a driven node | islands with no path to a driven node keep their voltages |
+| in the first tt run of the bench, the trip at code 31 was 1.7 mV below the sum of the single-bit steps | each trim bit's capacitance also slows the other bits' effect on the integration node | trip = trip(0) + S / (1 + k S), with k fitted to the trip at code 31 |
+| the 2-bit charge fixture differed from the model by up to 0.8 % | 50 ohm switches gave 3 ps current spikes that the integration of the source current did not resolve | 5 kohm switches, 0.02 ns step, gear integration and tight tolerances, after which the fixture agrees within 0.13 % |
+| the trip deck raised en on the rising clock edge | an en edge that leads the clock lets the latch start an evaluation that kicks the floating top | en rises 1 ns after the rising edge, as from the sequencer's flip-flop |
+| the bench found no deck when the run folder was given as a relative path | ngspice starts in the run folder and was passed a relative deck path | the run folder is resolved first |
+
+## Open items
+
+The comparator's random offset is not drawn, because the model runs at the nominal netlist. The trip points are those of the schematic without mismatch, so the residual offset spread comes from noise alone, and the offset bench covers the mismatch samples. The kick is taken as a fixed trip shift of the first decision after the reset. A kick that builds up over the three small-side decisions is not modelled. The .noise estimate starts at 1 kHz, so flicker noise below that acts as offset and is left out. The array parameters come from the schematic estimates in altshift_cdac until the array is extracted. The model has not yet been compared with the transistors on the eight test inputs (agree bench).
