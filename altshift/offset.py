@@ -17,6 +17,7 @@ RESET_RISE = 2e-9
 RESET_FALL = 0.5 * PERIOD
 SHIFT_FALL = 1.5 * PERIOD
 READ_MARGIN = 0.5e-9
+CLOCK_TO_OUTPUT = 1e-9
 GRID_STEP = 0.1e-9
 GRID_BEFORE = 0.75e-9
 GRID_AFTER = 4e-9
@@ -37,12 +38,16 @@ def trim_bits(code):
 
 
 def enable_rise(joined):
-    """en rises on a rising edge after the last control edge that precedes the comparisons."""
-    return PERIOD if joined else 2 * PERIOD
+    """en rises as from a flip-flop, just after a rising edge.
+
+    It must trail the clock: an en edge that led the rising clock let the latch start an
+    evaluation and kicked the floating top plate by 1.6 mV.
+    """
+    return (PERIOD if joined else 2 * PERIOD) + CLOCK_TO_OUTPUT
 
 
 def evaluations(votes, joined=True):
-    first = enable_rise(joined) + 0.5 * PERIOD
+    first = (PERIOD if joined else 2 * PERIOD) + 0.5 * PERIOD
     return [first + k * PERIOD for k in range(votes)]
 
 
@@ -343,21 +348,21 @@ class OffsetBench:
             return self.trip(code, low, high, wide_steps)
 
     def measure(self):
-        trip_centre = self.trip(TRIM_RESET, -32e-3, 32e-3, 11)
+        trip_centre = self.trip(TRIM_RESET, -32e-3, 32e-3, 10)
         pre = trip_centre
         trip_down = trip_up = None
         if pre < 0:
-            trip_up = self.trip(TRIM_MAX, trip_centre + 2e-3, trip_centre + 26e-3, 9)
+            trip_up = self.trip(TRIM_MAX, trip_centre + 2e-3, trip_centre + 26e-3, 8)
             step = (trip_up - trip_centre) / (TRIM_MAX - TRIM_RESET)
         else:
-            trip_down = self.trip(0, trip_centre - 26e-3, trip_centre - 2e-3, 9)
+            trip_down = self.trip(0, trip_centre - 26e-3, trip_centre - 2e-3, 8)
             step = (trip_centre - trip_down) / TRIM_RESET
 
         final, history = trim_search(lambda code: self.decisions(code, 0.0, VOTES))
         guess = trip_centre + (final - TRIM_RESET) * step
         trip_final = self.trip_near(final, guess, 3e-3, 7, -32e-3, 32e-3, 11)
 
-        trip_small = self.trip(TRIM_RESET, -48e-3, 48e-3, 11, joined=False)
+        trip_small = self.trip(TRIM_RESET, -48e-3, 48e-3, 9, joined=False)
 
         figures = {
             "pre_mv": pre * 1e3,

@@ -1,7 +1,7 @@
 * trim unit and binary banks
-* the unit is a mos varactor, because the smallest kit mim cap is some thirty times the 0.3 ff step
+* the unit is a mos varactor, because the smallest kit mim cap is over ten times its 0.75 ff swing
 .subckt altshift_comparator_trim1 gate sel vss
-xcap sel gate sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap sel gate sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 .subckt altshift_comparator_trim2 gate sel vss
@@ -37,9 +37,9 @@ xeval_n eval pre_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xeval_p eval pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair and tail
-xtail tail eval vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xin_p int_p inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin_n int_n inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail tail eval vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin_p int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin_n int_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * regeneration
 xreg_np reg_p reg_n int_p vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -48,6 +48,8 @@ xreg_pp reg_p reg_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.4
 xreg_pn reg_n reg_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * precharge
+* the tail is precharged too, so that every evaluation starts its kick from the same level
+xpre_t tail eval vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpre_ip int_p eval vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpre_in int_n eval vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpre_rp reg_p eval vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,17 +58,17 @@ xpre_rn reg_n eval vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * kick cancellation
 * the channel under these gates vanishes as eval rises and returns about the charge that the
 * pair's channel takes from the input, which a floating top plate would otherwise see as offset
-xkick_p eval inp eval vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xkick_n eval inn eval vss sky130_fd_pr__nfet_01v8 w=4.6 l=1 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xkick_p eval inp eval vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+xkick_n eval inn eval vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
 * cgd neutralisation
-* half-width devices with drain and source joined match the pair's 2.0 ff overlap in saturation
-xneu_p int_n inp int_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xneu_n int_p inn int_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* half-width devices with drain and source joined match the pair's 1.0 ff overlap in saturation
+xneu_p int_n inp int_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xneu_n int_p inn int_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * integration load
-xload_p vss int_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_n vss int_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_p vss int_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_n vss int_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * trim on int_p
 * each driver scales with its bank, so that the channel current of every unit sees the same bounce

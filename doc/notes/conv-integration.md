@@ -6,4 +6,4 @@ With ngspice's default trapezoidal integration, the conversion bench stopped at 
 
 ## Codes 17 to 21 LSB high
 
-An early run at tt read every code 17 to 21 LSB high. The saved top-plate voltage showed a 20 mV drop on the floating array while the latch evaluated, and the trim search ran to code 0 without reaching the offset. The input pair's channel charge, drawn when the tail turns on, lands on the floating top plate but hardly moves `inn`, which sits on the 10 pF `vcm` pin. The comparator now returns that charge with gated MOS capacitors on both inputs (see `doc/notes/comparator-*.md`), and the next run at tt converted the eight inputs within 1 LSB.
+An early run at tt read every code 17 to 21 LSB high. The saved top-plate voltage showed a 20 mV drop on the floating array while the latch evaluated, and the trim search ran to code 0 without reaching the offset. The input pair's channel charge, drawn when the tail turns on, lands on the floating top plate but hardly moves `inn`, which sits on the 10 pF `vcm` pin. The comparator now returns that charge with gated MOS capacitors on both inputs (see "Kick cancellation" in `doc/notes/comparator-design.md`), and the next run at tt converted the eight inputs within 1 LSB.

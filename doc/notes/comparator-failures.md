@@ -1,0 +1,35 @@
+# Comparator design failures
+
+Each entry is a failure met while the comparator and its benches were brought up, with its cause and the fix that is in the cell or bench now. The figures come from plain ngspice runs of development decks at tt unless a corner is named.
+
+## Offset that followed the previous decision
+
+The first cut drove a NAND SR latch straight from the regeneration nodes. With both inputs at vcm the trip point sat between 0.5 mV and 5 mV, and it moved with the state that the latch held. The cause is the NAND input capacitance, which depends on the other input and the output, so each regeneration node saw a load that depended on the last result. The regeneration nodes now drive two identical inverters, and those drive a NOR SR latch. Both inverters are in the same state at every decision, and the systematic offset of a symmetric deck fell below 0.05 mV.
+
+## Small step at the trim's major carry
+
+With one minimum inverter per trim bit, the step from code 15 to 16 was 0.64 mV at ff_hot while the other steps were 0.9 to 0.97 mV. The channel charge of the sixteen varactors of bit 4 flows through that bit's driver while the integration node falls, and its bounce lowers the bank's effective capacitance. Each driver now scales with its bank (0.42 um per unit), so every unit sees the same bounce, and the 15 to 16 step became 0.90 mV.
+
+## Input pair kick on the floating top plate
+
+With the top plate floating, the comparator's own kick appeared as offset: 11 mV on a floating 1.3 pF and 66 mV on a floating 220 fF (tt, strong tail). The pair's channel forms when the tail turns on and takes its charge from the input, and the integration nodes then pull the input down through Cgd and the neutralisation devices. The kick is now cancelled at its source by a device on each input (gate on the input, drain and source on eval), whose channel vanishes as eval rises and returns about the charge that the pair takes. The width was set on the real array, because the shift switch's resistance makes the comparator see mostly the small side during the decision, so a pure capacitor load gives a different balance.
+
+## Kick that depended on the idle time
+
+During precharge the tail node floated and drifted up through the pair's subthreshold current, so the kick, and with it the offset, depended on how long the comparator had been idle. The same comparator read 0.786 V or 0.414 V on its tail before an evaluation, depending on the clock history. A small PMOS now precharges the tail to vdd with the other nodes, and every evaluation starts from the same state.
+
+## Evaluation started by an early enable
+
+In the first offset bench en rose together with the rising clock edge and with a faster edge. For a moment both gate inputs were high, the latch began an evaluation, and the floating top plate moved by 1.6 mV before the first real comparison. The bench now raises en 1 ns after the rising edge, as a flip-flop output would. The sequencer must also change en after the rising edge, never before it.
+
+## Trip point that followed the time step
+
+On the real array the trip point at one mismatch sample read 7.94 mV with a 0.1 ns maximum step, 6.29 mV with 0.5 ns and 10.35 mV with 1 ns. The fast charge exchange between the pair, the kick cancellation and the small side is not resolved by the default truncation control. With reltol = 1e-4 and a step held at 0.1 ns through each evaluation (breakpoints from a grid source), trap and gear agree at 7.19 mV, and the rest of the run can take 1 ns steps. The offset bench runs in this way.
+
+## Noise estimate dominated by the current probes
+
+The first noise estimate held the integration nodes with ideal sources and integrated the input-referred density over the whole simulated band. Above a few GHz the density was dominated by the series resistance of the MOS load capacitors and of the trim drivers, whose current into an ideal source rises with frequency without bound. That current does not exist in the real circuit, where the node is free. The integral is now cut at the second null of the integration window's sinc response, 2 / T. At 200 MHz the input pair carries 99% of the density.
+
+## Noise above its budget at ff_hot
+
+With a strong tail (4 um) the pair ran at about 0.4 V overdrive, and the noise estimate was 0.31 mV at tt and 0.41 mV at ff_hot. For a given trim step the noise variance scales with the step over the trim unit's capacitance swing, so the unit was lengthened to 0.3 um (0.75 fF swing), the load capacitance raised, and the tail weakened (0.42 / 0.5 um) to lower the overdrive. The estimate fell to about 0.2 mV at tt and 0.28 mV at ff_hot. The price is a slower decision (15 ns at ss_cold for 0.12 mV) and more switched capacitance.
