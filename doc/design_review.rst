@@ -82,9 +82,9 @@ Second review
      - serious
      - Boost capacitors charge only while their switch is off. With rst and shift high during reset, the boosted gates reach only VDD at ss_cold and the trim runs on an unreset top plate.
      - rst, shift and ph stay low throughout reset and the synchroniser's two cycles, so every boost capacitor charges before calibration closes a switch.
-     - ``tests/rtl/tb_sequencer.sv`` fails if a boosted switch is closed during reset; ``benches/bootstrap.sp`` starts from discharged boost capacitors.
+     - ``tests/rtl/tb_sequencer.sv`` fails if a boosted switch is closed during reset; ``benches/bootstrap.sp`` starts from discharged boost capacitors; row ``startup_conversion`` (``benches/startup.sp``) ramps the supply from 0 V at ss_cold, calibrates and converts two inputs.
    * - S3
      - moderate
      - The trim reach leaves about 0.6 mV for systematic offset at ss_cold, while the kick on the floating top plate and the reset release add offset that an offset bench with a plain capacitor load cannot see.
-     - The offset bench loads the comparator with the real array and releases the real boosted reset, so ``trim_cover`` includes both.
+     - The pair's channel charge is returned at the comparator's inputs by gated MOS capacitors on both sides, so the kick no longer depends on the load. The offset bench loads the comparator with the real array and shift switch and releases the real boosted reset, so ``trim_cover`` includes both, and the row holds the reach to mean plus and minus 3 sigma.
      - Rows ``offset_trimmed`` and ``trim_cover`` at every corner.

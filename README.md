@@ -17,14 +17,26 @@ The converter uses bit-shift switching. The three MSBs are resolved on a small s
 
 ## Results
 
-Every figure below is from the schematic (the capacitor array is not drawn yet) and names the run that made it. The specification's limits are in `signoff/altshift.limits.toml`.
+Every figure below comes from the schematic (the capacitor array is not drawn yet) or, where marked, from the model with parameters from schematic block simulations. Each row names its bench, and each figure was made by `signoff sim signoff/altshift.toml BENCH --corner CORNER`, with `--samples 20` for the offset rows. The specification's limits are in `signoff/altshift.limits.toml`.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Source |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| worst code error on eight inputs (LSB) | 2 at tt, 3 at corners | see below | | | schematic, `conv` |
-| cal_done after reset release (cycles) | 40 | | | | schematic, `conv` |
-| power at 1 MS/s, 1.8 V (uW) | 25 | | | | schematic, `conv` |
-| trim step (mV) | 1.5 | | | | schematic, `trim` |
+| worst code error on the eight inputs (LSB) | 2 at tt, 3 at every corner | 0 | 1 | 0 | `conv` |
+| cal_done after reset release (cycles) | 40 | 19 | 19 | 19 | `conv` |
+| power at 1 MS/s (uW) | 25 at tt and 1.8 V | 12.98 | 10.15 | 32.52 | `conv` |
+| code error after a supply ramp from discharged boost capacitors (LSB) | 3 | | 1 | | `startup` |
+| trim step, largest (mV) | 1.5 | 0.83 | 0.63 | 1.02 | `trim` |
+| trim reach up and down from code 16 (mV) | | 10.6, 12.5 | 8.2, 9.5 | 13.3, 15.5 | `trim` |
+| comparator noise, estimate from .noise (uV rms) | | 212 | 166 | 280 | `trim` |
+| pre-trim offset, sigma of 20 samples (mV) | 8 | 2.97 | 2.66 | 3.51 | `offset` |
+| offset after the start-up trim, worst of 20 samples (mV) | 1.5 | 0.77 | 0.54 | 1.14 | `offset` |
+| pre-trim offset over the reach, mean +/- 3 sigma | +/-1 | 0.76 | 0.94 | 0.72 | `offset` |
+| SNDR of the 5th-percentile mismatch draw (dB), model | 55 | 59.93 | 60.52 | 59.01 | `model` |
+| worst DNL of that draw (LSB), model | 0.5 (stretch) | 0.22 | 0.28 | 0.26 | `model` |
+
+The power row is a limit at the typical corner only; the figures at the other two corners are printed for reference. The comparator noise is an estimate, because ngspice's devices are silent in a transient. A frozen copy of the comparator in mid-integration is run through `.noise` and its input-referred density is weighted by the integration window. At ff_hot it is above the comparator's noise budget of 250 uV, and the trim step there is above its 1.0 mV budget. Both are listed in `signoff/pending`; the model carries the estimated noise and the measured steps into its figures.
+
+The sequencer's logic bench, its Icarus reset test and its OpenROAD flow (worst setup and hold slack at the slow and fast corners with a 5 % derate, and zero routing violations) are judged by `signoff run`. Items that are not met yet, or not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Use
 
