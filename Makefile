@@ -3,7 +3,7 @@ RTL := rtl/altshift_sequencer.sv rtl/altshift_cosim.sv
 COSIM := $(BUILD)/cosim/altshift_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim convert rtl-test test clean
+.PHONY: all cosim convert rtl-test test plots clean
 
 all: convert
 
@@ -28,6 +28,15 @@ rtl-test:
 test: $(COSIM)
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/altshift.toml
+
+# datasheet curves: the trim and offset benches at every corner, then doc/plots.py
+CORNERS := tt ss_cold ff_hot
+plots:
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/altshift.toml trim --corner $$corner --out $(BUILD)/run_trim_$$corner -j 1 || exit 1; \
+	  signoff sim signoff/altshift.toml offset --corner $$corner --samples 20 --out $(BUILD)/run_offset_$$corner -j 4 || exit 1; \
+	done
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf $(BUILD)

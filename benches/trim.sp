@@ -113,6 +113,14 @@ while code < 32
   let code = code + 1
 end
 
+* trip of every code, for the datasheet's trim curve
+let code = 0
+while code < 32
+  let value = trip[code]
+  echo "$&code $&value" >> trim_trips.txt
+  let code = code + 1
+end
+
 * integration time at code 16, from eval rising to a regeneration node leaving vdd
 alter @vt0[pulse] = [ 0 0 1n 0.2n 0.2n 1 2 ]
 alter @vt1[pulse] = [ 0 0 1n 0.2n 0.2n 1 2 ]
