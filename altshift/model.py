@@ -1,7 +1,7 @@
 """Behavioural model of the altshift converter built on charge conservation."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -192,6 +192,12 @@ class Array:
     @classmethod
     def ideal(cls, unit):
         return cls({g: np.full(UNITS[g], unit) for g in GROUPS}, 16 * unit / 15)
+
+    def equal_units(self):
+        """The same array with every unit at the mean, for figures that compare switching schemes."""
+        unit = self.unit_mean()
+        units = {g: np.full(UNITS[g], unit) for g in GROUPS}
+        return replace(self, units=units)
 
     def capacitance(self, group):
         return float(np.sum(self.units[group]))

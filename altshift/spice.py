@@ -1,12 +1,17 @@
 """Block simulations that give the model its parameters at one corner."""
 
 import math
+import os
+import pathlib
 import re
+import sys
+from dataclasses import dataclass
 
 import numpy as np
 
 from altshift.model import GROUPS, LARGE, LSB_SIDE, MSB_SIDE, SMALL, UNITS, Array, Comparator, weights
-from altshift.offset import MeasurementError, bisect_trip, check_errors, logic_level, parse_value, trim_bits
+from altshift.offset import (MeasurementError, Ngspice, bisect_trip, check_errors, logic_level,
+                             parse_value, trim_bits)
 
 MODEL_CELLS = ("altshift_bootstrap", "altshift_cdac", "altshift_comparator")
 
@@ -31,6 +36,8 @@ TRIP_SPAN = 40e-3
 SMALL_SPAN = 60e-3
 TRIP_MARGIN = 0.5e-3
 TRIP_RESOLUTION = 20e-6
+
+WEIGHT_TOLERANCE = 2e-3
 
 
 def missing_cells(netlist_text, cells=MODEL_CELLS):
@@ -133,9 +140,6 @@ def array_from_runs(results):
     # MSB side: coupling to the held top and the rest of the bottom current
     coupling = {g: run(True, True, g)["top_c"] for g in MSB_SIDE}
     unit = sum(coupling.values()) / sum(UNITS[g] for g in MSB_SIDE)
-    spread = max(abs(coupling[g] / UNITS[g] / unit - 1) for g in MSB_SIDE)
-    if spread > 1e-3:
-        raise MeasurementError(f"units of the MSB side differ by {spread:.2%}")
     bottom_parasitic = {g: run(True, True, g)["bottom_c"] - coupling[g] for g in MSB_SIDE}
 
     # LSB side: every unit is the same instance as the MSB side's
@@ -166,7 +170,9 @@ def array_from_runs(results):
         if not value > 0:
             raise MeasurementError(f"bottom parasitic of {g} {value:.4g} F is not positive")
 
-    array = Array({g: np.full(UNITS[g], unit) for g in GROUPS}, bridge, top_parasitic,
+    # each msb group keeps its own measured capacitance, so a miswired unit shows in the weights
+    units = {g: np.full(UNITS[g], coupling[g] / UNITS[g] if g in MSB_SIDE else unit) for g in GROUPS}
+    array = Array(units, bridge, top_parasitic,
                   topl_parasitic, lnode_parasitic, bottom_parasitic)
     return array
 
@@ -402,3 +408,98 @@ def integrated_noise(frequency, density, integration):
     response = np.sinc(frequency * integration) ** 2
     variance = np.trapezoid(density ** 2 * response, frequency)
     return math.sqrt(variance)
+
+
+# every parameter of the model at one corner
+
+@dataclass
+class BlockParameters:
+    array: Array
+    weight_error: float
+    sigma_unit: float
+    sigma_bridge: float
+    comparator: Comparator
+    trips: dict
+    small_trip: float
+    integration: float
+    transients: int
+
+
+def run_deck(workdir, name, text, measure):
+    path = workdir / f"{name}.sp"
+    path.write_text(text)
+    spice = Ngspice(path, workdir, workdir / f"{name}.log")
+    try:
+        return measure(spice)
+    finally:
+        spice.close()
+
+
+def block_parameters(workdir, header, netlist, supply, common):
+    """The model's array, mismatch, trip points and comparator noise from the corner's netlists."""
+    netlist_text = netlist.read_text()
+    missing = missing_cells(netlist_text)
+    if missing:
+        raise MeasurementError("the bench's netlist lacks " + ", ".join(missing))
+
+    # array weights and parasitics
+    results, constants = run_deck(workdir, "array", array_deck(header, netlist),
+                                  lambda spice: array_runs(spice, supply, common))
+    array = array_from_runs(results)
+    mismatch = weight_error(array, results)
+    if mismatch > WEIGHT_TOLERANCE:
+        raise MeasurementError(f"the model's array is {mismatch:.2%} off the netlist's steps")
+    unit_area = array.unit_mean() / constants["mim_area"]
+    sigma_unit = constants["mim_mismatch"] / math.sqrt(unit_area)
+    sigma_bridge = constants["mim_mismatch"] / math.sqrt(array.bridge / constants["mim_area"])
+
+    # comparator trip points and integration time
+    def trips(spice):
+        bench = TripBench(spice, supply, common)
+        measured = bench.measure()
+        return measured, bench.integration_time(), bench.runs
+
+    (comparator, trip, small), integration, transients = run_deck(
+        workdir, "trip", trip_deck(header, netlist), trips)
+
+    # comparator noise
+    frequency, density = run_deck(workdir, "noise", noise_deck(header, netlist_text),
+                                  lambda spice: noise_density(spice, workdir))
+    comparator.noise = integrated_noise(frequency, density, integration)
+
+    return BlockParameters(array, mismatch, sigma_unit, sigma_bridge, comparator, trip, small,
+                           integration, transients)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run_bench(name, main):
+    """Runs a command bench; any failed run, parse or solve exits non-zero with its reason."""
+    try:
+        main()
+    except (MeasurementError, KeyError, OSError, ValueError, np.linalg.LinAlgError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+@dataclass
+class Corner:
+    workdir: pathlib.Path
+    header: pathlib.Path
+    netlist: pathlib.Path
+    supply: float
+    celsius: float
+    vref: float
+    common: float
+
+
+def corner_from_environment(environment=os.environ):
+    def path(name):
+        return pathlib.Path(environment[name]).resolve()
+
+    return Corner(path("SIGNOFF_DIR"), path("SIGNOFF_HEADER"), path("SIGNOFF_NETLIST"),
+                  float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]),
+                  float(environment["SIGNOFF_VREF"]), float(environment["SIGNOFF_VCM"]))

@@ -236,6 +236,8 @@ let stress = (stress + pair + abs(stress - pair))/2
 let pair = abs(v(g_shift) - v(top))
 let stress = (stress + pair + abs(stress - pair))/2
 meas tran oxide_max_v max stress from=10n to=5000n
+meas tran supply_v avg v(vdd) from=10n to=5000n
+let oxide_margin_mv = 1000*(supply_v - oxide_max_v)
 
 * boosted levels in a steady frame, and on the first closing
 let smp_boost = v(xdut.smp_gate) - v(vin)
@@ -275,6 +277,6 @@ let pboost = -v(vdd)*i(vboost)
 meas tran eframe integ pboost from=2500n to=3500n
 let boost_uw = eframe*1e6*1e6
 
-print track_err_mv track_settle_ns track_tau_ns vgs_max_v oxide_max_v boost_v g_rst_v g_shift_v first_close_v first_short_mv droop_mv boost_uw
+print track_err_mv track_settle_ns track_tau_ns vgs_max_v oxide_max_v oxide_margin_mv boost_v g_rst_v g_shift_v first_close_v first_short_mv droop_mv boost_uw
 .endc
 .end

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import math
-import os
 import pathlib
 import resource
 import sys
@@ -12,9 +10,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from altshift.model import (CODES, Comparator, Converter, dnl, kt_c_noise, rank_lowest, sine_input,
                             sndr_db, transition_levels, worst_magnitude)
-from altshift.offset import MeasurementError, Ngspice
-from altshift.spice import (TripBench, array_deck, array_from_runs, array_runs, integrated_noise,
-                            missing_cells, noise_deck, noise_density, trip_deck, weight_error)
+from altshift.offset import MeasurementError
+from altshift.spice import block_parameters, corner_from_environment, print_figures, run_bench
 
 SEED = 1
 DRAWS = 200
@@ -22,60 +19,20 @@ RANK = 10
 POINTS = 4096
 CYCLES = 1021
 HEADROOM_LSB = 2
-WEIGHT_TOLERANCE = 2e-3
 MID_SCALE_CODE = 512
 
 
-def run_deck(workdir, name, text, measure):
-    path = workdir / f"{name}.sp"
-    path.write_text(text)
-    spice = Ngspice(path, workdir, workdir / f"{name}.log")
-    try:
-        return measure(spice)
-    finally:
-        spice.close()
-
-
 def main():
-    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    supply = float(os.environ["SIGNOFF_VDD"])
-    celsius = float(os.environ["SIGNOFF_TEMP"])
-    vref = float(os.environ["SIGNOFF_VREF"])
-    common = float(os.environ["SIGNOFF_VCM"])
+    corner = corner_from_environment()
+    workdir, header, netlist = corner.workdir, corner.header, corner.netlist
+    supply, celsius, vref, common = corner.supply, corner.celsius, corner.vref, corner.common
     start = time.process_time()
 
-    netlist_text = netlist.read_text()
-    missing = missing_cells(netlist_text)
-    if missing:
-        raise MeasurementError("the bench's netlist lacks " + ", ".join(missing))
-
-    # array weights and parasitics
-    results, constants = run_deck(workdir, "array", array_deck(header, netlist),
-                                  lambda spice: array_runs(spice, supply, common))
-    array = array_from_runs(results)
-    mismatch = weight_error(array, results)
-    if mismatch > WEIGHT_TOLERANCE:
-        raise MeasurementError(f"the model's array is {mismatch:.2%} off the netlist's steps")
-    unit = array.unit_mean()
-    unit_area = unit / constants["mim_area"]
-    sigma_unit = constants["mim_mismatch"] / math.sqrt(unit_area)
-    sigma_bridge = constants["mim_mismatch"] / math.sqrt(array.bridge / constants["mim_area"])
-
-    # comparator trip points and integration time
-    def trips(spice):
-        bench = TripBench(spice, supply, common)
-        measured = bench.measure()
-        return measured, bench.integration_time(), bench.runs
-
-    (comparator, trip, small), integration, transients = run_deck(
-        workdir, "trip", trip_deck(header, netlist), trips)
-
-    # comparator noise
-    frequency, density = run_deck(workdir, "noise", noise_deck(header, netlist_text),
-                                  lambda spice: noise_density(spice, workdir))
-    comparator.noise = integrated_noise(frequency, density, integration)
+    parameters = block_parameters(workdir, header, netlist, supply, common)
+    array = parameters.array
+    comparator = parameters.comparator
+    trip = parameters.trips
+    sigma_unit = parameters.sigma_unit
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     simulation_cpu = children.ru_utime + children.ru_stime
 
@@ -85,7 +42,7 @@ def main():
     rng = np.random.default_rng(SEED)
     sndr, trims, drawn = [], [], []
     for _ in range(DRAWS):
-        sample = array.drawn(rng, sigma_unit, sigma_bridge)
+        sample = array.drawn(rng, sigma_unit, parameters.sigma_bridge)
         converter = Converter(sample, comparator, vref, common, celsius)
         trim = converter.calibrate(rng)
         codes, _ = converter.convert(vin, trim, rng)
@@ -103,7 +60,7 @@ def main():
     residual = np.array([comparator.trip(code) for code in trims])
 
     # vref charge of a mid-scale conversion, ideal comparator
-    nominal = Converter(array, Comparator(0.0, (0.0,) * 5), vref, common, celsius)
+    nominal = Converter(array.equal_units(), Comparator(0.0, (0.0,) * 5), vref, common, celsius)
     mid = np.array([(MID_SCALE_CODE + 0.5) * lsb])
     code_shift, charge_shift = nominal.convert(mid, 16)
     code_conventional, charge_conventional = nominal.convert_conventional(mid)
@@ -111,7 +68,7 @@ def main():
         raise MeasurementError("the nominal model misconverts mid-scale")
 
     figures = {
-        "unit_ff": unit * 1e15,
+        "unit_ff": array.unit_mean() * 1e15,
         "unit_sigma_pct": sigma_unit * 100,
         "bridge_ff": array.bridge * 1e15,
         "beta": array.beta(),
@@ -119,13 +76,13 @@ def main():
         "topl_parasitic_ff": array.topl_parasitic * 1e15,
         "lnode_parasitic_ff": array.lnode_parasitic * 1e15,
         "sampled_top_ff": array.top_load() * 1e15,
-        "weight_error_pct": mismatch * 100,
+        "weight_error_pct": parameters.weight_error * 100,
         "ktc_noise_uv": kt_c_noise(array.top_load(), celsius) * 1e6,
         "comparator_noise_uv": comparator.noise * 1e6,
-        "integration_ps": integration * 1e12,
+        "integration_ps": parameters.integration * 1e12,
         "trim_step_mv": comparator.step() * 1e3,
         "pre_offset_mv": trip[16] * 1e3,
-        "small_offset_mv": small * 1e3,
+        "small_offset_mv": parameters.small_trip * 1e3,
         "trip0_mv": trip[0] * 1e3,
         "trip31_mv": trip[31] * 1e3,
         "trim_saturation_per_v": comparator.saturation,
@@ -138,19 +95,14 @@ def main():
         "vref_charge_mid_fc": float(charge_shift[0]) * 1e15,
         "vref_charge_conventional_fc": float(charge_conventional[0]) * 1e15,
         "vref_charge_ratio_model": float(charge_shift[0] / charge_conventional[0]),
-        "transients": transients,
+        "transients": parameters.transients,
         "ngspice_cpu_s": simulation_cpu,
         "python_cpu_s": time.process_time() - start,
     }
     print("figures from the model, parameters from schematic block simulations at this corner;"
           " comparator_noise_uv is an estimate from .noise over integration_ps")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError, OSError, ValueError, np.linalg.LinAlgError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("model", main)

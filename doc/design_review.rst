@@ -49,17 +49,17 @@ First review
      - moderate
      - A 1.3 mV step with 0.35 mV of noise turns an early trim decision 14 % of the time and leaves 1.55 mV.
      - Step at most 1.0 mV and comparator noise at most 0.25 mV.
-     - Row ``trim_step``; the model's residual-offset figure (model not built yet).
+     - Row ``trim_step``; the model bench's residual_offset_max_mv, which runs the noisy trim search in every draw. At ff_hot the step (1.02 mV) and the noise estimate (280 uV) are just above these budgets and are listed in ``signoff/pending``.
    * - R8
      - moderate
      - The 8 Cu small array sets the MSB thresholds with 0.27 LSB of sigma.
      - Taken out by the redundancy; the model draws the two sub-arrays separately.
-     - Row ``model_dnl`` (model not built yet).
+     - Row ``model_dnl``.
    * - R9
      - moderate
      - kT/C was 50 uV and missing from the SNDR sum. For 1.27 pF at 125 C it is 66 uV.
      - Corrected and added to the sum.
-     - Model unit test with a known kT/C value (model not built yet).
+     - ``tests/test_model.py`` checks kT/C of 1.27 pF at 125 C (65.8 uV); the model adds it at every sampling instant.
 
 Second review
 -------------

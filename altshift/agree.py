@@ -1,0 +1,216 @@
+"""Whole-converter transient of the conversion bench and the readings that compare it with the model."""
+
+import math
+
+import numpy as np
+
+from altshift.model import CODES, TRIM_BITS
+from altshift.offset import MeasurementError, check_errors, logic_level
+
+CENTRES = (3, 131, 250, 509, 515, 700, 893, 1020)
+
+PERIOD = 62.5e-9
+FIRST_MOVE = 1781.25e-9
+MOVE_SPACING = 1e-6
+MOVE_TIME = 1e-9
+TIME_STEP = 0.1e-9
+STOP_TIME = 9.5e-6
+
+# frames are cut a quarter period ahead of their first rising edge, while the clock is low and
+# the latch has settled, so that neither end splits the charge of a switching edge
+FRAME_LEAD = PERIOD / 4
+
+AGREE_CELLS = ("altshift_bootstrap", "altshift_cdac", "altshift_comparator", "altshift_driver")
+
+CODE_NODES = tuple(f"v(code{bit})" for bit in range(10))
+TRIM_NODES = tuple(f"v(xadc.t{bit})" for bit in range(TRIM_BITS))
+DONE_NODE = "v(done)"
+REFERENCE_CURRENT = "i(vreference)"
+VECTORS = (DONE_NODE,) + CODE_NODES + TRIM_NODES + (REFERENCE_CURRENT,)
+
+
+def input_levels(vref):
+    """Centre of each test code, rounded to the microvolt as the conversion bench writes it."""
+    return [round((centre + 0.5) * vref / CODES, 6) for centre in CENTRES]
+
+
+def input_wave(levels):
+    """PWL that holds each level until just after its sampling instant, then moves in 1 ns."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        moved = FIRST_MOVE + (index - 1) * MOVE_SPACING
+        points += [(moved, levels[index - 1]), (moved + MOVE_TIME, levels[index])]
+    return "pwl(" + " ".join(f"{t * 1e9:.2f}n {v:.6f}" for t, v in points) + ")"
+
+
+def deck(header, netlist, root, levels):
+    cosim = root / "build/cosim/altshift_cosim.so"
+    lines = [
+        "* altshift whole converter for the model comparison",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root / 'cells/altshift_core.spice'}",
+        f".include {root / 'cells/altshift.spice'}",
+        "* the trapezoidal method stops with a too small timestep at ss_cold and ff_hot",
+        ".options method=gear",
+        f'.model altshift_sequencer_model d_cosim simulation="{cosim}"',
+        "",
+        "* supplies and references, 50 ohm and 10 pF at each pin",
+        "vsupply vdd 0 {vdd}",
+        "vreference vref_source 0 {vref}",
+        "rref vref_source vref 50",
+        "cref vref 0 10p",
+        "vcommon vcm_source 0 {vcm}",
+        "rcm vcm_source vcm 50",
+        "ccm vcm 0 10p",
+        "",
+        "* 16 MHz clock and reset through 100 ohm with 0.5 ns edges",
+        "vclock clk_source 0 pulse(0 {vdd} 31.25n 0.5n 0.5n 30.75n 62.5n)",
+        "rclock clk_source clk 100",
+        "vreset rst_source 0 pwl(0 {vdd} 5n {vdd} 5.5n 0 200n 0 200.5n {vdd})",
+        "rreset rst_source rst_n 100",
+        "",
+        "* input through 1 kohm, centres of codes " + " ".join(str(c) for c in CENTRES),
+        f"vinput vin_source 0 {input_wave(levels)}",
+        "rinput vin_source vin 1k",
+        "",
+        "xadc vdd 0 vref vcm vin clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9",
+        "+ done cal_done altshift",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def transient(spice, listing):
+    """Run the transient and write the saved vectors to listing, one time column."""
+    if listing.exists():
+        listing.unlink()
+    check_errors(spice.command("save " + " ".join(VECTORS)))
+    check_errors(spice.command(f"tran {TIME_STEP:g} {STOP_TIME:g}"))
+    check_errors(spice.command(f"set wr_singlescale\nset wr_vecnames\nwrdata {listing.name} "
+                               + " ".join(VECTORS)))
+    if not listing.exists():
+        raise MeasurementError("ngspice wrote no listing of the transient")
+
+
+def parse_listing(text, names=VECTORS, stop=STOP_TIME):
+    """Columns of an ngspice wrdata listing with one time column and a header of names."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError("the transient listing is empty")
+    expected = ["time"] + [name.lower() for name in names]
+    found = [name.lower() for name in lines[0].split()]
+    if found != expected:
+        raise MeasurementError(f"the listing holds {' '.join(found)}, not {' '.join(expected)}")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != len(expected):
+            raise MeasurementError(f"garbled listing row: {line.strip()}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasurementError(f"garbled listing row: {line.strip()}") from error
+        if not all(math.isfinite(value) for value in row):
+            raise MeasurementError(f"listing row holds a bad value: {line.strip()}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasurementError("the listing holds too few points")
+    table = np.array(rows).T
+    time = table[0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time runs backwards in the listing")
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasurementError(f"the transient stopped at {time[-1]:.4g} s")
+    columns = {name: table[k + 1] for k, name in enumerate(names)}
+    columns["time"] = time
+    return columns
+
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in the given direction, interpolated between points."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    start, end = values[index], values[index + 1]
+    return time[index] + (level - start) * (time[index + 1] - time[index]) / (end - start)
+
+
+def read_word(time, bits, at, supply):
+    """Value of the bit nodes (LSB first) at time at, refusing a level between the rails."""
+    word = 0
+    for position, values in enumerate(bits):
+        if logic_level(float(np.interp(at, time, values)), supply):
+            word |= 1 << position
+    return word
+
+
+def read_codes(columns, supply, count=len(CENTRES)):
+    """Code at each falling edge of done, as the conversion bench reads it."""
+    time = columns["time"]
+    falls = crossings(time, columns[DONE_NODE], supply / 2, rising=False)
+    if len(falls) != count:
+        raise MeasurementError(f"done fell {len(falls)} times, not {count}")
+    bits = [columns[name] for name in CODE_NODES]
+    return [read_word(time, bits, at, supply) for at in falls]
+
+
+def read_trim(columns, supply):
+    """Trim code that the start-up search left, read at the first falling edge of done."""
+    time = columns["time"]
+    falls = crossings(time, columns[DONE_NODE], supply / 2, rising=False)
+    if not len(falls):
+        raise MeasurementError("done never fell")
+    return read_word(time, [columns[name] for name in TRIM_NODES], falls[0], supply)
+
+
+def frame_window(rises, frame, lead=FRAME_LEAD):
+    """Start and end of the frame that converts input number frame (from 0).
+
+    done rises at the first edge of every frame after the first, so frame 0 has no start.
+    """
+    if frame < 1:
+        raise MeasurementError("the first frame has no done edge at its start")
+    if len(rises) < frame + 1:
+        raise MeasurementError(f"done rose {len(rises)} times, frame {frame} needs {frame + 1}")
+    return rises[frame - 1] - lead, rises[frame] - lead
+
+
+def frame_charge(time, current, start, stop):
+    """Charge that a source delivers between start and stop from its branch current.
+
+    ngspice's branch current flows into the positive terminal, so a delivering source reads negative.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is outside the transient")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside],
+                             [np.interp(stop, time, current)]))
+    return -float(np.trapezoid(values, points))
+
+
+def worst_difference(first, second):
+    """Largest |first - second| and the index where it occurs."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or first.size == 0:
+        raise MeasurementError("the code lists differ in length or are empty")
+    difference = np.abs(first - second)
+    index = int(np.argmax(difference))
+    return float(difference[index]), index
+
+
+def nearest(values, target):
+    """Index of the value nearest target, the first one on a tie."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasurementError("no values")
+    return int(np.argmin(np.abs(values - target)))

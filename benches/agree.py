@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+import pathlib
+import resource
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from altshift.agree import (AGREE_CELLS, CENTRES, REFERENCE_CURRENT, DONE_NODE, crossings, deck,
+                            frame_charge, frame_window, input_levels, nearest, parse_listing,
+                            read_codes, read_trim, transient, worst_difference)
+from altshift.model import Converter
+from altshift.offset import MeasurementError, Ngspice
+from altshift.spice import (block_parameters, corner_from_environment, missing_cells, print_figures,
+                            run_bench)
+
+# the two inputs beside mid-scale, 509 and 515
+MID_FRAMES = (3, 4)
+
+
+def main():
+    corner = corner_from_environment()
+    workdir, header, netlist = corner.workdir, corner.header, corner.netlist
+    supply, celsius, vref, common = corner.supply, corner.celsius, corner.vref, corner.common
+    start = time.process_time()
+
+    missing = missing_cells(netlist.read_text(), AGREE_CELLS)
+    if missing:
+        raise MeasurementError("the bench's netlist lacks " + ", ".join(missing))
+    if not (ROOT / "build/cosim/altshift_cosim.so").exists():
+        raise MeasurementError("the sequencer library is missing, run make cosim")
+
+    parameters = block_parameters(workdir, header, netlist, supply, common)
+
+    # whole converter on transistors
+    levels = input_levels(vref)
+    deck_path = workdir / "conv.sp"
+    deck_path.write_text(deck(header, netlist, ROOT, levels))
+    listing = workdir / "conv.txt"
+    spice = Ngspice(deck_path, workdir, workdir / "conv.log")
+    try:
+        transient(spice, listing)
+    finally:
+        spice.close()
+    columns = parse_listing(listing.read_text())
+    transistor_codes = read_codes(columns, supply)
+    transistor_trim = read_trim(columns, supply)
+    frame = nearest(levels, vref / 2)
+    if frame not in MID_FRAMES:
+        raise MeasurementError(f"input {CENTRES[frame]} is not beside mid-scale")
+    rises = crossings(columns["time"], columns[DONE_NODE], supply / 2, rising=True)
+    windows = {k: frame_window(rises, k) for k in MID_FRAMES}
+    transistor_charges = {k: frame_charge(columns["time"], columns[REFERENCE_CURRENT], *windows[k])
+                          for k in MID_FRAMES}
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # model on the nominal array, noise off
+    converter = Converter(parameters.array, parameters.comparator, vref, common, celsius)
+    model_trim = converter.calibrate()
+    model_codes, model_charges = converter.convert(np.array(levels), model_trim)
+    _, conventional_charges = converter.convert_conventional(np.array(levels))
+    difference, worst = worst_difference(model_codes, transistor_codes)
+
+    print("model figures (code_model_*, trim_model, vref_charge_model_*, vref_charge_conventional_*)"
+          " come from the Python model with parameters from schematic block simulations at this corner;"
+          " transistor figures (code_transistor_*, trim_transistor, vref_charge_transistor_*) come from"
+          " one transient of the whole converter on the schematic netlists")
+    for k in MID_FRAMES:
+        print(f"frame of input {CENTRES[k]} ({levels[k]:.6f} V):"
+              f" {windows[k][0] * 1e9:.2f} to {windows[k][1] * 1e9:.2f} ns")
+    print(f"vref_charge_ratio is taken on input {CENTRES[frame]}, the one nearest VREF/2;"
+          f" worst code difference at input {CENTRES[worst]}")
+    figures = {}
+    for centre, model_code, transistor_code in zip(CENTRES, model_codes, transistor_codes):
+        figures[f"code_model_{centre}"] = int(model_code)
+        figures[f"code_transistor_{centre}"] = transistor_code
+    figures.update({
+        "code_diff_lsb": difference,
+        "trim_model": model_trim,
+        "trim_transistor": transistor_trim,
+    })
+    for k in MID_FRAMES:
+        figures[f"vref_charge_transistor_{CENTRES[k]}_fc"] = transistor_charges[k] * 1e15
+        figures[f"vref_charge_model_{CENTRES[k]}_fc"] = float(model_charges[k]) * 1e15
+        figures[f"vref_charge_conventional_{CENTRES[k]}_fc"] = float(conventional_charges[k]) * 1e15
+    figures.update({
+        "vref_charge_ratio": transistor_charges[frame] / float(conventional_charges[frame]),
+        "ngspice_cpu_s": children.ru_utime + children.ru_stime,
+        "python_cpu_s": time.process_time() - start,
+    })
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    run_bench("agree", main)

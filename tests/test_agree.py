@@ -1,0 +1,181 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from altshift import agree
+from altshift.offset import MeasurementError
+
+SUPPLY = 1.8
+NAMES = ("v(done)", "v(code0)", "i(vreference)")
+
+
+def listing(rows, names=NAMES):
+    header = " ".join(("time",) + tuple(names))
+    return header + "\n" + "\n".join(" ".join(f"{v:.8e}" for v in row) for row in rows) + "\n"
+
+
+def digital(time, edges, start_high=False):
+    """0 V or SUPPLY, toggling at each edge with a 0.2 ns ramp."""
+    level = np.full(time.shape, SUPPLY if start_high else 0.0)
+    high = start_high
+    for edge in edges:
+        ramp = np.clip((time - edge) / 0.2e-9, 0, 1)
+        level = level + (-SUPPLY if high else SUPPLY) * ramp
+        high = not high
+    return level
+
+
+def frames(codes, period=1e-6, pulse=62.5e-9, delay=1e-9):
+    """done rises at k * period and falls a pulse later; each code appears just after its rise."""
+    time = np.arange(0, (len(codes) + 1) * period, 0.1e-9)
+    rises = [(k + 1) * period for k in range(len(codes))]
+    done = digital(time, sorted(rises + [r + pulse for r in rises]))
+    columns = {"time": time, agree.DONE_NODE: done}
+    for bit, name in enumerate(agree.CODE_NODES):
+        edges, state = [], 0
+        for rise, code in zip(rises, codes):
+            if (code >> bit & 1) != state:
+                edges.append(rise + delay)
+                state ^= 1
+        columns[name] = digital(time, edges)
+    return columns
+
+
+# input and deck
+
+def test_input_wave_is_the_conversion_bench_wave():
+    text = (ROOT / "benches/conv.sp").read_text()
+    match = re.search(r"^vinput vin_source 0 (pwl\(.*?\))", text, re.MULTILINE | re.DOTALL)
+    expected = [float(v.rstrip("n")) for v in match.group(1)[4:-1].replace("+", " ").split()]
+    wave = agree.input_wave(agree.input_levels(1.2))
+    found = [float(v.rstrip("n")) for v in wave[4:-1].split()]
+    assert found == pytest.approx(expected, abs=1e-9)
+
+
+def test_deck_includes_the_corner_and_the_converter():
+    text = agree.deck(Path("/run/header.spice"), Path("/run/cells.spice"), ROOT, agree.input_levels(1.2))
+    assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
+    assert f".include {ROOT / 'cells/altshift.spice'}" in text
+    assert ".options method=gear" in text
+    assert str(ROOT / "build/cosim/altshift_cosim.so") in text
+
+
+# listing
+
+def test_listing_columns_by_name():
+    columns = agree.parse_listing(listing([(0, 0.0, 1.8, -1e-3), (1e-6, 1.8, 0.0, -2e-3)]), NAMES, 1e-6)
+    assert columns["time"].tolist() == [0, 1e-6]
+    assert columns["v(code0)"].tolist() == [1.8, 0.0]
+    assert columns["i(vreference)"].tolist() == [-1e-3, -2e-3]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    listing([(0, 0, 0, 0), (1e-6, 0, 0, 0)], ("v(done)", "v(code1)", "i(vreference)")),
+    listing([(0, 0, 0, 0), (1e-6, 0, 0, 0)], NAMES[:2]),
+    listing([(0, 0, 0, 0), (1e-6, 0, 0, 0)]).replace("0.00000000e+00\n", "0.0000000x+00\n"),
+    listing([(0, 0, 0, 0), (1e-6, 0, 0, 0)]) + "2e-6 0 0\n",
+    listing([(0, 0, 0, 0), (1e-6, 0, float("nan"), 0)]),
+    listing([(0, 0, 0, 0), (0.5e-6, 0, 0, 0)]),
+    listing([(0, 0, 0, 0), (1e-6, 0, 0, 0), (0.9e-6, 0, 0, 0)]),
+    listing([(0, 0, 0, 0)]),
+])
+def test_listing_refuses_missing_short_or_garbled_text(text):
+    with pytest.raises(MeasurementError):
+        agree.parse_listing(text, NAMES, 1e-6)
+
+
+# edges and codes
+
+def test_crossings_by_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
+    assert agree.crossings(time, values, 0.9, rising=True) == pytest.approx([0.5])
+    assert agree.crossings(time, values, 0.9, rising=False) == pytest.approx([2.5])
+
+
+def test_codes_are_read_at_the_falling_edge_of_done():
+    # each code settles 1 ns after done rises, so a read at the rising edge gives the one before
+    codes = [3, 131, 1020, 509, 0]
+    assert agree.read_codes(frames(codes), SUPPLY, len(codes)) == codes
+
+
+def test_codes_refuse_a_missing_frame():
+    with pytest.raises(MeasurementError):
+        agree.read_codes(frames([3, 131]), SUPPLY, 3)
+
+
+def test_codes_refuse_a_bit_between_the_rails():
+    columns = frames([3, 131])
+    columns["v(code1)"] = np.full(columns["time"].shape, 0.9)
+    with pytest.raises(MeasurementError):
+        agree.read_codes(columns, SUPPLY, 2)
+
+
+# charge of a frame
+
+def test_frame_charge_of_a_constant_delivery():
+    # 2 mA out of the source for 10 ns is 20 pC, interpolated at both ends of the window
+    time = np.linspace(0, 100e-9, 101)
+    current = np.full(time.shape, -2e-3)
+    assert agree.frame_charge(time, current, 20.5e-9, 30.5e-9) == pytest.approx(20e-12, rel=1e-9)
+
+
+def test_frame_charge_counts_only_the_window():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.where((time > 40e-9) & (time < 50e-9), -1e-3, 0.0)
+    current = current + np.where((time > 70e-9) & (time < 80e-9), -5e-3, 0.0)
+    assert agree.frame_charge(time, current, 30e-9, 60e-9) == pytest.approx(10e-12, rel=2e-2)
+
+
+def test_frame_charge_of_a_returned_charge_is_negative():
+    time = np.linspace(0, 10e-9, 11)
+    assert agree.frame_charge(time, np.full(time.shape, 1e-3), 0, 10e-9) == pytest.approx(-10e-12)
+
+
+def test_frame_charge_refuses_a_window_outside_the_run():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasurementError):
+        agree.frame_charge(time, np.zeros(time.shape), 5e-9, 11e-9)
+
+
+def test_frame_window_runs_between_the_done_edges_that_bound_it():
+    rises = [2.4e-6, 3.4e-6, 4.4e-6, 5.4e-6]
+    start, stop = agree.frame_window(rises, 3, lead=10e-9)
+    assert (start, stop) == pytest.approx((4.39e-6, 5.39e-6))
+
+
+@pytest.mark.parametrize("frame", [0, 4])
+def test_frame_window_refuses_an_unbounded_frame(frame):
+    with pytest.raises(MeasurementError):
+        agree.frame_window([2.4e-6, 3.4e-6, 4.4e-6, 5.4e-6], frame)
+
+
+# picks
+
+@pytest.mark.parametrize("model, transistor, expected", [
+    ([5, 10, 20], [6, 13, 20], (3, 1)),
+    ([6, 13, 20], [5, 10, 20], (3, 1)),
+    ([0, 0], [3, -4], (4, 1)),
+    ([0, 0], [-4, 3], (4, 0)),
+])
+def test_worst_difference_in_either_order(model, transistor, expected):
+    assert agree.worst_difference(model, transistor) == expected
+
+
+@pytest.mark.parametrize("model, transistor", [([1, 2], [1]), ([], [])])
+def test_worst_difference_refuses_unequal_lists(model, transistor):
+    with pytest.raises(MeasurementError):
+        agree.worst_difference(model, transistor)
+
+
+def test_nearest_input_in_either_order():
+    assert agree.nearest([0.59707, 0.604102], 0.6) == 0
+    assert agree.nearest([0.604102, 0.59707], 0.6) == 1
+    assert agree.nearest(agree.input_levels(1.2), 0.6) == agree.CENTRES.index(509)

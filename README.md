@@ -32,7 +32,9 @@ Every figure below comes from the schematic (the capacitor array is not drawn ye
 | offset after the start-up trim, worst of 20 samples (mV) | 1.5 | 0.77 | 0.54 | 1.14 | `offset` |
 | pre-trim offset over the reach, mean +/- 3 sigma | +/-1 | 0.76 | 0.94 | 0.72 | `offset` |
 | SNDR of the 5th-percentile mismatch draw (dB), model | 55 | 59.93 | 60.52 | 59.01 | `model` |
-| worst DNL of that draw (LSB), model | 0.5 (stretch) | 0.22 | 0.28 | 0.26 | `model` |
+| worst DNL of that draw (LSB), model | 0.5 (stretch) | 0.23 | 0.28 | 0.26 | `model` |
+| model against transistors, worst code difference on the eight inputs (LSB) | 2 | 0 | 1 | 0 | `agree` |
+| VREF charge at input 509 over the conventional model's (stretch, missed) | 1 | 1.857 | 1.832 | 1.886 | `agree` |
 
 The power row is a limit at the typical corner only; the figures at the other two corners are printed for reference. The comparator noise is an estimate, because ngspice's devices are silent in a transient. A frozen copy of the comparator in mid-integration is run through `.noise` and its input-referred density is weighted by the integration window. At ff_hot it is above the comparator's noise budget of 250 uV, and the trim step there is above its 1.0 mV budget. Both are listed in `signoff/pending`; the model carries the estimated noise and the measured steps into its figures.
 

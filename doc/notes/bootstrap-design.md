@@ -62,6 +62,7 @@ benches/bootstrap.sp drives vin from a source through 1 kohm, vcm and vref throu
 | track_tau_ns | B32 time constant from 10 % to 1 % of the step, 1.2 V frame |
 | vgs_max_v | largest sampling-gate voltage above the lower of vin and any plate, whole run |
 | oxide_max_v | largest gate-source or gate-drain voltage of any device on a boosted node, and of the reset and shift loads, whole run |
+| oxide_margin_mv | mean of v(vdd) less oxide_max_v, in mV (negative where a device is overstressed) |
 | boost_v | sampling gate above vin in a steady frame at 1.2 V |
 | g_rst_v, g_shift_v | boosted levels in steady frames |
 | first_close_v | smallest boost of the three on the first closing from discharged capacitors |
@@ -71,7 +72,7 @@ benches/bootstrap.sp drives vin from a source through 1 kohm, vcm and vref throu
 
 ## Results
 
-Schematic, `signoff sim signoff/altshift.toml bootstrap --corner tt,ss_cold,ff_hot`. One run takes 81 s of ngspice CPU time.
+Schematic, one corner a run, `signoff sim signoff/altshift.toml bootstrap --corner tt --out build/run_bootstrap_tt -j 1` and the same for ss_cold and ff_hot in build/run_bootstrap_ss_cold and build/run_bootstrap_ff_hot. One run takes 81 s of ngspice CPU time.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -80,6 +81,7 @@ Schematic, `signoff sim signoff/altshift.toml bootstrap --corner tt,ss_cold,ff_h
 | track_tau_ns | 1.78 | 2.17 | 1.51 |
 | vgs_max_v | 1.435 | 1.316 | 1.638 |
 | oxide_max_v | 1.892 | 1.679 | 2.101 |
+| oxide_margin_mv | -91.5 | -79.4 | -100.5 |
 | boost_v | 1.353 | 1.243 | 1.448 |
 | g_rst_v | 2.525 | 2.368 | 2.668 |
 | g_shift_v | 2.548 | 2.386 | 2.698 |
@@ -92,4 +94,20 @@ At ff_hot the plates leak, so the error stays near 0.06 mV after about 69 ns and
 
 ## Open
 
-oxide_max_v exceeds vdd by about 5 % at every corner. The excess lasts a few hundred picoseconds at a closing, when the kick and the turn-off of m10 couple charge onto the boosted gate (down to -0.06 V for g_rst at tt in a probe of the same deck) and onto pass. In steady state every device is within vdd, and vgs_max_v of the sampling switches stays at or below 0.82 of vdd.
+oxide_max_v exceeds vdd at every corner. A copy of the deck that measures every pair on its own (build/probe_bootstrap, same stimulus, oxide_max_v within 0.6 mV of the testbench) placed the maxima as follows.
+
+| Corner | Pair | Booster and edge | Levels at the maximum |
+|---|---|---|---|
+| tt | pass to gate (m8 and m9 gate-drain) | shift, first rising edge, 0.57 ns after it | pass 1.841 V, g_shift -0.051 V |
+| ss_cold | kick to pass (mk gate-drain) | reset, rising edge at 1500 ns, 0.60 ns after it | kick -0.063 V, pass 1.617 V |
+| ff_hot | pass to gate (m8 and m9 gate-drain) | shift, first rising edge, 0.47 ns after it | pass 2.052 V, g_shift -0.048 V |
+
+At ss_cold the gate to top of the shift booster (m3 gate-source) reaches the same 1.680 V on the first rising edge, with top at 1.615 V and g_shift at -0.065 V. Steady closings reach 55 to 82 mV above vdd through the same pairs.
+
+Every maximum falls in the window of the rising edge in which the boosted gate and pass both float, after the low-phase devices release and before the kick turns m8 on. m10 turns off on d1 with the gate at vss and leaves it 30 to 37 mV below vss. m5 turns off on d2 with pass at vdd, and its gate edge and then the kick edge through mk lift pass 17 to 52 mV above vdd. At ss_cold the gate edge of ska also pulls kick 63 mV below vss while skb alone holds it. In the first frame the array top falls by 77 mV (tt) as the drivers go to high impedance, and the switch overlaps carry about 15 mV of that onto the floating g_rst and g_shift.
+
+Three changes that close this window were simulated (bootstrap-failures.md). None brought oxide_margin_mv to 0 at every corner, so the cell is unchanged. What remains after the window is closed comes from pairs that rest at exactly vdd. In the low phase the boosted gate, mid and bot sit at vss while d1, pass and top sit at vdd, and in a frame at 0 V the sampling booster holds pass and bot at vss with kick and d2 at vdd. Any edge then carries one side past the rail. The gate-drain capacitance of the inverters passes each control edge on, so d1, d2 and kick overshoot the rails by up to 43 mV at tt and 63 mV at ss_cold. The input step of the testbench (1.2 V in 0.5 ns at 700 ns, with ph low) pulls the held sampling gate 26 mV below vss through the switch overlaps. Stronger holding devices and larger node capacitance shrink these excursions but do not remove them. A margin at or above 0 needs the boosted gates and bottom plates to rest above vss, or a limit that allows a short excursion above vdd.
+
+The delay stages with L = 1 um overshoot further. d3 and d5 reach 2.05 V at tt, 1.81 V at ss_cold and 2.31 V at ff_hot when their inputs rise, through the gate-drain capacitance of the long devices. d5 drives m4h, whose drain is the bottom plate, and d3 drives skb and skd. oxide_max_v does not include these pairs.
+
+In steady state every device is within vdd, and vgs_max_v of the sampling switches stays at or below 0.82 of vdd.

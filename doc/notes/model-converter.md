@@ -18,7 +18,7 @@ dout is 1 when top - vcm exceeds the trip point plus a Gaussian noise draw with 
 
 ## Parameters
 
-benches/model.py takes every parameter from its own ngspice runs of the corner's netlists (altshift_bootstrap, altshift_cdac, altshift_comparator).
+Every parameter comes from ngspice runs of the corner's netlists (altshift_bootstrap, altshift_cdac, altshift_comparator). block_parameters in altshift/spice.py holds these runs, and benches/model.py and benches/agree.py both call it.
 
 | Parameter | Source |
 |---|---|
@@ -80,4 +80,4 @@ The small-side shift is small_offset_mv minus pre_offset_mv. Nearly all of the C
 
 ## Open items
 
-The comparator's random offset is not drawn, because the model runs at the nominal netlist. The trip points are those of the schematic without mismatch, so the residual offset spread comes from noise alone, and the offset bench covers the mismatch samples. The kick is taken as a fixed trip shift of the first decision after the reset. A kick that builds up over the three small-side decisions is not modelled. The .noise estimate starts at 1 kHz, so flicker noise below that acts as offset and is left out. The array parameters come from the schematic estimates in altshift_cdac until the array is extracted. The model has not yet been compared with the transistors on the eight test inputs (agree bench).
+The comparator's random offset is not drawn, because the model runs at the nominal netlist. The trip points are those of the schematic without mismatch, so the residual offset spread comes from noise alone, and the offset bench covers the mismatch samples. The kick is taken as a fixed trip shift of the first decision after the reset. A kick that builds up over the three small-side decisions is not modelled. The .noise estimate starts at 1 kHz, so flicker noise below that acts as offset and is left out. The array parameters come from the schematic estimates in altshift_cdac until the array is extracted. doc/notes/model-agreement.md compares the model with the transistors on the eight test inputs. The VREF charge figure above leaves out the small-side trip shift, which sends inputs within about 4 LSB above code 512 along the costlier path (see that note).
