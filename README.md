@@ -31,8 +31,8 @@ Every figure below comes from the schematic (the capacitor array is not drawn ye
 | pre-trim offset, sigma of 20 samples (mV) | 8 | 2.97 | 2.66 | 3.51 | `offset` |
 | offset after the start-up trim, worst of 20 samples (mV) | 1.5 | 0.77 | 0.54 | 1.14 | `offset` |
 | pre-trim offset over the reach, mean +/- 3 sigma | +/-1 | 0.76 | 0.94 | 0.72 | `offset` |
-| SNDR of the 5th-percentile mismatch draw (dB), model | 55 | 59.93 | 60.52 | 59.01 | `model` |
-| worst DNL of that draw (LSB), model | 0.5 (stretch) | 0.23 | 0.28 | 0.26 | `model` |
+| SNDR of the 5th-percentile mismatch draw (dB), model | 55 | 59.93 | 60.53 | 59.01 | `model` |
+| worst DNL of that draw (LSB), model | 0.5 (stretch) | 0.23 | 0.20 | 0.26 | `model` |
 | model against transistors, worst code difference on the eight inputs (LSB) | 2 | 0 | 1 | 0 | `agree` |
 | VREF charge at input 509 over the conventional model's (stretch, missed) | 1 | 1.857 | 1.832 | 1.886 | `agree` |
 

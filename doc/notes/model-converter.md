@@ -22,7 +22,7 @@ Every parameter comes from ngspice runs of the corner's netlists (altshift_boots
 
 | Parameter | Source |
 |---|---|
-| unit Cu, bottom-plate parasitic of every group | AC run at 1 MHz of altshift_cdac with g_rst low, g_shift at VCM + VDD, top held on vcm through 1 mohm: the top current for each MSB group is its capacitance, the rest of the bottom current its parasitic |
+| unit Cu, bottom-plate parasitic of every group | AC run at 1 MHz of altshift_cdac with g_rst low, g_shift at VCM + VDD, top held on vcm through 1 mohm: the top current for each MSB group is its capacitance, the rest of the bottom current its parasitic. Each MSB group keeps its own measured capacitance, so a miswired unit moves the model's weights, and every LSB unit takes the MSB side's mean unit |
 | bridge, lnode parasitic | the same run for the LSB groups, from the lnode step and the top current, with every LSB unit equal to the MSB unit |
 | top and topl parasitics | the top step of every group with top floating (1 Tohm), shift closed and open, with the comparator on top in reset |
 | mismatch per unit and bridge | the kit's sw_mm_cmim over the square root of the area Cu / sw_cap_mim_ca, read from the model parameters |
@@ -34,17 +34,17 @@ The bench stops with a non-zero exit when the model's steps of top differ from t
 
 The mismatch run converts a coherent sine of 4096 points and 1021 cycles, 2 LSB inside each end of the range, in each of 200 draws (numpy default_rng, seed 1). Every unit of the small, large and LSB sides and the bridge has its own draw. Each draw runs its own noisy trim search and then converts with kT/C and comparator noise on every decision. sndr_p5_db is the eleventh lowest SNDR. dnl_max_lsb is the worst |DNL| of that draw from noise-free transition levels (a ramp at LSB/8, then bisection), with the end-point LSB.
 
-The VREF charge figure converts the centre of code 512 once on the nominal array with an ideal comparator, bit-shift against conventional MSB-first switching on the joined array with the same sampling.
+The VREF charge figure converts the centre of code 512 once on the array with every unit at the mean and an ideal comparator, bit-shift against conventional MSB-first switching on the joined array with the same sampling.
 
 ## Results
 
-Runs of `signoff sim` with the model bench at each corner (schematic netlists of altshift_bootstrap, altshift_cdac and altshift_comparator, ngspice-45). Every figure is from the model except the block parameters, which are from the schematic runs named above.
+Runs of `signoff sim signoff/altshift.toml model --corner CORNER` at each corner, with every MSB group at its own measured capacitance (schematic netlists of altshift_bootstrap, altshift_cdac and altshift_comparator, ngspice-45). Every figure is from the model except the block parameters, which are from the schematic runs named above.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_p5_db | 59.93 | 60.52 | 59.01 |
-| sndr_median_db | 60.15 | 60.77 | 59.23 |
-| dnl_max_lsb | 0.218 | 0.280 | 0.265 |
+| sndr_p5_db | 59.93 | 60.53 | 59.01 |
+| sndr_median_db | 60.14 | 60.76 | 59.24 |
+| dnl_max_lsb | 0.225 | 0.200 | 0.260 |
 | residual offset mean (mV) | -0.32 | -0.36 | -0.44 |
 | residual offset sigma (mV) | 0.075 | 0.24 | 0.094 |
 | residual offset worst (mV) | 1.07 | 0.49 | 1.38 |
@@ -54,7 +54,7 @@ Runs of `signoff sim` with the model bench at each corner (schematic netlists of
 | beta | 0.0339 | 0.0287 | 0.0405 |
 | top, topl, lnode parasitic (fF) | 38.0, 12.4, 4.1 | 37.7, 12.8, 4.1 | 39.1, 12.3, 4.1 |
 | sampled top (fF) | 1342 | 1579 | 1133 |
-| model against netlist steps (%) | 0.004 | 0.007 | 0.021 |
+| model against netlist steps (%) | 0.003 | 0.006 | 0.021 |
 | kT/C (uV rms) | 56 | 45 | 70 |
 | comparator noise, estimate (uV rms) | 213 | 166 | 282 |
 | integration time (ns) | 9.57 | 11.88 | 8.25 |
@@ -64,7 +64,7 @@ Runs of `signoff sim` with the model bench at each corner (schematic netlists of
 | VREF charge, mid-scale (fC) | 893 | 1049 | 754 |
 | over conventional switching | 0.635 | 0.634 | 0.635 |
 | transients | 83 | 82 | 83 |
-| ngspice CPU (s) | 262 | 195 | 255 |
+| ngspice CPU (s) | 212 | 229 | 231 |
 
 The small-side shift is small_offset_mv minus pre_offset_mv. Nearly all of the CPU time goes into the trip bisections, and the model itself takes about 5 s. The estimated comparator noise is above the 0.25 mV budget at ff_hot, and it is the largest error term after quantisation at every corner (an ideal 10-bit quantiser gives 61.96 dB). The residual offset stays below 1.5 mV in all 200 trim searches at every corner.
 
