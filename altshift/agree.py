@@ -1,18 +1,16 @@
 """Whole-converter transient of the conversion bench and the readings that compare it with the model."""
 
 import math
+import re
 
 import numpy as np
 
-from altshift.model import CODES, TRIM_BITS
+from altshift.model import TRIM_BITS
 from altshift.offset import MeasurementError, check_errors, logic_level
 
 CENTRES = (3, 131, 250, 509, 515, 700, 893, 1020)
 
 PERIOD = 62.5e-9
-FIRST_MOVE = 1781.25e-9
-MOVE_SPACING = 1e-6
-MOVE_TIME = 1e-9
 TIME_STEP = 0.1e-9
 STOP_TIME = 9.5e-6
 
@@ -29,57 +27,50 @@ REFERENCE_CURRENT = "i(vreference)"
 VECTORS = (DONE_NODE,) + CODE_NODES + TRIM_NODES + (REFERENCE_CURRENT,)
 
 
-def input_levels(vref):
-    """Centre of each test code, rounded to the microvolt as the conversion bench writes it."""
-    return [round((centre + 0.5) * vref / CODES, 6) for centre in CENTRES]
+def conversion_circuit(root):
+    """The circuit of benches/conv.sp, everything between its title line and its control block."""
+    text = (root / "benches/conv.sp").read_text()
+    lines = text.splitlines()[1:]
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() in (".control", ".end")]
+    if not ends:
+        raise MeasurementError("benches/conv.sp has no control block")
+    circuit = "\n".join(lines[:ends[0]]).replace("$ROOT", str(root))
+    for needed in ("vreference ", "vinput ", "xadc "):
+        if needed not in circuit:
+            raise MeasurementError(f"benches/conv.sp has no {needed.strip()}")
+    return circuit
 
 
-def input_wave(levels):
-    """PWL that holds each level until just after its sampling instant, then moves in 1 ns."""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        moved = FIRST_MOVE + (index - 1) * MOVE_SPACING
-        points += [(moved, levels[index - 1]), (moved + MOVE_TIME, levels[index])]
-    return "pwl(" + " ".join(f"{t * 1e9:.2f}n {v:.6f}" for t, v in points) + ")"
+def input_levels(circuit):
+    """Levels of the vinput PWL in the order that they are applied."""
+    joined = re.sub(r"\n\+", " ", circuit)
+    match = re.search(r"^vinput\s+\S+\s+\S+\s+pwl\(([^)]*)\)", joined, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise MeasurementError("the conversion circuit has no vinput pwl")
+    fields = match.group(1).split()
+    if len(fields) % 2:
+        raise MeasurementError("the vinput pwl has an odd number of fields")
+    try:
+        values = [float(v) for v in fields[1::2]]
+    except ValueError as error:
+        raise MeasurementError(f"garbled vinput pwl: {error}") from error
+    levels = [values[0]]
+    for value in values[1:]:
+        if value != levels[-1]:
+            levels.append(value)
+    if len(levels) != len(CENTRES):
+        raise MeasurementError(f"the vinput pwl holds {len(levels)} levels, not {len(CENTRES)}")
+    return levels
 
 
-def deck(header, netlist, root, levels):
-    cosim = root / "build/cosim/altshift_cosim.so"
-    lines = [
+def deck(header, netlist, root):
+    return "\n".join([
         "* altshift whole converter for the model comparison",
         f".include {header}",
         f".include {netlist}",
-        f".include {root / 'cells/altshift_core.spice'}",
-        f".include {root / 'cells/altshift.spice'}",
-        "* the trapezoidal method stops with a too small timestep at ss_cold and ff_hot",
-        ".options method=gear",
-        f'.model altshift_sequencer_model d_cosim simulation="{cosim}"',
-        "",
-        "* supplies and references, 50 ohm and 10 pF at each pin",
-        "vsupply vdd 0 {vdd}",
-        "vreference vref_source 0 {vref}",
-        "rref vref_source vref 50",
-        "cref vref 0 10p",
-        "vcommon vcm_source 0 {vcm}",
-        "rcm vcm_source vcm 50",
-        "ccm vcm 0 10p",
-        "",
-        "* 16 MHz clock and reset through 100 ohm with 0.5 ns edges",
-        "vclock clk_source 0 pulse(0 {vdd} 31.25n 0.5n 0.5n 30.75n 62.5n)",
-        "rclock clk_source clk 100",
-        "vreset rst_source 0 pwl(0 {vdd} 5n {vdd} 5.5n 0 200n 0 200.5n {vdd})",
-        "rreset rst_source rst_n 100",
-        "",
-        "* input through 1 kohm, centres of codes " + " ".join(str(c) for c in CENTRES),
-        f"vinput vin_source 0 {input_wave(levels)}",
-        "rinput vin_source vin 1k",
-        "",
-        "xadc vdd 0 vref vcm vin clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9",
-        "+ done cal_done altshift",
-        "",
+        conversion_circuit(root),
         ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    ]) + "\n"
 
 
 def transient(spice, listing):

@@ -5,15 +5,13 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+from altshift.offset import TRIM_BITS, VOTES, trim_search
+
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
 BITS = 10
 CODES = 1 << BITS
-TRIM_BITS = 5
-TRIM_RESET = 16
-VOTES = 3
-
 SMALL = ("s1", "s2", "s4", "sx")
 LARGE = ("b8", "b16", "b32")
 LSB_SIDE = ("l1", "l2", "l4", "l8", "ld")
@@ -312,10 +310,6 @@ def clamp_code(code):
     return np.clip(code, 0, CODES - 1)
 
 
-def majority(votes):
-    return 2 * sum(1 for v in votes if v) > len(votes)
-
-
 @dataclass
 class Converter:
     array: Array
@@ -361,13 +355,11 @@ class Converter:
     def calibrate(self, rng=None):
         """Start-up trim search: top reset once at mid-scale, each trim bit by a majority of three."""
         offset = self.noise_top() * rng.standard_normal() if rng is not None else 0.0
-        code = 0
-        for bit in reversed(range(TRIM_BITS)):
-            trial = code | 1 << bit
-            votes = [self.decide({"top": self.vcm + offset}, self.comparator.trip(trial), rng)
-                     for _ in range(VOTES)]
-            if majority(votes):
-                code = trial
+        def votes(trial):
+            return [bool(self.decide({"top": self.vcm + offset}, self.comparator.trip(trial), rng))
+                    for _ in range(VOTES)]
+
+        code, _ = trim_search(votes)
         return code
 
     def sample(self, vin, rng):

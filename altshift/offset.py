@@ -173,9 +173,10 @@ def check_errors(lines):
             raise MeasurementError(f"ngspice: {line.strip()}")
 
 
-def missing_cells(netlist_text):
-    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.IGNORECASE | re.MULTILINE))
-    return [cell for cell in NEEDED_CELLS if cell not in {d.lower() for d in defined}]
+def missing_cells(netlist_text, cells=NEEDED_CELLS):
+    defined = {name.lower() for name in
+               re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.IGNORECASE | re.MULTILINE)}
+    return [cell for cell in cells if cell not in defined]
 
 
 def format_figures(figures):

@@ -10,27 +10,13 @@ from dataclasses import dataclass
 import numpy as np
 
 from altshift.model import GROUPS, LARGE, LSB_SIDE, MSB_SIDE, SMALL, UNITS, Array, Comparator, weights
-from altshift.offset import (MeasurementError, Ngspice, bisect_trip, check_errors, logic_level,
-                             parse_value, trim_bits)
-
-MODEL_CELLS = ("altshift_bootstrap", "altshift_cdac", "altshift_comparator")
+from altshift.offset import (PERIOD, TRIM_RESET, MeasurementError, Ngspice, OffsetBench, check_errors,
+                             evaluations, missing_cells, parse_value, read_times, trim_bits)
+from altshift.offset import deck as offset_deck
 
 AC_FREQUENCY = 1e6
 HELD = 1e-3
 FLOATING = 1e12
-
-PERIOD = 62.5e-9
-EDGE_CLOCK = 0.5e-9
-EDGE_DIGITAL = 0.2e-9
-SHIFT_RISE = 1e-9
-RESET_RISE = 2e-9
-RESET_FALL = 0.5 * PERIOD
-SHIFT_FALL = 1.5 * PERIOD
-# en follows the rising clock edge as from a flip-flop: an en edge that leads the clock lets
-# the latch start an evaluation that kicks the floating top plate
-ENABLE_RISE = 2 * PERIOD + 1e-9
-EVALUATION = 2.5 * PERIOD
-READ_TIME = 3 * PERIOD - 0.5e-9
 
 TRIP_SPAN = 40e-3
 SMALL_SPAN = 60e-3
@@ -38,12 +24,6 @@ TRIP_MARGIN = 0.5e-3
 TRIP_RESOLUTION = 20e-6
 
 WEIGHT_TOLERANCE = 2e-3
-
-
-def missing_cells(netlist_text, cells=MODEL_CELLS):
-    defined = {name.lower() for name in
-               re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.IGNORECASE | re.MULTILINE)}
-    return [cell for cell in cells if cell not in defined]
 
 
 def subckt_text(netlist_text, name):
@@ -92,7 +72,7 @@ def array_deck(header, netlist):
         "vclk clk 0 {vdd}",
         "ven en 0 {vdd}",
     ]
-    for bit, level in enumerate(trim_bits(16)):
+    for bit, level in enumerate(trim_bits(TRIM_RESET)):
         lines.append(f"vt{bit} t{bit} 0 {'{vdd}' if level else '0'}")
     bottoms = " ".join(f"b_{g}" for g in ("s1", "s2", "s4", "sx", "b8", "b16", "b32",
                                             "l1", "l2", "l4", "l8", "ld"))
@@ -188,106 +168,23 @@ def weight_error(array, results):
     return worst
 
 
-# comparator trip points on the floating top plate
+# comparator trip points on the floating top plate, in the offset bench's deck and timing
 
-def trip_deck(header, netlist):
-    clock = (f"pulse({{vdd}} 0 {RESET_FALL:g} {EDGE_CLOCK:g} {EDGE_CLOCK:g} "
-             f"{0.5 * PERIOD - EDGE_CLOCK:g} {PERIOD:g})")
-    rise = f"0 0 {SHIFT_RISE:g} 0 {SHIFT_RISE + EDGE_DIGITAL:g} {{vdd}}"
-    lines = [
-        "* altshift comparator trip points at mid-scale",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "vdd vdd 0 {vdd}",
-        "",
-        "* pins through 50 ohm with 10 pF, inn on its own vcm source",
-        "vvref vref_source 0 {vref}",
-        "rvref vref_source vref 50",
-        "cvref vref 0 10p",
-        "vvcm vcm_source 0 {vcm}",
-        "rvcm vcm_source vcm 50",
-        "cvcm vcm 0 10p",
-        "vinn inn_source 0 dc {vcm}",
-        "rinn inn_source inn 50",
-        "cinn inn 0 10p",
-        "vvin vin_source 0 {vcm}",
-        "rvin vin_source vin 1k",
-        "",
-        "* controls: top reset, shift held closed or opened after the reset",
-        f"vclk clk_source 0 {clock}",
-        "rclk clk_source clk 100",
-        f"vshift shift_source 0 pwl({rise})",
-        "rshift shift_source shift 100",
-        f"vrst rst_source 0 pwl(0 0 {RESET_RISE:g} 0 {RESET_RISE + EDGE_DIGITAL:g} {{vdd}} "
-        f"{RESET_FALL:g} {{vdd}} {RESET_FALL + EDGE_DIGITAL:g} 0)",
-        "rrst rst_source rst 100",
-        "rlrst rst_source lrst 100",
-        "rph 0 ph 100",
-        f"ven en_source 0 pwl(0 0 {ENABLE_RISE:g} 0 {ENABLE_RISE + EDGE_DIGITAL:g} {{vdd}})",
-        "ren en_source en 100",
-    ]
-    for bit, level in enumerate(trim_bits(16)):
-        lines.append(f"vt{bit} t{bit}_source 0 dc {{{level}*vdd}}")
-        lines.append(f"rt{bit} t{bit}_source t{bit} 100")
-    lines += [
-        "",
-        "* mid-scale: B32 on vref, every other bottom plate on vss",
-        "xboot vin vcm ph rst shift g_rst g_shift 0 0 0 0 0 0 vref vdd 0 altshift_bootstrap",
-        "xdac top vcm 0 0 0 0 0 0 vref 0 0 0 0 0 g_rst g_shift lrst vdd 0 altshift_cdac",
-        "xcomp top inn clk en t0 t1 t2 t3 t4 dout vdd 0 altshift_comparator",
-        "",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-class TripBench:
-    def __init__(self, spice, supply, common, tstep=0.1e-9):
-        self.spice = spice
-        self.supply = supply
-        self.common = common
-        self.tstep = tstep
-        self.code = 16
-        self.joined = True
-        self.runs = 0
-
-    def set_state(self, code, joined):
-        if code != self.code:
-            for bit, level in enumerate(trim_bits(code)):
-                check_errors(self.spice.command(f"alter vt{bit} dc = {level * self.supply:.6g}"))
-            self.code = code
-        if joined != self.joined:
-            high = f"{self.supply:.6g}"
-            points = f"0 0 {SHIFT_RISE:g} 0 {SHIFT_RISE + EDGE_DIGITAL:g} {high}"
-            if not joined:
-                points += f" {SHIFT_FALL:g} {high} {SHIFT_FALL + EDGE_DIGITAL:g} 0"
-            check_errors(self.spice.command(f"alter @vshift[pwl] = [ {points} ]"))
-            self.joined = joined
-
-    def decide(self, code, joined):
-        def decision(difference):
-            self.set_state(code, joined)
-            check_errors(self.spice.command(f"alter vinn dc = {self.common - difference:.9g}"))
-            check_errors(self.spice.command(f"save dout\ntran {self.tstep:g} {READ_TIME + 0.5e-9:g}"))
-            values = read_values(self.spice, f"meas tran dout_read find v(dout) at={READ_TIME:g}",
-                                 ("dout_read",))
-            check_errors(self.spice.command("destroy all"))
-            self.runs += 1
-            return logic_level(values["dout_read"], self.supply)
-        return decision
-
+class TripBench(OffsetBench):
     def trip(self, code, low, high, joined=True):
         steps = max(1, math.ceil(math.log2((high - low) / TRIP_RESOLUTION)))
-        return bisect_trip(self.decide(code, joined), low, high, steps)
+        return super().trip(code, low, high, steps, joined)
 
     def integration_time(self):
         """Time from eval rising to the latch nodes leaving vdd, with inp 1 mV above inn."""
-        self.set_state(16, True)
+        self.set_code(TRIM_RESET)
+        self.set_load(True)
         check_errors(self.spice.command(f"alter vinn dc = {self.common - 1e-3:.9g}"))
+        evaluation = evaluations(1, joined=True)[0]
         check_errors(self.spice.command(
-            f"save v(xcomp.eval) v(xcomp.reg_p) v(xcomp.reg_n)\ntran {self.tstep:g} {READ_TIME:g}"))
-        start = f"{EVALUATION - 2e-9:g}"
+            "save v(xcomp.eval) v(xcomp.reg_p) v(xcomp.reg_n)\n"
+            f"tran {self.tstep:g} {read_times(1, joined=True)[0]:g} 0 {self.tmax:g}"))
+        start = f"{evaluation - 2e-9:g}"
         high = 0.5 * self.supply
         low = 0.9 * self.supply
         command = "\n".join([
@@ -351,7 +248,7 @@ def noise_deck(header, netlist_text):
         "vclk clk 0 0",
         "ven en 0 {vdd}",
     ]
-    for bit, level in enumerate(trim_bits(16)):
+    for bit, level in enumerate(trim_bits(TRIM_RESET)):
         lines.append(f"vt{bit} t{bit} 0 {'{vdd}' if level else '0'}")
     lines += [
         "xcomp inp inn clk en t0 t1 t2 t3 t4 dout vdd 0 altshift_comparator_open",
@@ -460,7 +357,7 @@ def block_parameters(workdir, header, netlist, supply, common):
         return measured, bench.integration_time(), bench.runs
 
     (comparator, trip, small), integration, transients = run_deck(
-        workdir, "trip", trip_deck(header, netlist), trips)
+        workdir, "trip", offset_deck(header, netlist), trips)
 
     # comparator noise
     frequency, density = run_deck(workdir, "noise", noise_deck(header, netlist_text),

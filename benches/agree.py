@@ -9,9 +9,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from altshift.agree import (AGREE_CELLS, CENTRES, REFERENCE_CURRENT, DONE_NODE, crossings, deck,
-                            frame_charge, frame_window, input_levels, nearest, parse_listing,
-                            read_codes, read_trim, transient, worst_difference)
+from altshift.agree import (AGREE_CELLS, CENTRES, DONE_NODE, REFERENCE_CURRENT, conversion_circuit,
+                            crossings, deck, frame_charge, frame_window, input_levels, nearest,
+                            parse_listing, read_codes, read_trim, transient, worst_difference)
 from altshift.model import Converter
 from altshift.offset import MeasurementError, Ngspice
 from altshift.spice import (block_parameters, corner_from_environment, missing_cells, print_figures,
@@ -36,9 +36,9 @@ def main():
     parameters = block_parameters(workdir, header, netlist, supply, common)
 
     # whole converter on transistors
-    levels = input_levels(vref)
+    levels = input_levels(conversion_circuit(ROOT))
     deck_path = workdir / "conv.sp"
-    deck_path.write_text(deck(header, netlist, ROOT, levels))
+    deck_path.write_text(deck(header, netlist, ROOT))
     listing = workdir / "conv.txt"
     spice = Ngspice(deck_path, workdir, workdir / "conv.log")
     try:

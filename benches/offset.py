@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import pathlib
 import sys
 import time
@@ -8,14 +7,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from altshift.offset import (Ngspice, OffsetBench, MeasurementError, deck, format_figures,
                              missing_cells)
+from altshift.spice import corner_from_environment, run_bench
 
 
 def main():
-    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    supply = float(os.environ["SIGNOFF_VDD"])
-    common = float(os.environ["SIGNOFF_VCM"])
+    corner = corner_from_environment()
+    workdir, header, netlist = corner.workdir, corner.header, corner.netlist
+    supply, common = corner.supply, corner.common
 
     missing = missing_cells(netlist.read_text())
     if missing:
@@ -40,8 +38,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError, OSError, ValueError) as error:
-        print(f"offset: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("offset", main)

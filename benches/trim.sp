@@ -1,4 +1,4 @@
-* altshift_comparator trim step, reach and noise estimate
+* altshift_comparator trim step and reach
 
 vdd vdd 0 {vdd}
 
@@ -31,24 +31,6 @@ rt4 t4s t4 100
 
 xcomp inp inn clk en t0 t1 t2 t3 t4 dout vdd 0 altshift_comparator
 
-* noise copy frozen in mid-integration
-* clk low and en high hold it in evaluation, while ideal sources keep both integration nodes
-* 0.3 V below vdd and both regeneration nodes at vdd, which is where the input pair
-* integrates before the latch takes over. The sources carry the pair's drain currents,
-* and the current-sensing sources turn their difference into the output voltage.
-vnin nin 0 dc {vcm} ac 1
-vnref nref 0 dc {vcm}
-xnoise nin nref 0 vdd 0 0 0 0 vdd ndout vdd 0 altshift_comparator
-vhold_p holdp 0 {vdd-0.3}
-vsense_p holdp xnoise.int_p 0
-vhold_n holdn 0 {vdd-0.3}
-vsense_n holdn xnoise.int_n 0
-vreg_p xnoise.reg_p 0 {vdd}
-vreg_n xnoise.reg_n 0 {vdd}
-hsense_p sensep 0 vsense_p 1
-hsense_n sensen 0 vsense_n 1
-
-.options sparse
 .csparam supply={vdd}
 .csparam common={vcm}
 
@@ -121,53 +103,18 @@ while code < 32
   let code = code + 1
 end
 
-* integration time at code 16, from eval rising to a regeneration node leaving vdd
-alter @vt0[pulse] = [ 0 0 1n 0.2n 0.2n 1 2 ]
-alter @vt1[pulse] = [ 0 0 1n 0.2n 0.2n 1 2 ]
-alter @vt2[pulse] = [ 0 0 1n 0.2n 0.2n 1 2 ]
-alter @vt3[pulse] = [ 0 0 1n 0.2n 0.2n 1 2 ]
-alter @vt4[pulse] = [ $&supply $&supply 1n 0.2n 0.2n 1 2 ]
-let level = common + trip[16]*1e-3 + 0.5e-3
-alter vtop dc = $&level
-save xcomp.eval xcomp.reg_p
-tran 0.2n 32n
-let half = supply/2
-let near_top = 0.9*supply
-meas tran eval_rise when v(xcomp.eval)=half rise=1 > /dev/null
-meas tran regeneration when v(xcomp.reg_p)=near_top fall=1 > /dev/null
-let window = regeneration - eval_rise
-set window_s = $&window
-destroy all
-
-* noise estimate: the input-referred density weighted by the window's sinc squared, up to its
-* second null, because the pair's drain noise is integrated on the nodes for that long
-save all
-noise v(sensep, sensen) vnin dec 20 1e3 1e11
-setplot noise1
-let f = frequency
-let x = pi*f*$window_s
-let weight = (sin(x)/x)^2*(f le 2/$window_s)
-let density = inoise_spectrum^2*weight
-let n = length(f)
-let variance = mean((density[1,n-1] + density[0,n-2])/2*(f[1,n-1] - f[0,n-2]))*(n-1)
-
 * figures
-setplot const
 let steps = abs(trip[1,31] - trip[0,30])
 let step_mv = vecmax(steps) + 99*(failures gt 0)
 let reach_up_mv = trip[31] - trip[16]
 let reach_down_mv = trip[16] - trip[0]
 let step_min_mv = vecmin(trip[1,31] - trip[0,30])
 let trip16_mv = trip[16]
-let window_ns = $window_s*1e9
-let noise_uv = sqrt(noise1.variance)*1e6
 echo "step_mv = $&step_mv"
 echo "reach_up_mv = $&reach_up_mv"
 echo "reach_down_mv = $&reach_down_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "trip16_mv = $&trip16_mv"
-echo "window_ns = $&window_ns"
-echo "noise_uv = $&noise_uv"
 .endc
 
 .end

@@ -49,7 +49,7 @@ First review
      - moderate
      - A 1.3 mV step with 0.35 mV of noise turns an early trim decision 14 % of the time and leaves 1.55 mV.
      - Step at most 1.0 mV and comparator noise at most 0.25 mV.
-     - Row ``trim_step``; the model bench's residual_offset_max_mv, which runs the noisy trim search in every draw. At ff_hot the step (1.02 mV) and the noise estimate (280 uV) are just above these budgets and are listed in ``signoff/pending``.
+     - Row ``trim_step``; the model bench's residual_offset_max_mv, which runs the noisy trim search in every draw. At ff_hot the step (1.02 mV) and the noise estimate (282 uV) are just above these budgets and are listed in ``signoff/pending``.
    * - R8
      - moderate
      - The 8 Cu small array sets the MSB thresholds with 0.27 LSB of sigma.

@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -49,21 +48,36 @@ def frames(codes, period=1e-6, pulse=62.5e-9, delay=1e-9):
 
 # input and deck
 
-def test_input_wave_is_the_conversion_bench_wave():
-    text = (ROOT / "benches/conv.sp").read_text()
-    match = re.search(r"^vinput vin_source 0 (pwl\(.*?\))", text, re.MULTILINE | re.DOTALL)
-    expected = [float(v.rstrip("n")) for v in match.group(1)[4:-1].replace("+", " ").split()]
-    wave = agree.input_wave(agree.input_levels(1.2))
-    found = [float(v.rstrip("n")) for v in wave[4:-1].split()]
-    assert found == pytest.approx(expected, abs=1e-9)
+def test_input_levels_are_the_code_centres():
+    levels = agree.input_levels(agree.conversion_circuit(ROOT))
+    expected = [(centre + 0.5) * 1.2 / 1024 for centre in agree.CENTRES]
+    assert levels == pytest.approx(expected, abs=1e-6)
 
 
-def test_deck_includes_the_corner_and_the_converter():
-    text = agree.deck(Path("/run/header.spice"), Path("/run/cells.spice"), ROOT, agree.input_levels(1.2))
+def test_input_levels_keep_their_order():
+    circuit = "vinput a 0 pwl(0 0.5 1n 0.5 2n 0.1\n+ 3n 0.1 4n 0.9 5n 0.2 6n 0.3 7n 0.4 8n 0.6 9n 0.7)"
+    assert agree.input_levels(circuit) == [0.5, 0.1, 0.9, 0.2, 0.3, 0.4, 0.6, 0.7]
+
+
+def test_input_levels_refuse_a_wrong_count_or_garbled_wave():
+    with pytest.raises(MeasurementError):
+        agree.input_levels("vinput a 0 pwl(0 0.5 1n 0.6)")
+    with pytest.raises(MeasurementError):
+        agree.input_levels("vinput a 0 pwl(0 0.5 1n)")
+    with pytest.raises(MeasurementError):
+        agree.input_levels("vinput a 0 pwl(0 0.5 1n x)")
+    with pytest.raises(MeasurementError):
+        agree.input_levels("vsupply vdd 0 1.8")
+
+
+def test_deck_is_the_conversion_circuit_on_the_corner():
+    text = agree.deck(Path("/run/header.spice"), Path("/run/cells.spice"), ROOT)
     assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
     assert f".include {ROOT / 'cells/altshift.spice'}" in text
     assert ".options method=gear" in text
     assert str(ROOT / "build/cosim/altshift_cosim.so") in text
+    assert "$ROOT" not in text and ".control" not in text
+    assert text.rstrip().endswith(".end") and text.count(".end\n") == 1
 
 
 # listing
@@ -178,4 +192,4 @@ def test_worst_difference_refuses_unequal_lists(model, transistor):
 def test_nearest_input_in_either_order():
     assert agree.nearest([0.59707, 0.604102], 0.6) == 0
     assert agree.nearest([0.604102, 0.59707], 0.6) == 1
-    assert agree.nearest(agree.input_levels(1.2), 0.6) == agree.CENTRES.index(509)
+    assert agree.nearest(agree.input_levels(agree.conversion_circuit(ROOT)), 0.6) == agree.CENTRES.index(509)

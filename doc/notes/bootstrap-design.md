@@ -43,7 +43,7 @@ Two hazards fix this order. On the rising edge, a bottom released before the kic
 | boost capacitor | 10 x 10 um | 7 x 7 um | boost of 0.72 to 0.78 of vdd (sampling, whose boost implies about 70 fF of gate and wire load) and 0.88 to 0.92 (reset, shift) over the corners |
 | m3 | W 0.84, L 0.5 | W 0.42, L 0.5 | L 0.5 cuts the subthreshold leakage that sets the droop at ff_hot |
 | m8 | W 1 | W 1 | W 2 charged the gate faster than m4h could hold the bottom |
-| mi | W 0.42 | W 0.42 | small, so the brief short from source to vss at turn-off draws little charge |
+| mi | W 0.42 | W 0.42 | small, so the momentary short from source to vss at turn-off draws little charge |
 | m4, m4h | W 0.84, W 2 | W 0.42, W 2 | m4h absorbs the charge-sharing current at the kick |
 | m7, m10 | W 1 | W 0.42 | the turn-off charge of m10 lands on the gate, which is small for reset and shift |
 | mk | W 0.42, L 0.5 | W 0.42, L 0.5 | slow kick |

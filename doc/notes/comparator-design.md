@@ -67,11 +67,9 @@ Figures from `signoff sim signoff/altshift.toml trim --corner CORNER` (schematic
 | reach_up_mv, code 16 to 31 | 10.65 | 8.15 | 13.27 |
 | reach_down_mv, code 16 to 0 | 12.46 | 9.51 | 15.52 |
 | trip16_mv | 0.30 | 0.21 | 0.43 |
-| window_ns, integration time | 9.3 | 11.5 | 8.1 |
-| noise_uv, estimate | 212 | 166 | 280 |
-| CPU time of the run (s) | 82 | 83 | 96 |
+| wall time of the run (s) | 35 | 31 | 33 |
 
-The noise figure is an estimate, because ngspice's devices are silent in a transient. A copy of the comparator is frozen in mid-integration (clk low, en high, integration nodes held 0.3 V below vdd, regeneration nodes at vdd), and .noise gives the input-referred density of the difference of the two drain currents. The density is weighted by the squared sinc response of the integration window (from eval rising to a regeneration node falling by 10%) up to the window's second null. The latch's own noise after the integration is not included. At ff_hot the estimate is above the 0.25 mV budget.
+The comparator's noise is estimated by the model bench (benches/model.py, see doc/notes/model-converter.md), because ngspice's devices are silent in a transient. The comparator is held at the start of evaluation, .noise gives the input-referred density, and the density is weighted by the squared sinc response of the integration time measured on the array. The latch's own noise after the integration is not included. `signoff sim signoff/altshift.toml model --corner CORNER` gives 214, 167 and 282 uV rms at tt, ss_cold and ff_hot, above the 0.25 mV budget at ff_hot.
 
 In plain ngspice runs of a development deck (clk through 100 ohm with 0.5 ns edges), a 0.12 mV input resolved 14.7 ns after the falling clock edge at ss_cold and 1.6 V, within the 31 ns half cycle. The same deck gave 10.1 uW at tt and 1.8 V for 11 evaluations and 16 clock cycles in 1 us, above the 7 uW budget. The switched integration load and the kick cancellation devices take most of it.
 

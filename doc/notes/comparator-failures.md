@@ -28,7 +28,7 @@ On the real array the trip point at one mismatch sample read 7.94 mV with a 0.1 
 
 ## Noise estimate dominated by the current probes
 
-The first noise estimate held the integration nodes with ideal sources and integrated the input-referred density over the whole simulated band. Above a few GHz the density was dominated by the series resistance of the MOS load capacitors and of the trim drivers, whose current into an ideal source rises with frequency without bound. That current does not exist in the real circuit, where the node is free. The integral is now cut at the second null of the integration window's sinc response, 2 / T. At 200 MHz the input pair carries 99% of the density.
+The first noise estimate held the integration nodes with ideal sources and integrated the input-referred density over the whole simulated band. Above a few GHz the density was dominated by the series resistance of the MOS load capacitors and of the trim drivers, whose current into an ideal source rises with frequency without bound. That current does not exist in the real circuit, where the node is free. The integral is now cut at the second null of the integration window's sinc response, 2 / T. At 200 MHz the input pair carries 99% of the density. This estimate was later dropped from the trim bench, because the model bench makes the same estimate for its own noise parameter (with the internal nodes held at vdd through noiseless 10 ohm resistors and the whole band weighted by the sinc response), and the two agreed within 2 uV at every corner.
 
 ## Noise above its budget at ff_hot
 

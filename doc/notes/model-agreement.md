@@ -4,7 +4,7 @@ benches/agree.py checks the Python model of doc/notes/model-converter.md against
 
 The model side takes its parameters from the corner's netlists through block_parameters in altshift/spice.py, the function that benches/model.py also calls, so the two benches run the same array AC runs, trip bisections and comparator .noise. The model then converts on the nominal array with noise off, after its own noise-free trim search.
 
-The transistor side is the circuit of benches/conv.sp, written by altshift/agree.py. It has the same supplies, pins, clock, reset, 1 kohm input and input timing, with cells/altshift_core.spice and cells/altshift.spice on the corner's schematic netlists and the sequencer in d_cosim from build/cosim/altshift_cosim.so. Gear integration is kept (doc/notes/conv-integration.md). Only done, the code bits, the trim bits and the vref source current are saved, and ngspice writes them to a listing that altshift/agree.py reads.
+The transistor side is the circuit of benches/conv.sp, which altshift/agree.py reads from that deck (everything between its title line and its control block), so it has the same supplies, pins, clock, reset, 1 kohm input and input timing. The model converts the levels of that deck's vinput source. The circuit runs with cells/altshift_core.spice and cells/altshift.spice on the corner's schematic netlists and the sequencer in d_cosim from build/cosim/altshift_cosim.so. Gear integration is kept (doc/notes/conv-integration.md). Only done, the code bits, the trim bits and the vref source current are saved, and ngspice writes them to a listing that altshift/agree.py reads.
 
 | Figure | Side | Measurement |
 |---|---|---|

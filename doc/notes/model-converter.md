@@ -26,7 +26,7 @@ Every parameter comes from ngspice runs of the corner's netlists (altshift_boots
 | bridge, lnode parasitic | the same run for the LSB groups, from the lnode step and the top current, with every LSB unit equal to the MSB unit |
 | top and topl parasitics | the top step of every group with top floating (1 Tohm), shift closed and open, with the comparator on top in reset |
 | mismatch per unit and bridge | the kit's sw_mm_cmim over the square root of the area Cu / sw_cap_mim_ca, read from the model parameters |
-| trip points | bisection on inn with top floating at mid-scale (transient, bootstrap, array and comparator) at codes 16, 0, 31, 1, 2, 4, 8 with the joined load, and at code 16 with shift opened after the reset, one period before the evaluation as in the frame |
+| trip points | bisection on inn with top floating at mid-scale, in the deck and with the timing of the offset bench (altshift/offset.py: bootstrap, array and comparator, reltol 1e-4, 0.1 ns steps through each evaluation), at codes 16, 0, 31, 1, 2, 4, 8 with the joined load, and at code 16 with shift opened after the reset, one period before the evaluation as in the frame |
 | integration time | eval rising through VDD/2 to the latch nodes' mean falling through 0.9 VDD, 1 mV input |
 | comparator noise | .noise of the comparator with clk low and en high, int_p, int_n, reg_p and reg_n held at vdd by noiseless 10 ohm resistors, input-referred density from 1 kHz to 1 THz integrated through sinc^2(f T) over the integration time T |
 
@@ -42,12 +42,12 @@ Runs of `signoff sim signoff/altshift.toml model --corner CORNER` at each corner
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_p5_db | 59.93 | 60.53 | 59.01 |
-| sndr_median_db | 60.14 | 60.76 | 59.24 |
-| dnl_max_lsb | 0.225 | 0.200 | 0.260 |
-| residual offset mean (mV) | -0.32 | -0.36 | -0.44 |
-| residual offset sigma (mV) | 0.075 | 0.24 | 0.094 |
-| residual offset worst (mV) | 1.07 | 0.49 | 1.38 |
+| sndr_p5_db | 59.94 | 60.51 | 58.99 |
+| sndr_median_db | 60.14 | 60.76 | 59.21 |
+| dnl_max_lsb | 0.324 | 0.264 | 0.356 |
+| residual offset mean (mV) | -0.36 | -0.33 | -0.37 |
+| residual offset sigma (mV) | 0.074 | 0.263 | 0.278 |
+| residual offset worst (mV) | 1.10 | 0.50 | 1.23 |
 | Cu (fF) | 19.84 | 23.48 | 16.61 |
 | unit sigma (%) | 0.149 | 0.145 | 0.154 |
 | bridge (fF) | 21.45 | 25.33 | 18.00 |
@@ -56,15 +56,15 @@ Runs of `signoff sim signoff/altshift.toml model --corner CORNER` at each corner
 | sampled top (fF) | 1342 | 1579 | 1133 |
 | model against netlist steps (%) | 0.003 | 0.006 | 0.021 |
 | kT/C (uV rms) | 56 | 45 | 70 |
-| comparator noise, estimate (uV rms) | 213 | 166 | 282 |
-| integration time (ns) | 9.57 | 11.88 | 8.25 |
-| trim step, mean (mV) | 0.75 | 0.57 | 0.94 |
-| trip at code 16 (mV) | 0.44 | 0.63 | 0.48 |
-| small-side trip shift (mV) | -4.5 | -2.8 | -7.1 |
+| comparator noise, estimate (uV rms) | 214 | 167 | 282 |
+| integration time (ns) | 9.47 | 11.75 | 8.23 |
+| trim step, mean (mV) | 0.75 | 0.57 | 0.91 |
+| trip at code 16 (mV) | 0.40 | 0.63 | 0.83 |
+| small-side trip shift (mV) | -4.6 | -2.8 | -7.2 |
 | VREF charge, mid-scale (fC) | 893 | 1049 | 754 |
 | over conventional switching | 0.635 | 0.634 | 0.635 |
 | transients | 83 | 82 | 83 |
-| ngspice CPU (s) | 212 | 229 | 231 |
+| ngspice CPU (s) | 81 | 78 | 80 |
 
 The small-side shift is small_offset_mv minus pre_offset_mv. Nearly all of the CPU time goes into the trip bisections, and the model itself takes about 5 s. The estimated comparator noise is above the 0.25 mV budget at ff_hot, and it is the largest error term after quantisation at every corner (an ideal 10-bit quantiser gives 61.96 dB). The residual offset stays below 1.5 mV in all 200 trim searches at every corner.
 
@@ -76,6 +76,7 @@ The small-side shift is small_offset_mv minus pre_offset_mv. Nearly all of the C
 | in the first tt run of the bench, the trip at code 31 was 1.7 mV below the sum of the single-bit steps | each trim bit's capacitance also slows the other bits' effect on the integration node | trip = trip(0) + S / (1 + k S), with k fitted to the trip at code 31 |
 | the 2-bit charge fixture differed from the model by up to 0.8 % | 50 ohm switches gave 3 ps current spikes that the integration of the source current did not resolve | 5 kohm switches, 0.02 ns step, gear integration and tight tolerances, after which the fixture agrees within 0.13 % |
 | the trip deck raised en on the rising clock edge | an en edge that leads the clock lets the latch start an evaluation that kicks the floating top | en rises 1 ns after the rising edge, as from the sequencer's flip-flop |
+| the trip at code 16 at ff_hot read 0.48 mV, against 0.83 mV on the offset bench's deck | the model had its own copy of the trip deck, without the offset bench's reltol and the 0.1 ns step held through each evaluation, and the trip follows the time step there (doc/notes/comparator-failures.md) | the model measures its trip points with the offset bench's deck and timing |
 | the bench found no deck when the run folder was given as a relative path | ngspice starts in the run folder and was passed a relative deck path | the run folder is resolved first |
 
 ## Open items
