@@ -1,4 +1,9 @@
-altshift array: reset, shift and lsb node over one frame at the eight test inputs
+altshift array: one bit-shift frame at each of the eight test inputs, and the array's parasitics by charge
+
+* the cells that a configuration does not list, so that the array alone can be signed off
+.include $ROOT/cells/altshift_bootstrap.spice
+.include $ROOT/cells/altshift_driver.spice
+.include $ROOT/cells/altshift_comparator.spice
 
 .options method=gear
 
@@ -124,6 +129,40 @@ xcomparator top vcm clk en t0 t1 t2 t3 t4 dout vdd 0 altshift_comparator
 vvdd vdd 0 {vdd}
 xl1 vdd lane code={code}
 
+* parasitics by charge: a second array with every top node and bottom line held by a source,
+* the switches open, and one line stepped at a time. Ramps of 8 ns keep the integrated source
+* currents exact at the 1 ns output step.
+.param qstep=40n
+.param qramp=8n
+.param qtop=0.1
+.func qon(k) {k*qstep}
+vq_top q_top 0 pwl(0 {vcm} {qon(13)} {vcm} {qon(13)+qramp} {vcm+qtop})
+vq_topl xq.topl 0 pwl(0 {vcm} {qon(14)} {vcm} {qon(14)+qramp} {vcm+qtop})
+vq_lnode xq.lnode 0 pwl(0 0 {qon(15)} 0 {qon(15)+qramp} {qtop})
+vq_s1 q_s1 0 pwl(0 0 {qon(1)} 0 {qon(1)+qramp} {vref})
+vq_s2 q_s2 0 pwl(0 0 {qon(2)} 0 {qon(2)+qramp} {vref})
+vq_s4 q_s4 0 pwl(0 0 {qon(3)} 0 {qon(3)+qramp} {vref})
+vq_sx q_sx 0 pwl(0 0 {qon(4)} 0 {qon(4)+qramp} {vref})
+vq_b8 q_b8 0 pwl(0 0 {qon(5)} 0 {qon(5)+qramp} {vref})
+vq_b16 q_b16 0 pwl(0 0 {qon(6)} 0 {qon(6)+qramp} {vref})
+vq_b32 q_b32 0 pwl(0 0 {qon(7)} 0 {qon(7)+qramp} {vref})
+vq_l1 q_l1 0 pwl(0 0 {qon(8)} 0 {qon(8)+qramp} {vref})
+vq_l2 q_l2 0 pwl(0 0 {qon(9)} 0 {qon(9)+qramp} {vref})
+vq_l4 q_l4 0 pwl(0 0 {qon(10)} 0 {qon(10)+qramp} {vref})
+vq_l8 q_l8 0 pwl(0 0 {qon(11)} 0 {qon(11)+qramp} {vref})
+vq_ld q_ld 0 pwl(0 0 {qon(12)} 0 {qon(12)+qramp} {vref})
+vq_vcm q_vcm 0 {vcm}
+xq q_top q_vcm q_s1 q_s2 q_s4 q_sx q_b8 q_b16 q_b32 q_l1 q_l2 q_l4 q_l8 q_ld 0 0 0 vdd 0 altshift_cdac
+
+* bare kit devices of the unit and bridge sizes, stepped with the first line
+* bridge_l is the drawn bridge length and must follow cells/altshift_cdac.py
+.param bridge_l=3.255
+vr_top r_top 0 0
+vr_unit r_unit 0 pwl(0 0 {qon(1)} 0 {qon(1)+qramp} {vref})
+vr_bridge r_bridge 0 pwl(0 0 {qon(1)} 0 {qon(1)+qramp} {vref})
+xr_unit r_top r_unit sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xr_bridge r_top r_bridge sky130_fd_pr__cap_mim_m3_1 w=3 l={bridge_l}
+
 .control
 set num_threads=1
 let tper = 62.5e-9
@@ -138,6 +177,11 @@ let t_s1_after = tf + 7.5*tper - gap
 let t_joined_half = tf + 8.5*tper - gap
 let t_joined_end = tf + 9*tper - gap
 let t_frame_end = tf + 16*tper
+let t_code_before = 3*tper - gap
+let t_code_after = tf - gap
+let t_residue = t_frame_end - gap
+let qstep = 40e-9
+let qtop = 0.1
 
 * a measure that fails leaves its sentinel, which no limit passes
 set reset_errors = ( )
@@ -148,12 +192,39 @@ set lnode_lows = ( )
 set lnode_highs = ( )
 set hold_lows = ( )
 set hold_highs = ( )
+set code_errors = ( )
 let lsb_small = 1e-12
 foreach input 3 131 250 509 515 700 893 1020
   alterparam code=$input
   reset
   save v(xl1.top) v(xl1.xdac.topl) v(xl1.vcm) v(xl1.xdac.lnode)
+  save i(vq_top) i(vq_topl) i(vq_lnode) i(vq_vcm) i(vr_unit) i(vr_bridge)
+  save i(vq_s1) i(vq_s2) i(vq_s4) i(vq_sx) i(vq_b8) i(vq_b16) i(vq_b32)
+  save i(vq_l1) i(vq_l2) i(vq_l4) i(vq_l8) i(vq_ld) v(q_s1)
   tran 1n 1500n
+
+  * last test code of the ideal search, as the sequencer clamps it
+  let n = $input
+  let test = 512*(floor(n/512) - 2*floor(n/1024)) + 256*(floor(n/256) - 2*floor(n/512))
+  let test = test + 128*(floor(n/128) - 2*floor(n/256)) + 64
+  foreach stride 64 32 16 8 4 2 1
+    let dac = test - (test gt 1023)*(test - 1023) + (test lt 0)*(0 - test)
+    let test = test + $stride*(2*(n ge dac) - 1)
+  end
+  let dac = test - (test gt 1023)*(test - 1023) + (test lt 0)*(0 - test)
+
+  * top-plate residue at the end of the frame, in lsb from the 0 to 1020 step before the frame
+  unlet top_pre
+  unlet top_full
+  unlet top_end
+  unlet vcm_end
+  meas tran top_pre find v(xl1.top) at=$&t_code_before > /dev/null
+  meas tran top_full find v(xl1.top) at=$&t_code_after > /dev/null
+  meas tran top_end find v(xl1.top) at=$&t_residue > /dev/null
+  meas tran vcm_end find v(xl1.vcm) at=$&t_residue > /dev/null
+  let v_lsb = (top_full - top_pre)/1020
+  let value = dac - (top_end - vcm_end)/v_lsb - (n + 0.5)
+  set code_errors = ( $code_errors $&value )
 
   * both plates a half cycle into the reset, before the bottoms go to vin
   let value = 999
@@ -216,6 +287,60 @@ foreach input 3 131 250 509 515 700 893 1020
     let lsb_small = (s1_after - s1_before)/128
   end
 
+  * parasitics, in the last run so that they stay in the plot that the figures read:
+  * every line's charge and the charge into the held top nodes
+  if $input = 1020
+    let t_line = 2*qstep - 2e-9
+    meas tran vref find v(q_s1) at=$&t_line > /dev/null
+    let window = 1
+    foreach group s1 s2 s4 sx b8 b16 b32 l1 l2 l4 l8 ld
+      let from = window*qstep - 2e-9
+      let until = from + qstep
+      unlet q_line
+      unlet q_top
+      unlet q_topl
+      unlet q_lnode
+      meas tran q_line integ i(vq_{$group}) from=$&from to=$&until > /dev/null
+      meas tran q_top integ i(vq_top) from=$&from to=$&until > /dev/null
+      meas tran q_topl integ i(vq_topl) from=$&from to=$&until > /dev/null
+      meas tran q_lnode integ i(vq_lnode) from=$&from to=$&until > /dev/null
+      let line_{$group} = -q_line/vref
+      let top_{$group} = (q_top + q_topl)/vref
+      let lnode_{$group} = q_lnode/vref
+      let window = window + 1
+    end
+    let from = qstep - 2e-9
+    let until = from + qstep
+    unlet q_unit
+    unlet q_bridge
+    meas tran q_unit integ i(vr_unit) from=$&from to=$&until > /dev/null
+    meas tran q_bridge integ i(vr_bridge) from=$&from to=$&until > /dev/null
+    let unit_kit = -q_unit/vref
+    let bridge_kit = -q_bridge/vref
+
+    * top nodes stepped in turn: charge into every held node but the stepped one
+    foreach node top topl lnode
+      let from = window*qstep - 2e-9
+      let until = from + qstep
+      let held = 0
+      foreach other s1 s2 s4 sx b8 b16 b32 l1 l2 l4 l8 ld top topl lnode
+        unlet q_held
+        meas tran q_held integ i(vq_{$other}) from=$&from to=$&until > /dev/null
+        let held = held + q_held
+      end
+      unlet q_source
+      unlet q_into_top
+      unlet q_into_topl
+      meas tran q_source integ i(vq_{$node}) from=$&from to=$&until > /dev/null
+      meas tran q_into_top integ i(vq_top) from=$&from to=$&until > /dev/null
+      meas tran q_into_topl integ i(vq_topl) from=$&from to=$&until > /dev/null
+      let total_{$node} = -q_source/qtop
+      let ground_{$node} = (-q_source - (held - q_source))/qtop
+      let to_top_{$node} = (q_into_top + q_into_topl)/qtop
+      let window = window + 1
+    end
+  end
+
   end
 
 echo "reset errors after a half cycle (V): $reset_half_errors"
@@ -224,6 +349,7 @@ echo "settling errors (V): $settle_errors"
 echo "shift steps (V): $shift_steps"
 echo "lnode lows and highs (V): $lnode_lows / $lnode_highs"
 echo "lnode held lows and highs (V): $hold_lows / $hold_highs"
+echo "code errors (LSB): $code_errors"
 
 let rst_settle_mv = 0
 foreach item $reset_errors
@@ -261,22 +387,68 @@ foreach item $hold_highs
   let lnode_hold_max_v = ($item gt lnode_hold_max_v)*$item + ($item le lnode_hold_max_v)*lnode_hold_max_v
 end
 
-* netlist capacitances
-let cu = @c.xl1.xdac.xcs1_1.c1[capacitance]
-let cbridge = @c.xl1.xdac.xcbridge.c1[capacitance]
-let bottom = 0
-foreach group s1 s2 s4 sx b8 b16 b32 l1 l2 l4 l8 ld
-  let bottom = bottom + @c.xl1.xdac.cplate_{$group}[capacitance] + @c.xl1.xdac.cwire_{$group}[capacitance]
+let code_err_lsb = 0
+foreach item $code_errors
+  let code_err_lsb = (abs($item) gt code_err_lsb)*abs($item) + (abs($item) le code_err_lsb)*code_err_lsb
 end
-let lsb_side = 16*cu + @c.xl1.xdac.cwire_lnode[capacitance]
-let ctop = 64*cu + cbridge*lsb_side/(cbridge + lsb_side) + @c.xl1.xdac.cwire_top[capacitance] + @c.xl1.xdac.cwire_topl[capacitance]
+
+* beta, bottom-plate parasitic over the coupling into the top nodes, each side
+let msb_line = line_s1 + line_s2 + line_s4 + line_sx + line_b8 + line_b16 + line_b32
+let msb_top = top_s1 + top_s2 + top_s4 + top_sx + top_b8 + top_b16 + top_b32
+let msb_top = msb_top + lnode_s1 + lnode_s2 + lnode_s4 + lnode_sx + lnode_b8 + lnode_b16 + lnode_b32
+let lsb_line = line_l1 + line_l2 + line_l4 + line_l8 + line_ld
+let lsb_top = lnode_l1 + lnode_l2 + lnode_l4 + lnode_l8 + lnode_ld
+let lsb_top = lsb_top + top_l1 + top_l2 + top_l4 + top_l8 + top_ld
+let beta_msb = (msb_line - msb_top)/msb_top
+let beta_lsb = (lsb_line - lsb_top)/lsb_top
+
+* bridge: the lsb side weighs one unit at top when CB + C(lnode, top and topl) equals
+* Cu (C_lnode - CB) / (C_lsb - Cu), which is (16 Cu + Cp_lsb) / 15 for C_lsb = 16 Cu
+let unit = top_s1
+let lsb_units = lnode_l1 + lnode_l2 + lnode_l4 + lnode_l8 + lnode_ld
+let bridge_total = to_top_lnode
+let lnode_other = total_lnode - bridge_total
+let bridge_target = unit*lnode_other/(lsb_units - unit)
+let lsb_weight = bridge_total*lsb_units/(total_lnode*unit)
+let cp_lsb_ff = 1e15*(lnode_other - 16*lnode_l1)
+let bridge_ff = 1e15*bridge_total
+let bridge_error_ff = 1e15*(bridge_total - bridge_target)
+let lnode_coupling_ff = 1e15*(bridge_total - bridge_kit)
+let top_ground_ff = 1e15*ground_top
+let topl_ground_ff = 1e15*ground_topl
+let unit_ff = 1e15*unit
+let unit_kit_ff = 1e15*unit_kit
+
+* coupling of each line to its own top node beyond its units, against the lone units S1 and L1,
+* and the largest coupling of a line to the other side's node
+let coupling_s2_ff = 1e15*(top_s2 - 2*top_s1)
+let coupling_s4_ff = 1e15*(top_s4 - 4*top_s1)
+let coupling_sx_ff = 1e15*(top_sx - top_s1)
+let coupling_b8_ff = 1e15*(top_b8 - 8*top_s1)
+let coupling_b16_ff = 1e15*(top_b16 - 16*top_s1)
+let coupling_b32_ff = 1e15*(top_b32 - 32*top_s1)
+let coupling_l2_ff = 1e15*(lnode_l2 - 2*lnode_l1)
+let coupling_l4_ff = 1e15*(lnode_l4 - 4*lnode_l1)
+let coupling_l8_ff = 1e15*(lnode_l8 - 8*lnode_l1)
+let coupling_ld_ff = 1e15*(lnode_ld - lnode_l1)
+let coupling_max_ff = 0
+foreach group s2 s4 sx b8 b16 b32 l2 l4 l8 ld
+  let coupling_max_ff = (abs(coupling_{$group}_ff) gt coupling_max_ff)*abs(coupling_{$group}_ff) + (abs(coupling_{$group}_ff) le coupling_max_ff)*coupling_max_ff
+end
+let cross_max_ff = 0
+foreach item lnode_s1 lnode_s2 lnode_s4 lnode_sx lnode_b8 lnode_b16 lnode_b32 top_l1 top_l2 top_l4 top_l8 top_ld
+  let cross_max_ff = (abs($item) gt cross_max_ff)*abs($item) + (abs($item) le cross_max_ff)*cross_max_ff
+end
+let cross_max_ff = 1e15*cross_max_ff
 
 let shift_step_lsb = shift_step/lsb_small
 let lsb_small_mv = 1000*lsb_small
-let beta = bottom/(80*cu)
-let ctop_ff = 1e15*ctop
 print rst_half_mv rst_settle_mv shift_settle_mv lnode_min_v lnode_max_v lnode_hold_min_v lnode_hold_max_v
-print shift_step_lsb lsb_small_mv beta ctop_ff
+print shift_step_lsb lsb_small_mv code_err_lsb
+print beta_msb beta_lsb top_ground_ff topl_ground_ff cp_lsb_ff lnode_coupling_ff
+print bridge_ff bridge_error_ff lsb_weight unit_ff unit_kit_ff
+print coupling_s2_ff coupling_s4_ff coupling_sx_ff coupling_b8_ff coupling_b16_ff coupling_b32_ff
+print coupling_l2_ff coupling_l4_ff coupling_l8_ff coupling_ld_ff coupling_max_ff cross_max_ff
 .endc
 
 .end
