@@ -3,7 +3,7 @@ RTL := rtl/altshift_sequencer.sv rtl/altshift_cosim.sv
 COSIM := $(BUILD)/cosim/altshift_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim convert rtl-test test plots clean
+.PHONY: all cosim convert rtl-test test plots layout layout-png clean
 
 all: convert
 
@@ -37,6 +37,16 @@ plots:
 	  signoff sim signoff/altshift.toml offset --corner $$corner --samples 20 --out $(BUILD)/run_offset_$$corner -j 4 || exit 1; \
 	done
 	$(PYTHON) doc/plots.py
+
+# capacitor array: magic draws it from the kit's generators, klayout renders it
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/altshift_cdac.tcl > $(BUILD)/layout/magic.log 2>&1 || (tail -20 $(BUILD)/layout/magic.log; exit 1)
+	test -s $(BUILD)/layout/altshift_cdac.gds
+
+layout-png: layout
+	$(PYTHON_EXE) doc/img/altshift_cdac_png.py
 
 clean:
 	rm -rf $(BUILD)
