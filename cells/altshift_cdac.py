@@ -11,10 +11,12 @@ UNIT = "sky130_fd_pr__cap_mim_m3_1"
 # kit figures, typical corner (libs.tech/ngspice/parameters/typical.spice)
 MIM_AREA = 2.0           # fF/um2, sw_cap_mim_ca
 MIM_DW = 0.15            # um, sw_cap_mim_dw
-METAL3_AREA = 12.6e-3    # fF/um2, cm3f (metal3 over field)
-METAL3_EDGE = 7.1e-3     # fF/um per edge, mcm3f_cf at 1.2 um spacing (neighbouring plates)
-WIRE = 0.037             # fF/um, 0.3 um metal3/metal4 line: 0.3 * cm3f + 2 * mcm3f_cf at 3.3 um
-PLATE_ENCLOSURE = 0.14   # um, metal3 bottom plate beyond the capm top plate
+
+# The bridge length is the estimate from a Cp_lsb of 4.24 fF (lnode wire 3.70 fF, reset
+# junction 0.30 fF, bridge bottom plate 0.24 fF). It stays until the bridge is resized from
+# the extracted Cp_lsb and lnode coupling; layout/altshift_cdac.tcl draws the same length.
+BRIDGE_W = 3
+BRIDGE_L = 3.255
 
 GROUPS = [
     # name, bottom-plate port, top node, units
@@ -32,20 +34,6 @@ GROUPS = [
     ("ld", "b_ld", "lnode", 1),
 ]
 
-# estimated routing lengths in um: a 9 x 9 unit grid at 4.5 um pitch, 40 um trunk to each driver
-LINE_TRUNK = 40
-LINE_PER_UNIT = 6
-TOP_LENGTH = 120
-TOPL_LENGTH = 300
-LNODE_LENGTH = 100
-
-
-def plate_parasitic(w, l):
-    """Bottom plate (metal3) to substrate, area plus edge, fF."""
-    pw = w + 2 * PLATE_ENCLOSURE
-    pl = l + 2 * PLATE_ENCLOSURE
-    return pw * pl * METAL3_AREA + 2 * (pw + pl) * METAL3_EDGE
-
 
 def mim(w, l):
     return MIM_AREA * (w + MIM_DW) * (l + MIM_DW)
@@ -61,19 +49,7 @@ def nfet(name, d, g, s, b, w, l, model="sky130_fd_pr__nfet_01v8"):
 
 def main():
     cu = mim(3, 3)
-    unit_plate = plate_parasitic(3, 3)
-
-    # bridge: lnode must see 16 Cu + Cp_lsb against 15 CB
-    lrst_w = 0.42
-    lnode_wire = LNODE_LENGTH * WIRE
-    lrst_junction = 0.30  # fF, drain junction near 0.5 V and gate overlap of the 0.42 um switch
-    bridge_w = 3
-    bridge_l = 3.255
-    bridge_plate = plate_parasitic(bridge_w, bridge_l)
-    cp_lsb = lnode_wire + lrst_junction + bridge_plate
-    cb_target = (16 * cu + cp_lsb) / 15
-    cb = mim(bridge_w, bridge_l)
-    assert abs(cb / cb_target - 1) < 2e-3, (cb, cb_target)
+    cb = mim(BRIDGE_W, BRIDGE_L)
 
     lines = []
     out = lines.append
@@ -93,12 +69,9 @@ def main():
 
     out("")
     out("* bridge")
-    out(f"* CB = (16 Cu + Cp_lsb) / 15 = (16 * {cu:.3f} + {cp_lsb:.2f}) / 15 = {cb_target:.2f} fF at the typical")
-    out(f"* corner. Cp_lsb is the lnode wire ({lnode_wire:.2f} fF), the reset drain junction and overlap")
-    out(f"* ({lrst_junction:.2f} fF) and the bridge bottom plate ({bridge_plate:.2f} fF). With carea = ca (w + dw) (l + dw),")
-    out(f"* ca = 2 fF/um2 and dw = 0.15 um, w = {bridge_w} gives l + dw = {cb_target / MIM_AREA / (bridge_w + MIM_DW):.4f},"
-        f" so l = {bridge_l} ({cb:.2f} fF).")
-    out(f"xcbridge top lnode {UNIT} w={bridge_w} l={bridge_l}")
+    out(f"* CB = (16 Cu + Cp_lsb) / 15 with Cu = {cu:.3f} fF at the typical corner. l = {BRIDGE_L} ({cb:.2f} fF)")
+    out("* is the estimate from a Cp_lsb of 4.24 fF, kept until the bridge is resized from the extraction.")
+    out(f"xcbridge top lnode {UNIT} w={BRIDGE_W} l={BRIDGE_L}")
 
     out("")
     out("* shift switch and its dummy")
@@ -121,23 +94,7 @@ def main():
     out("")
     out("* resets")
     out(nfet("xmrst", "top", "g_rst", "vcm", "vss", 1, 0.15))
-    out(nfet("xmlrst", "lnode", "lrst", "vss", "vss", lrst_w, 0.15))
-
-    out("")
-    out(f"* bottom plate to substrate, estimate from a {3 + 2 * PLATE_ENCLOSURE:.2f} um square metal3 plate a unit"
-        f" with the kit's cm3f and mcm3f_cf")
-    for name, bottom, node, units in GROUPS:
-        out(f"cplate_{name} {bottom} vss {units * unit_plate:.3f}f")
-
-    out("")
-    out(f"* routing, estimate at {WIRE} fF/um: bottom lines {LINE_TRUNK} um plus {LINE_PER_UNIT} um a unit,")
-    out(f"* top {TOP_LENGTH} um, topl {TOPL_LENGTH} um, lnode {LNODE_LENGTH} um")
-    for name, bottom, node, units in GROUPS:
-        length = LINE_TRUNK + LINE_PER_UNIT * units
-        out(f"cwire_{name} {bottom} vss {length * WIRE:.3f}f")
-    out(f"cwire_top top vss {TOP_LENGTH * WIRE:.3f}f")
-    out(f"cwire_topl topl vss {TOPL_LENGTH * WIRE:.3f}f")
-    out(f"cwire_lnode lnode vss {lnode_wire:.3f}f")
+    out(nfet("xmlrst", "lnode", "lrst", "vss", "vss", 0.42, 0.15))
 
     out("")
     out(".ends altshift_cdac")
