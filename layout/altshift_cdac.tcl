@@ -1,6 +1,7 @@
 set pitch_x 6.0
 set pitch_y 4.54
 set pitch_bridge 4.8
+set gap_centre 7.0
 set bridge_l 3.255
 
 # placement map, north row first, columns west to east
@@ -16,8 +17,6 @@ set map {
     {B32 B8 B32 L8 S4 B32 B16 B32 B16}
 }
 set groups {S1 SX S2 S4 B8 B16 B32 L1 L2 L4 L8 LD}
-array set top_net {S1 top SX top S2 top S4 top B8 topl B16 topl B32 topl
-    L1 lnode L2 lnode L4 lnode L8 lnode LD lnode CB top}
 
 proc u {v} { return [expr {round($v * 200)}] }
 
@@ -31,6 +30,18 @@ proc rect {layer x1 y1 x2 y2} {
 proc dot {layer x y s} {
     set h [expr {$s / 2.0}]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# vias from one metal up to another at x y, metals first
+proc stack {x y from to} {
+    set metals {li m1 m2 m3 m4 m5}
+    set sizes {0.17 0.32 0.4 0.55 0.55 1.6}
+    set vias {mcon via1 via2 via3 via4}
+    set cuts {0.17 0.26 0.28 0.32 1.18}
+    set i [lsearch $metals $from]
+    set j [lsearch $metals $to]
+    for {set k $i} {$k <= $j} {incr k} { dot [lindex $metals $k] $x $y [lindex $sizes $k] }
+    for {set k $i} {$k < $j} {incr k} { dot [lindex $vias $k] $x $y [lindex $cuts $k] }
 }
 
 proc tag {name layer x y {port 0}} {
@@ -54,25 +65,30 @@ proc generate {device args} {
     error "no cell generated for $device"
 }
 
-proc place {cell name x y {flip 0}} {
-    if {$flip} {
-        getcell $cell h child 0 0 parent [u $x] [u $y]
-    } else {
-        getcell $cell child 0 0 parent [u $x] [u $y]
-    }
+# flip: "" as generated, h mirrored east to west, v mirrored north to south
+proc place {cell name x y {flip ""}} {
+    getcell $cell {*}$flip child 0 0 parent [u $x] [u $y]
     identify $name
 }
 
-# column x, row y (row 5 holds the bridge and sits 4.8 um from its neighbours)
-proc col_x {c} { return [expr {($c - 5) * $::pitch_x}] }
+# The generated unit's capm is 0.73 um west of the cell origin, with the bottom contact
+# on the east. Columns face strip to strip in pairs, and the centre column faces east
+# so that every capm centre is point-symmetric about the centre unit.
+proc side {c} { return [lindex {-1 1 -1 1 -1 1 1 -1 1 -1 1} $c] }
+proc cap_x {c} {
+    if {$c < 5} { return [expr {-[cap_x [expr {10 - $c}]]}] }
+    if {$c == 5} { return 0.0 }
+    return [expr {$::gap_centre + 0.73 + ($c - 6) * $::pitch_x - 0.73 * [side $c]}]
+}
+proc col_x {c} { return [expr {[cap_x $c] + 0.73 * [side $c]}] }
+
+# row 5 holds the bridge and sits 4.8 um from its neighbours
 proc row_y {r} {
     set k [expr {abs($r - 5)}]
     if {$k == 0} { return 0.0 }
     set y [expr {$::pitch_bridge + ($k - 1) * $::pitch_y}]
     return [expr {$r > 5 ? $y : -$y}]
 }
-# odd columns have the bottom contact on the east, even ones are mirrored
-proc side {c} { return [expr {$c % 2 ? 1 : -1}] }
 
 # magic writes every cell into the working folder, so work in build/layout
 file mkdir build/layout
@@ -94,7 +110,7 @@ for {set r 0} {$r <= 10} {incr r} {
         }
         set site($c,$r) $g
         set cell [expr {$g eq "CB" ? $bridge : $unit}]
-        place $cell xc_${c}_${r} [col_x $c] [row_y $r] [expr {[side $c] < 0}]
+        place $cell xc_${c}_${r} [col_x $c] [row_y $r] [expr {[side $c] < 0 ? "h" : ""}]
     }
 }
 
@@ -105,7 +121,7 @@ foreach g [concat $groups CB] {
     foreach key [array names site] {
         if {$site($key) ne $g} continue
         lassign [split $key ,] c r
-        set sx [expr {$sx + [col_x $c] - 0.73 * [side $c]}]
+        set sx [expr {$sx + [cap_x $c]}]
         set sy [expr {$sy + [row_y $r]}]
         incr n
     }
@@ -123,7 +139,7 @@ for {set r 0} {$r <= 10} {incr r} {
             rect m4 [expr {$x + 2.0}] [expr {$y - 0.3}] [expr {[col_x [expr {$c + 1}]] - 2.0}] [expr {$y + 0.3}]
         }
         if {($c == 0 || $c == 10) && $r < 10} {
-            set px [expr {$x - 0.73 * $s}]
+            set px [cap_x $c]
             rect m4 [expr {$px - 0.3}] [expr {$y + 1.0}] [expr {$px + 0.3}] [expr {[row_y [expr {$r + 1}]] - 1.0}]
         }
     }
@@ -131,43 +147,69 @@ for {set r 0} {$r <= 10} {incr r} {
 
 # top plates: one via4 on every active pad, metal5 tracks over each column's own units
 proc track {x y1 y2} { rect m5 [expr {$x - 0.8}] $y1 [expr {$x + 0.8}] $y2 }
+proc jog {x1 x2 y} { rect m5 [expr {$x1 - 0.8}] [expr {$y - 0.8}] [expr {$x2 + 0.8}] [expr {$y + 0.8}] }
 for {set r 1} {$r <= 9} {incr r} {
     for {set c 1} {$c <= 9} {incr c} {
-        dot via4 [expr {[col_x $c] - 0.73 * [side $c]}] [row_y $r] 1.18
+        dot via4 [cap_x $c] [row_y $r] 1.18
     }
 }
-proc pad_x {c} { return [expr {[col_x $c] - 0.73 * [side $c]}] }
 
 set y0 32.0
-set bus_y 35.4
+set bus_y 37.0
+set south [expr {[row_y 0] - 0.8}]
+set north [expr {[row_y 10] + 0.8}]
 foreach c {1 2 3 7 8 9} {
-    track [pad_x $c] [expr {[row_y 1] - 0.8}] [expr {$bus_y + 0.8}]
+    track [cap_x $c] $south [expr {$bus_y + 0.8}]
 }
-rect m5 [expr {[pad_x 1] - 0.8}] [expr {$bus_y - 0.8}] [expr {[pad_x 9] + 0.8}] [expr {$bus_y + 0.8}]
-rect m5 [expr {[pad_x 3] - 0.8}] [expr {[row_y 9] - 0.8}] [expr {[pad_x 4] + 0.8}] [expr {[row_y 9] + 0.8}]
-rect m5 [expr {[pad_x 6] - 0.8}] [expr {[row_y 1] - 0.8}] [expr {[pad_x 7] + 0.8}] [expr {[row_y 1] + 0.8}]
-tag topl metal5 [pad_x 1] $bus_y
+jog [cap_x 1] [cap_x 9] $bus_y
+tag topl metal5 [cap_x 1] $bus_y
 
-track [pad_x 5] [expr {[row_y 1] - 0.8}] [expr {$y0 + 0.8}]
-tag top metal5 [pad_x 5] [expr {[row_y 3] + 2.0}] 1
+# the two large units in the lsb columns take topl over the dummy rows, so that no
+# top net crosses another unit's bottom strip
+jog [cap_x 3] [cap_x 4] [row_y 10]
+track [cap_x 4] [expr {[row_y 9] - 0.8}] $north
+jog [cap_x 6] [cap_x 7] [row_y 0]
+track [cap_x 6] $south [expr {[row_y 1] + 0.8}]
 
-# lnode: column 4 runs south to a spine over the dummy row, column 6 passes its
-# large-side unit on the west and meets the bridge's bottom contact in the centre row
-set detour_x1 [expr {[col_x 6] - 3.4}]
-set detour_x2 [expr {[col_x 6] - 1.8}]
-track [pad_x 4] [expr {[row_y 0] - 0.8}] [expr {[row_y 8] + 0.8}]
-track [pad_x 6] [expr {[row_y 2] - 0.8}] [expr {[row_y 9] + 0.8}]
-rect m5 $detour_x1 [expr {[row_y 0] - 0.8}] $detour_x2 [expr {[row_y 2] + 0.8}]
-rect m5 $detour_x1 [expr {[row_y 2] - 0.8}] [expr {[pad_x 6] + 0.8}] [expr {[row_y 2] + 0.8}]
-rect m5 [expr {[pad_x 4] - 0.8}] [expr {[row_y 0] - 0.8}] $detour_x2 [expr {[row_y 0] + 0.8}]
-dot via4 [expr {[col_x 5] + 2.52}] 0 1.18
-rect m5 [expr {[col_x 5] + 1.81}] -0.8 [expr {[pad_x 6] + 0.8}] 0.8
-tag lnode metal5 [pad_x 6] [expr {[row_y 7] + 2.0}]
+track 0 [expr {[row_y 1] - 0.8}] [expr {$y0 + 0.8}]
+tag top metal5 0 [expr {[row_y 3] + 2.0}] 1
+
+# lnode: the two columns meet the bridge's bottom plate in the centre row, column 6
+# through the bridge's contact strip, column 4 through a metal3 tab on its west edge
+set lrst_y -31.0
+set lnode_y [expr {$lrst_y - 2.2}]
+track [cap_x 4] [expr {$lnode_y - 0.8}] [expr {[row_y 8] + 0.8}]
+track [cap_x 6] [expr {[row_y 2] - 0.8}] [expr {[row_y 9] + 0.8}]
+set strip_via [expr {[col_x 5] + 2.42}]
+dot via4 $strip_via 0 1.18
+rect m5 [expr {$strip_via - 0.71}] -0.8 [expr {[cap_x 6] + 0.8}] 0.8
+rect m3 -3.45 -0.35 [expr {[col_x 5] - 2.33}] 0.35
+stack -3.1 0 m3 m4
+stack -3.4 0 m4 m5
+rect m5 [expr {[cap_x 4] + 0.8}] -0.8 -3.4 0.8
+tag lnode metal5 [cap_x 6] [expr {[row_y 7] + 2.0}]
+
+# vss shields over every pair of facing strips and the centre column's strips, which
+# gives every unit the same surroundings, and one between the lnode and top tracks.
+# Each is tied to a dummy row and left open where a topl jog or an lnode tap passes.
+proc shield {x y1 y2} {
+    track $x $y1 $y2
+    foreach r {0 10} {
+        if {[row_y $r] > $y1 && [row_y $r] < $y2} { dot via4 $x [row_y $r] 1.18 }
+    }
+}
+foreach c {1 8} { shield [expr {[col_x $c] + 3.0}] $south $north }
+shield [expr {[col_x 3] + 3.0}] $south [expr {[row_y 10] - 2.4}]
+shield [expr {[col_x 6] + 3.0}] [expr {[row_y 0] + 2.4}] $north
+foreach x [list [expr {[cap_x 4] / 2}] [expr {[col_x 5] + 3.0}]] {
+    shield $x $south -2.4
+    shield $x 2.4 $north
+}
 
 # bottom plates: via2 beside each unit's contact onto a metal2 line a group in
 # every row, metal1 buses a group on the west edge
 set slots {-1.25 -0.75 -0.25 0.25 0.75 1.25}
-set bus_west -35.0
+set bus_west -37.5
 for {set k 0} {$k < [llength $groups]} {incr k} {
     set bus([lindex $groups $k]) [expr {$bus_west - 0.8 * $k}]
 }
@@ -185,7 +227,7 @@ for {set r 1} {$r <= 9} {incr r} {
             if {$site($c,$r) ne $g} continue
             set vx [expr {[col_x $c] + 1.14 * [side $c]}]
             dot via2 $vx $y 0.28
-            set east [expr {max($east, $vx + 0.14)}]
+            set east [expr {max($east, $vx + 0.25)}]
         }
         rect m2 [expr {$bus($g) - 0.25}] [expr {$y - 0.14}] $east [expr {$y + 0.14}]
         dot m1 $bus($g) $y 0.4
@@ -203,7 +245,7 @@ foreach g {S1 S2 S4 SX B8 B16 B32 L1 L2 L4 L8 LD} {
 }
 
 # substrate ring around the array, tied to the dummies on the east side
-set ring_x 34.0
+set ring_x 35.0
 set ring_y 26.0
 foreach {x1 y1 x2 y2} [list -$ring_x -$ring_y $ring_x -$ring_y  -$ring_x $ring_y $ring_x $ring_y] {
     rect psubdiff [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
@@ -216,120 +258,98 @@ foreach x [list -$ring_x $ring_x] {
     rect psubdiffcont [expr {$x - 0.085}] [expr {-$ring_y + 0.5}] [expr {$x + 0.085}] [expr {$ring_y - 0.5}]
 }
 rect m4 [expr {[col_x 10] + 1.5}] -0.3 [expr {$ring_x + 0.3}] 0.3
-foreach layer {m1 m2 m3} { dot $layer $ring_x 0 0.4 }
-dot mcon $ring_x 0 0.17
-dot via1 $ring_x 0 0.26
-dot via2 $ring_x 0 0.28
-dot via3 $ring_x 0 0.32
+stack $ring_x 0 li m4
 rect m1 [expr {$ring_x - 0.2}] 0 [expr {$ring_x + 0.2}] 2.0
 tag vss metal1 $ring_x 1.5 19
 
-# switches above the array: x, gate net, west and east diffusion nets
+# transistor geometry of the generator (botc 0), from the centre of the diffusion: the
+# origin is 0.155 um (pfet 0.18 um) above it, the gate contact w/2 + 0.275 um (pfet
+# w/2 + 0.32 um) above it, and the guard ring's opposite row w/2 + 0.475 um below it.
+# A device flipped north to south mirrors all three.
+proc origin_dy {kind} { return [expr {$kind eq "pfet" ? 0.18 : 0.155}] }
+proc gate_dy {kind w} { return [expr {$w / 2.0 + ($kind eq "pfet" ? 0.32 : 0.275)}] }
+proc ring_dy {w} { return [expr {-$w / 2.0 - 0.475}] }
+
+# switches above the array, diffusions centred on yd: x, gate side (-1 flipped, gate
+# south), gate net, west and east diffusion nets. The order keeps every control rail
+# west of the top and topl tracks.
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8_hvt
+set yd [expr {$y0 - 0.155}]
 set devices {
-    xminvn  nfet 0.42 -10.5 shift_clamped vss dummy_gate
-    xmclamp nfet 0.42  -8.0 vdd g_shift shift_clamped
-    xmrst   nfet 1     -5.5 g_rst vcm top
-    xmdummy nfet 0.42  -3.0 dummy_gate top top
-    xmshift nfet 0.84   1.5 g_shift top topl
-    xminvp  pfet 0.84   6.5 shift_clamped vdd dummy_gate
+    xminvp  pfet 0.84 -11.9 1 shift_clamped vdd dummy_gate
+    xminvn  nfet 0.42  -9.5 1 shift_clamped vss dummy_gate
+    xmclamp nfet 0.42  -7.2 -1 vdd g_shift shift_clamped
+    xmrst   nfet 1.0   -4.9 1 g_rst vcm top
+    xmdummy nfet 0.42  -2.6 -1 dummy_gate top top
+    xmshift nfet 0.84   1.5 1 g_shift top topl
 }
-set north {g_shift dummy_gate shift_clamped g_rst vdd}
-set south {vcm g_shift shift_clamped dummy_gate vdd}
-foreach {name kind w x gate west east} $devices {
+array set rails {
+    1,g_shift 1.7 1,shift_clamped 2.3 1,g_rst 2.9
+    -1,vcm -1.9 -1,dummy_gate -2.5 -1,vdd -3.1
+}
+foreach {name kind w x d gate west east} $devices {
     set cell [generate [set $kind] w $w l 0.15 botc 0]
-    place $cell $name $x $y0
-    set pad [expr {$w / 2 + ($kind eq "pfet" ? 0.435 : 0.39)}]
-    set ring [expr {$w / 2 + ($kind eq "pfet" ? 0.915 : 0.87)}]
+    place $cell $name $x [expr {$yd + $d * [origin_dy $kind]}] [expr {$d < 0 ? "v" : ""}]
+    set ring [expr {$yd + $d * [ring_dy $w]}]
 
-    set ry [expr {$y0 + 1.7 + 0.6 * [lsearch $north $gate]}]
-    rect m1 [expr {$x - 0.145}] [expr {$y0 + $pad - 0.1}] [expr {$x + 0.145}] [expr {$ry + 0.16}]
-    dot m1 $x $ry 0.32
-    dot via1 $x $ry 0.26
-    lappend taps(n,$gate) $x
+    set gy [expr {$yd + $d * ([gate_dy $kind $w] - 0.1)}]
+    set ry [expr {$y0 + $rails($d,$gate)}]
+    rect m1 [expr {$x - 0.145}] $gy [expr {$x + 0.145}] [expr {$ry + 0.16 * $d}]
+    stack $x $ry m1 m2
+    lappend taps($d,$gate) $x
 
     foreach net [list $west $east] dx {-0.22 0.22} {
         set sx [expr {$x + $dx}]
         if {$net in {top topl}} continue
         if {$net in {vss vdd}} {
-            rect m1 [expr {$sx - 0.115}] [expr {$y0 - $w / 2}] [expr {$sx + 0.115}] [expr {$y0 - $ring}]
-            dot mcon $sx [expr {$y0 - $ring + 0.085}] 0.17
+            rect m1 [expr {$sx - 0.115}] $yd [expr {$sx + 0.115}] [expr {$ring - 0.155 * $d}]
+            dot mcon $sx $ring 0.17
         }
         if {$net eq "vss"} continue
-        set ry [expr {$y0 - 1.9 - 0.6 * [lsearch $south $net]}]
-        rect m1 [expr {$sx - 0.115}] [expr {$y0 - $w / 2}] [expr {$sx + 0.115}] $ry
-        dot m1 $sx $ry 0.32
-        dot via1 $sx $ry 0.26
-        lappend taps(s,$net) $sx
+        set ry [expr {$y0 + $rails([expr {-$d}],$net)}]
+        rect m1 [expr {$sx - 0.115}] $yd [expr {$sx + 0.115}] [expr {$ry - 0.16 * $d}]
+        stack $sx $ry m1 m2
+        lappend taps([expr {-$d}],$net) $sx
     }
 }
+foreach key [array names taps] {
+    lassign [split $key ,] d net
+    set ry [expr {$y0 + $rails($key)}]
+    rect m2 [expr {[tcl::mathfunc::min {*}$taps($key)] - 0.6}] [expr {$ry - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$taps($key)] + 0.3}] [expr {$ry + 0.15}]
+}
+tag vcm metal2 [expr {[tcl::mathfunc::min {*}$taps(-1,vcm)] - 0.45}] [expr {$y0 + $rails(-1,vcm)}] 2
+tag g_rst metal2 [expr {[tcl::mathfunc::min {*}$taps(1,g_rst)] - 0.45}] [expr {$y0 + $rails(1,g_rst)}] 15
+tag g_shift metal2 [expr {[tcl::mathfunc::min {*}$taps(1,g_shift)] - 0.45}] [expr {$y0 + $rails(1,g_shift)}] 16
+tag vdd metal2 [expr {[tcl::mathfunc::min {*}$taps(-1,vdd)] - 0.45}] [expr {$y0 + $rails(-1,vdd)}] 18
 
 # top joins the reset, the dummy and the shift switch, then climbs to its track
-rect m1 -5.395 [expr {$y0 - 0.15}] 1.395 [expr {$y0 + 0.15}]
-foreach layer {m1 m2 m3} { dot $layer [pad_x 5] $y0 0.4 }
-dot via1 [pad_x 5] $y0 0.26
-dot via2 [pad_x 5] $y0 0.28
-dot via3 [pad_x 5] $y0 0.32
-dot via4 [pad_x 5] $y0 1.18
+rect m1 -4.795 [expr {$yd - 0.15}] 1.395 [expr {$yd + 0.15}]
+stack 0 $yd m1 m5
 
 # topl from the shift switch up to the bus
 set topl_x 3.6
-rect m1 1.605 [expr {$y0 - 0.15}] $topl_x [expr {$y0 + 0.15}]
-foreach layer {m1 m2 m3} { dot $layer $topl_x $y0 0.4 }
-dot via1 $topl_x $y0 0.26
-dot via2 $topl_x $y0 0.28
-dot via3 $topl_x $y0 0.32
-dot via4 $topl_x $y0 1.18
-track $topl_x [expr {$y0 - 0.8}] $bus_y
+rect m1 1.605 [expr {$yd - 0.15}] $topl_x [expr {$yd + 0.15}]
+stack $topl_x $yd m1 m5
+track $topl_x $yd $bus_y
 
-# gate rails to the north, diffusion rails to the south, metal3 risers on the west
-array set riser {g_shift -12.2 shift_clamped -12.9 dummy_gate -13.6 vdd -14.3}
-foreach side {n s} nets [list $north $south] {
-    foreach net $nets {
-        set k [lsearch $nets $net]
-        set ry [expr {$side eq "n" ? $y0 + 1.7 + 0.6 * $k : $y0 - 1.9 - 0.6 * $k}]
-        set xs $taps($side,$net)
-        if {[info exists riser($net)]} {
-            lappend xs $riser($net)
-            dot m2 $riser($net) $ry 0.4
-            dot via2 $riser($net) $ry 0.28
-        }
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 1.2}] [expr {$ry - 0.15}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ry + 0.15}]
-        set rail($side,$net) $ry
-    }
-}
-foreach net [array names riser] {
-    rect m3 [expr {$riser($net) - 0.2}] $rail(s,$net) [expr {$riser($net) + 0.2}] $rail(n,$net)
-}
-tag vcm metal2 [expr {[lindex $taps(s,vcm) 0] - 0.9}] $rail(s,vcm) 2
-tag g_rst metal2 [expr {[lindex $taps(n,g_rst) 0] - 0.9}] $rail(n,g_rst) 15
-tag g_shift metal2 [expr {$riser(g_shift) - 0.9}] $rail(n,g_shift) 16
-tag vdd metal2 [expr {$riser(vdd) - 0.9}] $rail(n,vdd) 18
+# the inverter's guard ring reaches the array's substrate ring
+rect li -10.375 $ring_y -10.205 $yd
 
-# both guard rings at the source ends reach the array's substrate ring
-rect li -11.375 [expr {$y0 - 1.08}] -11.205 [expr {$ring_y + 0.1}]
-
-# lsb-node reset below the array
-set lrst_y -31.0
-set cell [generate $nfet w 0.42 l 0.15 botc 0]
-place $cell xmlrst 0 $lrst_y
-rect m1 -0.145 [expr {$lrst_y + 0.5}] 0.145 [expr {$lrst_y + 1.55}]
-rect m1 -0.145 [expr {$lrst_y + 1.25}] 2.6 [expr {$lrst_y + 1.55}]
-tag lrst metal1 2.4 [expr {$lrst_y + 1.4}] 17
-rect m1 0.105 [expr {$lrst_y - 0.21}] 0.335 [expr {$lrst_y - 1.08}]
-dot mcon 0.22 [expr {$lrst_y - 1.08 + 0.085}] 0.17
-rect li 0.6 [expr {$lrst_y + 0.9}] 0.85 [expr {-$ring_y}]
-set stack_y -27.8
-dot m1 -0.22 $lrst_y 0.32
-dot via1 -0.22 $lrst_y 0.26
-rect m2 -0.35 $lrst_y -0.09 $stack_y
-foreach layer {m2 m3} { dot $layer -0.22 $stack_y 0.4 }
-dot via2 -0.22 $stack_y 0.28
-dot via3 -0.22 $stack_y 0.32
-dot via4 -0.22 $stack_y 1.18
-rect m5 -1.02 [expr {$stack_y - 0.8}] 0.58 [expr {[row_y 0] - 0.8}]
+# lsb-node reset below column 4, its drain on the lnode track
+set x [expr {[cap_x 4] + 0.22}]
+set yd [expr {$lrst_y - 0.155}]
+place [generate $nfet w 0.42 l 0.15 botc 0] xmlrst $x $lrst_y
+set gy [expr {$yd + [gate_dy nfet 0.42]}]
+rect m1 [expr {$x - 0.145}] [expr {$gy - 0.115}] [expr {$x + 2.6}] [expr {$gy + 0.115}]
+tag lrst metal1 [expr {$x + 2.4}] $gy 17
+set ring [expr {$yd + [ring_dy 0.42]}]
+rect m1 [expr {$x + 0.105}] $yd [expr {$x + 0.335}] [expr {$ring - 0.155}]
+dot mcon [expr {$x + 0.22}] $ring 0.17
+rect m1 [expr {$x - 0.335}] $yd [expr {$x - 0.105}] $lnode_y
+stack [cap_x 4] $lnode_y m1 m5
+rect li [expr {$x + 0.705}] $lrst_y [expr {$x + 0.875}] -$ring_y
 
 select top cell
 puts "size_um [expr {[lindex [box values] 2] / 200.0 - [lindex [box values] 0] / 200.0}] x [expr {[lindex [box values] 3] / 200.0 - [lindex [box values] 1] / 200.0}]"
