@@ -156,7 +156,7 @@ xq q_top q_vcm q_s1 q_s2 q_s4 q_sx q_b8 q_b16 q_b32 q_l1 q_l2 q_l4 q_l8 q_ld 0 0
 
 * bare kit devices of the unit and bridge sizes, stepped with the first line
 * bridge_l is the drawn bridge length and must follow cells/altshift_cdac.py
-.param bridge_l=3.255
+.param bridge_l=3.20
 vr_top r_top 0 0
 vr_unit r_unit 0 pwl(0 0 {qon(1)} 0 {qon(1)+qramp} {vref})
 vr_bridge r_bridge 0 pwl(0 0 {qon(1)} 0 {qon(1)+qramp} {vref})

@@ -12,11 +12,13 @@ UNIT = "sky130_fd_pr__cap_mim_m3_1"
 MIM_AREA = 2.0           # fF/um2, sw_cap_mim_ca
 MIM_DW = 0.15            # um, sw_cap_mim_dw
 
-# The bridge length is the estimate from a Cp_lsb of 4.24 fF (lnode wire 3.70 fF, reset
-# junction 0.30 fF, bridge bottom plate 0.24 fF). It stays until the bridge is resized from
-# the extracted Cp_lsb and lnode coupling; layout/altshift_cdac.tcl draws the same length.
+# Bridge resized once from the extracted array at tt (signoff sim signoff/altshift.toml array
+# --corner tt with l = 3.255): CB plus its 2.56 fF of lnode coupling to top and topl was
+# 24.01 fF against the 23.64 fF that (16 Cu + Cp_lsb) / 15 asks with Cp_lsb = 16.3 fF, so CB
+# drops by 0.37 fF, 0.06 um of length. layout/altshift_cdac.tcl and benches/array.sp draw and
+# measure the same length.
 BRIDGE_W = 3
-BRIDGE_L = 3.255
+BRIDGE_L = 3.20
 
 GROUPS = [
     # name, bottom-plate port, top node, units
@@ -69,8 +71,8 @@ def main():
 
     out("")
     out("* bridge")
-    out(f"* CB = (16 Cu + Cp_lsb) / 15 with Cu = {cu:.3f} fF at the typical corner. l = {BRIDGE_L} ({cb:.2f} fF)")
-    out("* is the estimate from a Cp_lsb of 4.24 fF, kept until the bridge is resized from the extraction.")
+    out("* CB + C(lnode, top and topl) = (16 Cu + Cp_lsb) / 15 on the extracted array at tt,")
+    out(f"* Cu = {cu:.3f} fF, l = {BRIDGE_L} ({cb:.2f} fF)")
     out(f"xcbridge top lnode {UNIT} w={BRIDGE_W} l={BRIDGE_L}")
 
     out("")
