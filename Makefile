@@ -25,9 +25,13 @@ rtl-test:
 	vvp -n $(BUILD)/rtl/tb_sequencer | tee $(BUILD)/rtl/tb_sequencer.log
 	grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/rtl/tb_sequencer.log
 
-test: $(COSIM)
+# both sign-offs run even when the first fails, and either failure fails the target
+test: $(COSIM) layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/altshift.toml
+	status=0; \
+	signoff run signoff/altshift_cdac.toml || status=1; \
+	signoff run signoff/altshift.toml || status=1; \
+	exit $$status
 
 # datasheet curves: the trim and offset benches at every corner, then doc/plots.py
 CORNERS := tt ss_cold ff_hot

@@ -27,7 +27,7 @@ The large side sits on the internal node topl and the LSB side on lnode.
 | xmclamp, xminvn, xminvp | nfet 0.42 / 0.15, nfet 0.42 / 0.15, pfet_01v8_hvt 0.84 / 0.15 | dummy-gate inverter driven from g_shift |
 | xmrst, top to vcm | nfet_01v8 1 / 0.15 | resets both plates through xmshift within a half cycle at ss_cold with margin |
 | xmlrst, lnode to vss | nfet_01v8 0.42 / 0.15 | 340 fF to reset in three cycles, and 31 pA of leakage at ff_hot with 1 V across it (0.02 fC over a frame against 24 fC for one LSB) |
-| xcbridge, top to lnode | MIM 3 / 3.255 | CB = (16 Cu + Cp_lsb)/15, see below |
+| xcbridge, top to lnode | MIM 3 / 3.20 | CB + C(lnode, top and topl) = (16 Cu + Cp_lsb)/15 on the extracted array, see below |
 
 Every transistor has its junction areas and perimeters (0.29 um of contacted diffusion each side).
 
@@ -37,9 +37,9 @@ The dummy gate swings only 0 to VDD while the top plate sits at VCM, so the dumm
 
 ## Bridge
 
-The LSB side must weigh exactly one unit at top, which needs CB + C(lnode, top and topl) = (16 Cu + Cp_lsb)/15. Before the layout, Cp_lsb was estimated at 4.24 fF: the lnode wire (3.70 fF), the drain junction and gate overlap of xmlrst (0.30 fF) and the bridge bottom plate (0.24 fF), which is on lnode so that its parasitic is part of the compensated node. This gives CB = 21.45 fF. With the kit's carea = ca (w + dw)(l + dw), ca = 2 fF/um2 and dw = 0.15 um, w = 3 um gives l = 3.255 um. The schematic keeps this length (BRIDGE_L in cells/altshift_cdac.py) until the bridge is resized once from the extracted Cp_lsb and lnode coupling.
+The LSB side must weigh exactly one unit at top, which needs CB + C(lnode, top and topl) = (16 Cu + Cp_lsb)/15. Before the layout, Cp_lsb was estimated at 4.24 fF: the lnode wire (3.70 fF), the drain junction and gate overlap of xmlrst (0.30 fF) and the bridge bottom plate (0.24 fF), which is on lnode so that its parasitic is part of the compensated node. This gave CB = 21.45 fF. With the kit's carea = ca (w + dw)(l + dw), ca = 2 fF/um2 and dw = 0.15 um, w = 3 um gave l = 3.255 um, which was drawn first.
 
-The generator centres the capm on its cell and draws on the 5 nm grid, so l = 3.255 um is drawn and extracted as 3.26 um, which LVS accepts (sizes within 1 %). The resized length should be a multiple of 0.01 um.
+The extraction found far more on lnode than the estimate. The array bench at tt on the extracted array with l = 3.255 um (`signoff sim signoff/altshift.toml array --corner tt`) measured Cp_lsb = 16.3 fF, mostly the lnode tracks and the vss shields beside them, and 2.56 fF of lnode coupling to top and topl, part of it the bridge's own top pad over its bottom plate. The rule then asks for CB + 2.56 fF = 23.64 fF, against the 24.01 fF drawn, so the bridge was resized once to l = 3.20 um (21.11 fF), a multiple of 0.01 um that the generator draws exactly. BRIDGE_L in cells/altshift_cdac.py, bridge_l in layout/altshift_cdac.tcl and bridge_l in benches/array.sp hold the same length. DRC and LVS were rerun after the resize (`signoff run signoff/altshift_cdac.toml`, zero errors and a match), and the bridge error is now within 0.09 fF at every corner (results below).
 
 A quick deck (array alone, ideal bottom-plate sources through 100 ohm, tt, 30 fF on top, with the former estimated loads) stepped S1, L8 and L1 by vref on the joined array. S1 moved top 1.9989 times as far as L8, and L8 8.0005 times as far as L1, so the LSB side was 0.06 % heavy, or 0.01 LSB over its 16 LSB.
 
@@ -58,14 +58,50 @@ Each input gets its own transient of 1.5 us. The plates are first reset at code 
 | lnode_hold_min_v, lnode_hold_max_v | extremes of lnode at the end of every half cycle from the sampling instant on, while the node holds its charge |
 | shift_step_lsb | step of top from opening the shift switch (falling edge of cycle 4 to the rising edge of cycle 5), largest over the inputs, signed, in small-side LSB |
 | lsb_small_mv | small-side LSB, the S1 trial step of code 893 over 128 |
-| beta | bottom-side parasitic over 80 Cu, from the netlist |
-| ctop_ff | top-plate capacitance of the joined array from the netlist (64 Cu, the LSB side through the bridge, top and topl wires), without device junctions or the comparator |
+| code_err_lsb | largest \|e\| over the eight inputs, e = t - (V_top - V_vcm) / V_lsb - (N + 0.5) at the end of the frame, with t the last test code, N the ideal code and V_lsb the top-plate step of the 0 to 1020 code step before the frame over 1020 |
+| beta_msb, beta_lsb | (Q_bottom - Q_top) / Q_top of the MSB-side and LSB-side lines together, by charge |
+| top_ground_ff, topl_ground_ff | capacitance of top and topl to everything but the array's held nodes and lines |
+| cp_lsb_ff | capacitance of lnode to everything but the bridge side and the 16 LSB-side units (taken at 16 times L1) |
+| lnode_coupling_ff | coupling of lnode to top and topl beyond the bare kit bridge of the drawn length |
+| bridge_ff, bridge_error_ff | CB + C(lnode, top and topl), and its excess over (16 Cu + Cp_lsb) / 15 written with the measured unit and lnode totals |
+| lsb_weight | weight of the whole LSB side at top, in units of S1 (1 for an exact bridge) |
+| unit_ff, unit_kit_ff | S1's coupling into top, and a bare kit unit's |
+| coupling_G_ff | excess of group G's line-to-own-node coupling over its unit count times the lone unit's (S1 for top and topl, L1 for lnode) |
+| coupling_max_ff, cross_max_ff | largest excess, and the largest coupling of a line into the other side's node |
+
+The charge figures come from a second array in the same deck with every top node and line held by a source and the switches open. One source at a time ramps by VREF (lines) or 0.1 V (top nodes) in 8 ns, and the integrated source currents give the charges. Bare kit units of the unit and bridge sizes are stepped beside it for reference.
 
 A failed measure leaves a sentinel of 999 (or -999 for a minimum, 1e-12 V for lsb_small_mv), so a figure that could not be measured prints as an obvious failure.
 
 ## Results
 
-Runs of `signoff sim signoff/altshift.toml array --corner CORNER`, schematic netlists of all four leaf cells, ngspice-45. These runs predate the layout and include the estimated wire and plate loads (a 9 x 9 grid at 4.5 um pitch, 0.037 fF/um), which have since left the schematic.
+On the extracted array (build/extracted/altshift_cdac.spice, bridge at 3.20 um), from `signoff run signoff/altshift_cdac.toml` (run logs in build/signoff/altshift_cdac/spec/array/CORNER/run.log), with the schematics of the bootstrap, the drivers and the comparator.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code_err_lsb (array_codes, limit 3) | 1.13 | 1.06 | 1.19 |
+| beta_msb | 0.367 | 0.313 | 0.433 |
+| beta_lsb | 0.504 | 0.430 | 0.595 |
+| top_ground_ff | 12.19 | 12.16 | 12.06 |
+| topl_ground_ff | 52.1 | 52.1 | 52.1 |
+| cp_lsb_ff | 16.30 | 16.33 | 16.31 |
+| lnode_coupling_ff | 2.50 | 2.50 | 2.47 |
+| bridge_ff | 23.61 | 27.43 | 20.17 |
+| bridge_error_ff | -0.029 | -0.086 | -0.020 |
+| lsb_weight | 0.9988 | 0.9971 | 0.9991 |
+| unit_ff (kit unit) | 21.08 (19.85) | 24.72 (23.48) | 17.84 (16.61) |
+| coupling_max_ff (group) | 1.05 (L8) | 1.05 (L8) | 1.05 (L8) |
+| cross_max_ff | 0.57 | 0.57 | 0.57 |
+| shift_step_lsb | -2.44 | -2.04 | -2.56 |
+| lsb_small_mv | 0.786 | 0.814 | 0.755 |
+| rst_half_mv | 0.034 | 0.036 | 0.039 |
+| lnode_hold_min_v, lnode_hold_max_v | -0.030, 0.999 | -0.030, 1.007 | -0.030, 0.989 |
+
+The code errors of the eight inputs lie between +0.16 and +1.19 LSB at every corner. Every one is positive, so the residue ends a little below the ideal at every input. This bench does not separate the causes of that common part (the reset pedestal and the charge of the switches are both in it).
+
+The excess couplings at tt are -0.006 (S2), +0.008 (S4), -0.065 (SX), +0.001 (B8), +0.127 (B16), -0.503 (B32), -0.187 (L2), -0.413 (L4), -1.049 (L8) and +0.617 fF (LD). Against the 0.3 fF budget, B32, L4, L8 and LD are over. The references S1 and L1 are the only lone units next to the bridge, and each carries a little more coupling from its own line than an average unit (see Couplings below), which a large group multiplies. As a ratio the worst, L8, is 0.6 % of the group, about 0.05 LSB. The rows stay listed in signoff/pending.
+
+Before the layout, on the schematic with the estimated wire and plate loads (a 9 x 9 grid at 4.5 um pitch, 0.037 fF/um), which have since left the schematic, the runs of `signoff sim signoff/altshift.toml array --corner CORNER` gave:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -78,7 +114,7 @@ Runs of `signoff sim signoff/altshift.toml array --corner CORNER`, schematic net
 | lnode_hold_max_v | 1.040 | 1.043 | 1.037 |
 | shift_step_lsb | -2.45 | -1.96 | -2.76 |
 | lsb_small_mv | 0.778 | 0.809 | 0.743 |
-| beta | 0.034 | 0.029 | 0.040 |
+| beta (estimated loads over 80 Cu) | 0.034 | 0.029 | 0.040 |
 | ctop_ff | 1306 | 1542 | 1096 |
 | CPU time (s) | 69 | 70 | 67 |
 
@@ -171,7 +207,9 @@ Every port is labelled in the top cell: top on metal5, b_s1 to b_ld on their met
 | extraction | `signoff extract signoff/altshift_cdac.toml altshift_cdac` | build/extracted/altshift_cdac.spice, parasitics c |
 | layout fault | `signoff run signoff/altshift_cdac.toml --only faults` | misplaced_b32_unit (one B32 site typed as B16 in the map) caught by lvs |
 
-Couplings read from build/extracted/altshift_cdac.spice:
+### Couplings
+
+Couplings read from build/extracted/altshift_cdac.spice (bridge at 3.255 um):
 
 | Pair | fF |
 |---|---|
@@ -211,12 +249,6 @@ An extraction with every unit's bottom plate on a net of its own (Magic on a cop
 
 ## Open items
 
-The bridge is still at its estimated length. It is resized once from the extracted Cp_lsb and lnode coupling, and DRC is rerun after the resize.
-
-benches/array.sp still reads the removed estimate capacitors (cplate_*, cwire_*) for beta and ctop_ff, so it cannot run on the present schematic until it reads the extracted netlist. The array bench was not run on the layout.
-
-B32's bottom-to-top coupling is 0.50 fF below 32 times S1's, against the 0.3 fF budget on the excess. Whether that is in budget depends on the reference unit that the array bench takes.
-
-signoff/altshift.toml has no layout key for altshift_cdac yet, so the models configuration still simulates the schematic, now without wire loads.
+The excess bottom-to-top couplings of B32, L4, L8 and LD are over the 0.3 fF budget (Results), and are listed in signoff/pending.
 
 The lnode figures of the array testbench are not a leakage measurement: the conv bench at ff_hot is where leakage shows in the codes.
