@@ -3,7 +3,7 @@ RTL := rtl/altshift_sequencer.sv rtl/altshift_cosim.sv
 COSIM := $(BUILD)/cosim/altshift_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim convert rtl-test test plots clean
+.PHONY: all cosim convert rtl-test test plots crossings clean
 
 all: convert
 
@@ -37,6 +37,35 @@ plots:
 	  signoff sim signoff/altshift.toml offset --corner $$corner --samples 20 --out $(BUILD)/run_offset_$$corner -j 4 || exit 1; \
 	done
 	$(PYTHON) doc/plots.py
+
+# every block bench once at each crossing of the ranges, two runs at a time, outside CI
+# signoff empties a run folder when it starts, so its printout goes next to the folder and is
+# moved in as sim.log once the run ends. BENCHES picks some of the benches.
+CROSSINGS := ss_hot ff_hot_low ff_cold ss_cold_low_rc ff_hot_high_rc
+CROSSING_BENCHES := bootstrap driver trim startup array
+BENCHES ?= $(CROSSING_BENCHES)
+CROSSING_RUNS := $(foreach bench,$(BENCHES),$(foreach corner,$(CROSSINGS),$(BUILD)/crossings/$(bench)_$(corner)/sim.log))
+CROSSING_INPUTS := $(COSIM) $(wildcard cells/*.spice) benches/crossings.toml signoff/altshift.toml signoff/altshift.limits.toml
+
+crossings: $(COSIM)
+	$(MAKE) -k -j 2 $(CROSSING_RUNS); status=$$?; \
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  run=$(BUILD)/crossings/$${bench}_$$corner; \
+	  if [ -f $$run/sim.log ]; then grep -E "^$$bench $$corner: " $$run/sim.log || echo "$$bench $$corner: no figures in $$run/sim.log"; \
+	  elif [ -f $$run/failed.log ]; then echo "$$bench $$corner: failed, see $$run/failed.log"; \
+	  else echo "$$bench $$corner: not run"; fi; \
+	done; done > $(BUILD)/crossings/summary.txt; \
+	exit $$status
+
+.SECONDEXPANSION:
+$(BUILD)/crossings/%/sim.log: $(CROSSING_INPUTS) benches/$$(firstword $$(subst _, ,$$*)).sp
+	mkdir -p $(BUILD)/crossings
+	bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
+	signoff sim benches/crossings.toml $$bench --corner $$corner --out $(BUILD)/crossings/$* -j 1 \
+	  > $(BUILD)/crossings/$*.log 2>&1; status=$$?; \
+	mkdir -p $(BUILD)/crossings/$*; \
+	if [ $$status -ne 0 ]; then mv $(BUILD)/crossings/$*.log $(BUILD)/crossings/$*/failed.log; exit $$status; fi; \
+	mv $(BUILD)/crossings/$*.log $@
 
 clean:
 	rm -rf $(BUILD)
