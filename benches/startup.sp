@@ -20,6 +20,10 @@ ccm vcm 0 10p
 * rst_n is released 1 us after the ramp, on the same clock phase as in the conversion bench
 vclock clk_source 0 pulse(0 {vdd} 31.25n 0.5n 0.5n 30.75n 62.5n)
 rclock clk_source clk 100
+* clock net load, since the sequencer's flip-flops run in d_cosim and load clk with nothing
+* With only a few fF of gate behind the 100 ohm, gear integration stopped with timestep too
+* small on vclock at a clock edge at ff, 2.0 V and -40 C (doc/notes/startup-timestep.md).
+cclock clk 0 20f
 vreset rst_source 0 pwl(0 0 2012.5n 0 2013n {vdd})
 rreset rst_source rst_n 100
 
