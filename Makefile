@@ -51,9 +51,9 @@ crossings: $(COSIM)
 	$(MAKE) -k -j 2 $(CROSSING_RUNS); status=$$?; \
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  run=$(BUILD)/crossings/$${bench}_$$corner; \
-	  if [ -f $$run/sim.log ]; then grep -E "^$$bench $$corner: " $$run/sim.log || echo "$$bench $$corner: no figures in $$run/sim.log"; \
-	  elif [ -f $$run/failed.log ]; then echo "$$bench $$corner: failed, see $$run/failed.log"; \
-	  else echo "$$bench $$corner: not run"; fi; \
+	  if [ -f $$run/sim.log ]; then log=$$run/sim.log; elif [ -f $$run/failed.log ]; then log=$$run/failed.log; \
+	    echo "$$bench $$corner: signoff sim exited non-zero, see $$log"; else echo "$$bench $$corner: not run"; continue; fi; \
+	  grep -E "^($$bench $$corner: |row )" $$log || echo "$$bench $$corner: no figures in $$log"; \
 	done; done > $(BUILD)/crossings/summary.txt; \
 	exit $$status
 
