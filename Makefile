@@ -40,7 +40,8 @@ plots:
 
 # every block bench once at each crossing of the ranges, two runs at a time, outside CI
 # signoff empties a run folder when it starts, so its printout goes next to the folder and is
-# moved in as sim.log once the run ends. BENCHES picks some of the benches.
+# moved in as sim.log once the run ends. Its one-line printout drops figures past a count, so
+# the summary also lists every "name = value" line of the deck. BENCHES picks some benches.
 CROSSINGS := ss_hot ff_hot_low ff_cold ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := bootstrap driver trim startup array
 BENCHES ?= $(CROSSING_BENCHES)
@@ -48,12 +49,14 @@ CROSSING_RUNS := $(foreach bench,$(BENCHES),$(foreach corner,$(CROSSINGS),$(BUIL
 CROSSING_INPUTS := $(COSIM) $(wildcard cells/*.spice) benches/crossings.toml signoff/altshift.toml signoff/altshift.limits.toml
 
 crossings: $(COSIM)
-	$(MAKE) -k -j 2 $(CROSSING_RUNS); status=$$?; \
+	$(if $(CROSSING_RUNS),$(MAKE) -k -j 2 $(CROSSING_RUNS),true); status=$$?; \
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  run=$(BUILD)/crossings/$${bench}_$$corner; \
 	  if [ -f $$run/sim.log ]; then log=$$run/sim.log; elif [ -f $$run/failed.log ]; then log=$$run/failed.log; \
 	    echo "$$bench $$corner: signoff sim exited non-zero, see $$log"; else echo "$$bench $$corner: not run"; continue; fi; \
 	  grep -E "^($$bench $$corner: |row )" $$log || echo "$$bench $$corner: no figures in $$log"; \
+	  awk -v head="$$bench $$corner, every figure of the deck:" '/^[a-z_0-9]+ += +[-+0-9.eE]+$$/ {line = line " " $$1 "=" $$3} \
+	    END {print head line}' $$run/spec/$$bench/$$corner/run.log; \
 	done; done > $(BUILD)/crossings/summary.txt; \
 	exit $$status
 

@@ -90,7 +90,7 @@ Schematic, one corner a run, `signoff sim signoff/altshift.toml bootstrap --corn
 | droop_mv | 0.60 | 0.46 | 1.53 |
 | boost_uw | 0.66 | 0.49 | 1.42 |
 
-At ff_hot the plates leak, so the error stays near 0.06 mV after about 69 ns and track_settle_ns reports the end of the approach to that level, well inside the 187 ns. Two crossings were run with the same bench. ff_hot at 1.6 V gave track_err_mv 0.079, boost_v 1.141, g_rst_v 2.313, oxide_max_v 1.691, droop_mv 1.41 and boost_uw 0.76. ss_cold at 125 C gave track_err_mv 0.0075, boost_v 1.236, g_rst_v 2.361, oxide_max_v 1.684 and droop_mv 0.94.
+At ff_hot the plates leak, so the error stays near 0.06 mV after about 69 ns and track_settle_ns reports the end of the approach to that level, well inside the 187 ns. Two crossings were run with the same bench. ff_hot at 1.6 V gave track_err_mv 0.079, boost_v 1.141, g_rst_v 2.313, oxide_max_v 1.691, droop_mv 1.41 and boost_uw 0.76. ss_cold at 125 C gave track_err_mv 0.0075, boost_v 1.236, g_rst_v 2.361, oxide_max_v 1.684 and droop_mv 0.94. Every crossing of the ranges is in doc/notes/corner-crossings.md.
 
 ## Open
 

@@ -56,7 +56,7 @@ Schematic, `signoff sim signoff/altshift.toml driver --corner tt,ss_cold,ff_hot`
 
 The time constant is at most 1.07 ns against the 3.7 ns budget. The B32 step is slew-limited for its first 1 to 2 ns, so settle_ns rather than tau_ns is the figure to compare with the 31 ns half cycle. The overlap charge is leakage, far below the 398 fC that the load itself takes from vref. The fall draws a few fC back into vref through the switch's gate-source overlap.
 
-Two crossings were run with the same bench. ss_cold at 125 C gave tau 1.26 ns and settle 11.4 ns, and ff_hot at 1.6 V gave tau 0.74 ns, settle 6.6 ns and overlap 0.04 fC.
+Two crossings were run with the same bench. ss_cold at 125 C gave tau 1.26 ns and settle 11.4 ns, and ff_hot at 1.6 V gave tau 0.74 ns, settle 6.6 ns and overlap 0.04 fC. Every crossing of the ranges is in doc/notes/corner-crossings.md.
 
 ## Power
 
