@@ -3,7 +3,7 @@ RTL := rtl/altshift_sequencer.sv rtl/altshift_cosim.sv
 COSIM := $(BUILD)/cosim/altshift_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim convert rtl-test test plots layout layout-png clean
+.PHONY: all cosim convert rtl-test test plots layout layout-png crossings clean
 
 all: convert
 
@@ -51,6 +51,38 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) doc/img/altshift_cdac_png.py
+
+# every block bench once at each crossing of the ranges, two runs at a time, outside CI
+# signoff empties a run folder when it starts, so its printout goes next to the folder and is
+# moved in as sim.log once the run ends. Its one-line printout drops figures past a count, so
+# the summary also lists every "name = value" line of the deck. BENCHES picks some benches.
+CROSSINGS := ss_hot ff_hot_low ff_cold ss_cold_low_rc ff_hot_high_rc
+CROSSING_BENCHES := bootstrap driver trim startup array
+BENCHES ?= $(CROSSING_BENCHES)
+CROSSING_RUNS := $(foreach bench,$(BENCHES),$(foreach corner,$(CROSSINGS),$(BUILD)/crossings/$(bench)_$(corner)/sim.log))
+CROSSING_INPUTS := $(COSIM) $(wildcard cells/*.spice) benches/crossings.toml signoff/altshift.toml signoff/altshift.limits.toml
+
+crossings: $(COSIM) layout
+	$(if $(CROSSING_RUNS),$(MAKE) -k -j 2 $(CROSSING_RUNS),true); status=$$?; \
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  run=$(BUILD)/crossings/$${bench}_$$corner; \
+	  if [ -f $$run/sim.log ]; then log=$$run/sim.log; elif [ -f $$run/failed.log ]; then log=$$run/failed.log; \
+	    echo "$$bench $$corner: signoff sim exited non-zero, see $$log"; else echo "$$bench $$corner: not run"; continue; fi; \
+	  grep -E "^($$bench $$corner: |row )" $$log || echo "$$bench $$corner: no figures in $$log"; \
+	  awk -v head="$$bench $$corner, every figure of the deck:" '/^[a-z_0-9]+ += +[-+0-9.eE]+$$/ {line = line " " $$1 "=" $$3} \
+	    END {print head line}' $$run/spec/$$bench/$$corner/run.log; \
+	done; done > $(BUILD)/crossings/summary.txt; \
+	exit $$status
+
+.SECONDEXPANSION:
+$(BUILD)/crossings/%/sim.log: $(CROSSING_INPUTS) benches/$$(firstword $$(subst _, ,$$*)).sp
+	mkdir -p $(BUILD)/crossings
+	bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
+	signoff sim benches/crossings.toml $$bench --corner $$corner --out $(BUILD)/crossings/$* -j 1 \
+	  > $(BUILD)/crossings/$*.log 2>&1; status=$$?; \
+	mkdir -p $(BUILD)/crossings/$*; \
+	if [ $$status -ne 0 ]; then mv $(BUILD)/crossings/$*.log $(BUILD)/crossings/$*/failed.log; exit $$status; fi; \
+	mv $(BUILD)/crossings/$*.log $@
 
 clean:
 	rm -rf $(BUILD)
