@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. Each case below failed the plan as first written. The table gives the fix that was taken and the test or run that covers it. Where the covering part is not built yet, the case is also listed in ``signoff/pending``.
+The plan was reviewed twice before and during the first cut, and its layout section once before the array was drawn. Each case below failed the plan as first written. The table gives the fix that was taken and the test or run that covers it. Where the covering part is not built yet, the case is also listed in ``signoff/pending``.
 
 First review
 ------------
@@ -88,3 +88,43 @@ Second review
      - The trim reach leaves about 0.6 mV for systematic offset at ss_cold, while the kick on the floating top plate and the reset release add offset that an offset bench with a plain capacitor load cannot see.
      - The pair's channel charge is returned at the comparator's inputs by gated MOS capacitors on both sides, so the kick no longer depends on the load. The offset bench loads the comparator with the real array and shift switch and releases the real boosted reset, so ``trim_cover`` includes both, and the row holds the reach to mean plus and minus 3 sigma.
      - Rows ``offset_trimmed`` and ``trim_cover`` at every corner.
+
+Layout review
+-------------
+
+The layout section of the plan was reviewed by reading and hand calculation, with the generated unit's size checked in a batch Magic run. The drawn cell answers each finding as below. Every run named here is on the extracted array, build/extracted/altshift_cdac.spice, with the bridge at 3.20 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - A 4.48 um pitch taken from a bare capm overlaps two groups' generated bottom plates by 0.38 um and leaves 1.28 um along a column against capm.11's 1.34 um.
+     - Pitch from the generated unit: 6.0 um across (7.0 um from the centre column, for point symmetry and its shield) and 4.54 um along a column.
+     - ``signoff run signoff/altshift_cdac.toml``: drc with zero errors in the kit's KLayout deck and Magic's full rules, lvs match (81 MIM, 7 transistors).
+   * - L2
+     - serious
+     - The bridge, longer than a unit, breaks capm.11 and capm.2b in a 4.6 um row.
+     - The bridge's row 4.8 um from its neighbours, room for up to l = 3.52 um. The bridge was resized once from the extraction to 3.20 um and DRC rerun.
+     - The same run after the resize: zero DRC errors.
+   * - L3
+     - serious
+     - Top tracks on metal4 beside the generator's bottom-contact strips add up to 0.7 fF on bit 9.
+     - top, topl and lnode on metal5 over their own units, metal4 only for the generator's pads and strips and two via landings, columns mirrored so that strips face strips, and vss shields over every facing strip pair.
+     - ``benches/array.sp`` prints coupling_G_ff for every group. S2, S4, SX, B8, B16 and L2 are within 0.3 fF. B32 (-0.50 fF), L4 (-0.41), L8 (-1.05) and LD (+0.62) are over, against references S1 and L1 that couple a little more than an average unit, and stay in ``signoff/pending`` (array_coupling_budget).
+   * - L4
+     - moderate
+     - Coupling from lnode to top or topl acts as bridge capacitance, and a resize that counted it in Cp_lsb would move the bridge the wrong way.
+     - CB + C(lnode, top and topl) = (16 Cu + Cp_lsb) / 15, and lnode kept 5.4 um from top with a vss shield between them.
+     - ``benches/array.sp`` prints cp_lsb_ff (16.3 fF), lnode_coupling_ff (2.5 fF), bridge_error_ff (-0.03, -0.09 and -0.02 fF at tt, ss_cold and ff_hot) and lsb_weight (0.997 to 0.999). Rows ``model_dnl`` and ``model_sndr`` in ``signoff run signoff/altshift.toml``.
+   * - L5
+     - moderate
+     - Keeping small-side lines away from the large-side plates cannot be met with point-symmetric pairs, and is not needed.
+     - Rule dropped. Only the bottom-to-top coupling budget of L3 stays.
+     - Rows ``array_codes`` (``signoff/altshift_cdac.toml``) and ``conv_corners`` (``signoff/altshift.toml``) on the extracted array.
