@@ -178,7 +178,12 @@ def source_charges(network, steps):
 
 @dataclass
 class Array:
-    """Unit capacitances and the parasitics of altshift_cdac, in farads."""
+    """Unit capacitances and the parasitics of altshift_cdac, in farads.
+
+    strays are the couplings that belong to no group (a bottom line to another
+    group's top node, top to topl, topl to lnode), keyed by their node pair.
+    Mismatch draws leave them and the parasitics as they are.
+    """
 
     units: dict
     bridge: float
@@ -186,6 +191,7 @@ class Array:
     topl_parasitic: float = 0.0
     lnode_parasitic: float = 0.0
     bottom_parasitic: dict = field(default_factory=dict)
+    strays: dict = field(default_factory=dict)
 
     @classmethod
     def ideal(cls, unit):
@@ -218,17 +224,19 @@ class Array:
             ("topl", GROUND, self.topl_parasitic),
             ("lnode", GROUND, self.lnode_parasitic),
         ]
+        capacitors += [(a, b, c) for (a, b), c in self.strays.items()]
         return Network(capacitors)
 
+    def load(self, nodes):
+        """Capacitance from the nodes to every other node, all of which are held."""
+        return sum(c for a, b, c in self.network().capacitors if (a in nodes) != (b in nodes))
+
     def lsb_side(self):
-        return sum(self.capacitance(g) for g in LSB_SIDE) + self.bridge + self.lnode_parasitic
+        return self.load({"lnode"})
 
     def top_load(self, joined=True):
         """Capacitance at top with lnode held, the load that the top reset samples."""
-        total = sum(self.capacitance(g) for g in SMALL) + self.bridge + self.top_parasitic
-        if joined:
-            total += sum(self.capacitance(g) for g in LARGE) + self.topl_parasitic
-        return total
+        return self.load({"top", "topl"} if joined else {"top"})
 
     def drawn(self, rng, sigma_unit, sigma_bridge):
         """One mismatch draw: the small side, the large side and the LSB side in turn, every unit its own."""
@@ -238,8 +246,8 @@ class Array:
                 nominal = np.asarray(self.units[g], dtype=float)
                 units[g] = nominal * (1 + sigma_unit * rng.standard_normal(nominal.shape))
         bridge = self.bridge * (1 + sigma_bridge * rng.standard_normal())
-        return Array(units, bridge, self.top_parasitic, self.topl_parasitic,
-                     self.lnode_parasitic, dict(self.bottom_parasitic))
+        return replace(self, units=units, bridge=bridge,
+                       bottom_parasitic=dict(self.bottom_parasitic), strays=dict(self.strays))
 
 
 def weights(array, joined):

@@ -9,14 +9,17 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from altshift.model import GROUPS, LARGE, LSB_SIDE, MSB_SIDE, SMALL, UNITS, Array, Comparator, weights
+from altshift.model import GROUPS, LARGE, TOP_NODE, UNITS, Array, Comparator, bottom, weights
 from altshift.offset import (PERIOD, TRIM_RESET, MeasurementError, Ngspice, OffsetBench, check_errors,
                              evaluations, missing_cells, parse_value, read_times, trim_bits)
 from altshift.offset import deck as offset_deck
 
 AC_FREQUENCY = 1e6
 HELD = 1e-3
-FLOATING = 1e12
+# A floating node still needs its dc level, because junction leakage pulls top from vcm to
+# below 0.3 V through 1 tohm and the comparator's input capacitance follows. 100 megohm keeps it
+# within 10 mV (ff_hot) and changes a step by (1/(2 pi f R C))^2, under 1e-4 at 1 MHz.
+FLOATING = 1e8
 
 TRIP_SPAN = 40e-3
 SMALL_SPAN = 60e-3
@@ -42,6 +45,16 @@ def read_values(spice, command, names):
 
 # array weights and parasitics
 
+# each floating node of the array reaches a sense source through a resistor
+SENSES = ("top", "topl", "lnode")
+SENSE_NODE = {"top": "top", "topl": "xdac.topl", "lnode": "xdac.lnode"}
+SENSE_LEVEL = {"top": "{vcm}", "topl": "{vcm}", "lnode": "0"}
+
+# couplings that the solver leaves just below zero where the netlist has none, as on the
+# schematic, which has no wiring and no bottom-plate capacitance
+STRAY_FLOOR = 1e-18
+
+
 def array_deck(header, netlist):
     lines = [
         "* altshift_cdac weights and parasitics, small signal",
@@ -64,9 +77,14 @@ def array_deck(header, netlist):
         lines.append(f"vb_{g} b_{g} 0 dc 0 ac 0")
     lines += [
         "",
-        "* top on vcm through rtop: 1 mohm holds it, 1 tohm leaves it floating",
-        "vsense sense 0 dc {vcm}",
-        f"rtop top sense {FLOATING:g}",
+        "* senses: 1 mohm holds a node, 100 megohm leaves it floating at 1 MHz",
+    ]
+    for node in SENSES:
+        lines += [
+            f"vsense_{node} sense_{node} 0 dc {SENSE_LEVEL[node]} ac 0",
+            f"rsense_{node} {SENSE_NODE[node]} sense_{node} {FLOATING:g}",
+        ]
+    lines += [
         "",
         "* comparator in reset as the load of top",
         "vclk clk 0 {vdd}",
@@ -85,76 +103,104 @@ def array_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def array_sources(joined, held):
+    """What each run drives: with the nodes held, every bottom and every sense split and the
+    joined top and topl together; with them floating, the groups that weights() steps."""
+    if held and joined:
+        return {"top": ("vsense_top", "vsense_topl")}
+    sources = {g: (f"vb_{g}",) for g in GROUPS if joined or held or g not in LARGE}
+    if held:
+        sources.update({node: (f"vsense_{node}",) for node in SENSES})
+    return sources
+
+
 def array_runs(spice, supply, common):
-    """Top and lnode steps and the bottom and top currents for every group, as capacitances."""
+    """Steps of top and lnode and the currents of every sense and bottom for 1 V on each source.
+
+    Currents are read as capacitances: {node}_c is the charge that the node's sense takes,
+    so a coupling where the node is held and minus its total where it is driven.
+    """
     check_errors(spice.command("set numdgt=10"))
     constants = read_values(spice, "print mim_mismatch mim_area", ("mim_mismatch", "mim_area"))
     omega = 2 * math.pi * AC_FREQUENCY
     results = {}
-    for joined, held in ((True, True), (True, False), (False, False)):
+    for joined, held in ((False, True), (True, True), (True, False), (False, False)):
         gate = common + supply if joined else 0.0
         check_errors(spice.command(f"alter vgshift dc = {gate:.6g}"))
-        check_errors(spice.command(f"alter rtop = {HELD if held else FLOATING:g}"))
-        for g in GROUPS:
-            check_errors(spice.command(f"alter @vb_{g}[acmag] = 1"))
-            names = ("step_top", "step_lnode", "bottom_c", "top_c")
-            command = "\n".join([
-                f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+        for node in SENSES:
+            check_errors(spice.command(f"alter rsense_{node} = {HELD if held else FLOATING:g}"))
+        for name, sources in array_sources(joined, held).items():
+            for source in sources:
+                check_errors(spice.command(f"alter @{source}[acmag] = 1"))
+            lets = [
                 "let step_top = real(v(top))",
                 "let step_lnode = real(v(xdac.lnode))",
-                f"let bottom_c = -imag(i(vb_{g}))/{omega:.10g}",
-                f"let top_c = imag(i(vsense))/{omega:.10g}",
-                "print " + " ".join(names),
-            ])
-            results[(joined, held, g)] = read_values(spice, command, names)
-            check_errors(spice.command(f"alter @vb_{g}[acmag] = 0"))
+            ]
+            lets += [f"let {node}_c = imag(i(vsense_{node}))/{omega:.10g}" for node in SENSES]
+            names = ["step_top", "step_lnode"] + [f"{node}_c" for node in SENSES]
+            if name in GROUPS:
+                lets.append(f"let bottom_c = -imag(i(vb_{name}))/{omega:.10g}")
+                names.append("bottom_c")
+            command = "\n".join([f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", *lets,
+                                 "print " + " ".join(names)])
+            results[(joined, held, name)] = read_values(spice, command, names)
+            for source in sources:
+                check_errors(spice.command(f"alter @{source}[acmag] = 0"))
             check_errors(spice.command("destroy all"))
     return results, constants
 
 
+def stray(value, name):
+    if value < -STRAY_FLOOR:
+        raise MeasurementError(f"coupling {name} {value:.4g} F is negative")
+    return max(value, 0.0)
+
+
 def array_from_runs(results):
-    """Array whose steps equal the netlist's: units from the held top, parasitics from the floating one."""
-    def run(joined, held, g):
-        return results[(joined, held, g)]
+    """Array whose steps equal the netlist's, from the capacitances between held nodes.
 
-    # MSB side: coupling to the held top and the rest of the bottom current
-    coupling = {g: run(True, True, g)["top_c"] for g in MSB_SIDE}
-    unit = sum(coupling.values()) / sum(UNITS[g] for g in MSB_SIDE)
-    bottom_parasitic = {g: run(True, True, g)["bottom_c"] - coupling[g] for g in MSB_SIDE}
+    With the shift switch open and top, topl and lnode held, each bottom's run gives its
+    couplings to the three nodes, and each sense's run the node's total and its couplings to
+    the other two. The ground of every node is its total less its couplings. The switch's own
+    capacitance changes when it closes, so topl takes the rest of the joined total.
+    """
+    def held(source, joined=False):
+        return results[(joined, True, source)]
 
-    # LSB side: every unit is the same instance as the MSB side's
-    bridges, lsb_totals = [], []
-    for g in LSB_SIDE:
-        values = run(True, True, g)
-        if not values["step_lnode"] > 0:
-            raise MeasurementError(f"lnode does not follow {g}")
-        bridges.append(values["top_c"] / values["step_lnode"])
-        lsb_totals.append(UNITS[g] * unit / values["step_lnode"])
-        bottom_parasitic[g] = values["bottom_c"] - UNITS[g] * unit * (1 - values["step_lnode"])
-    bridge = float(np.mean(bridges))
-    lsb_total = float(np.mean(lsb_totals))
-    lnode_parasitic = lsb_total - 16 * unit - bridge
-    lsb_load = bridge * (lsb_total - bridge) / lsb_total
+    # couplings of every bottom line to the three nodes
+    coupling = {g: {node: held(g)[f"{node}_c"] for node in SENSES} for g in GROUPS}
+    bridge = held("lnode")["top_c"]
+    topl_lnode = held("lnode")["topl_c"]
+    top_topl = held("top")["topl_c"]
 
-    # top loads from the floating top, joined and small side
-    joined_total = np.mean([coupling[g] / run(True, False, g)["step_top"] for g in MSB_SIDE])
-    small_total = np.mean([coupling[g] / run(False, False, g)["step_top"] for g in SMALL])
-    top_parasitic = small_total - sum(coupling[g] for g in SMALL) - lsb_load
-    topl_parasitic = joined_total - small_total - sum(coupling[g] for g in LARGE)
+    # grounds from the totals
+    top_parasitic = (-held("top")["top_c"] - sum(coupling[g]["top"] for g in GROUPS)
+                     - bridge - top_topl)
+    lnode_parasitic = (-held("lnode")["lnode_c"] - sum(coupling[g]["lnode"] for g in GROUPS)
+                       - bridge - topl_lnode)
+    joined = held("top", joined=True)
+    joined_total = -(joined["top_c"] + joined["topl_c"])
+    topl_parasitic = (joined_total - top_parasitic - bridge - topl_lnode
+                      - sum(coupling[g]["top"] + coupling[g]["topl"] for g in GROUPS))
+    bottom_parasitic = {g: stray(held(g)["bottom_c"] - sum(coupling[g].values()), f"{g} to ground")
+                        for g in GROUPS}
 
     for name, value in (("bridge", bridge), ("top", top_parasitic), ("topl", topl_parasitic),
                         ("lnode", lnode_parasitic)):
         if not value > 0:
             raise MeasurementError(f"{name} capacitance {value:.4g} F is not positive")
-    for g, value in bottom_parasitic.items():
-        if not value > 0:
-            raise MeasurementError(f"bottom parasitic of {g} {value:.4g} F is not positive")
+    for g in GROUPS:
+        if not coupling[g][TOP_NODE[g]] > 0:
+            raise MeasurementError(f"{g} does not couple to {TOP_NODE[g]}")
 
-    # each msb group keeps its own measured capacitance, so a miswired unit shows in the weights
-    units = {g: np.full(UNITS[g], coupling[g] / UNITS[g] if g in MSB_SIDE else unit) for g in GROUPS}
-    array = Array(units, bridge, top_parasitic,
-                  topl_parasitic, lnode_parasitic, bottom_parasitic)
-    return array
+    # every group keeps its own measured capacitance, so a miswired unit shows in the weights
+    units = {g: np.full(UNITS[g], coupling[g][TOP_NODE[g]] / UNITS[g]) for g in GROUPS}
+    strays = {(node, bottom(g)): stray(coupling[g][node], f"{g} to {node}")
+              for g in GROUPS for node in SENSES if node != TOP_NODE[g]}
+    strays[("top", "topl")] = stray(top_topl, "top to topl")
+    strays[("topl", "lnode")] = stray(topl_lnode, "topl to lnode")
+    return Array(units, bridge, top_parasitic, topl_parasitic, lnode_parasitic,
+                 bottom_parasitic, strays)
 
 
 def weight_error(array, results):

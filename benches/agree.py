@@ -65,9 +65,9 @@ def main():
     difference, worst = worst_difference(model_codes, transistor_codes)
 
     print("model figures (code_model_*, trim_model, vref_charge_model_*, vref_charge_conventional_*)"
-          " come from the Python model with parameters from schematic block simulations at this corner;"
+          " come from the Python model with parameters from block simulations of the corner's netlists;"
           " transistor figures (code_transistor_*, trim_transistor, vref_charge_transistor_*) come from"
-          " one transient of the whole converter on the schematic netlists")
+          " one transient of the whole converter on the corner's netlists")
     for k in MID_FRAMES:
         print(f"frame of input {CENTRES[k]} ({levels[k]:.6f} V):"
               f" {windows[k][0] * 1e9:.2f} to {windows[k][1] * 1e9:.2f} ns")

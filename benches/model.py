@@ -99,7 +99,7 @@ def main():
         "ngspice_cpu_s": simulation_cpu,
         "python_cpu_s": time.process_time() - start,
     }
-    print("figures from the model, parameters from schematic block simulations at this corner;"
+    print("figures from the model, parameters from block simulations of the corner's netlists;"
           " comparator_noise_uv is an estimate from .noise over integration_ps")
     print_figures(figures)
 

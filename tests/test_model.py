@@ -212,57 +212,84 @@ def synthetic_runs(array):
     """What the small-signal deck reads from an array, worked out on the model's network."""
     network = array.network()
     results = {}
-    for joined, held in ((True, True), (True, False), (False, False)):
+    for joined, held in ((False, True), (True, True), (True, False), (False, False)):
         joins = [("top", "topl")] if joined else []
-        for g in GROUPS:
-            drive = {bottom(other): 0.0 for other in GROUPS}
+        for name, sources in spice.array_sources(joined, held).items():
+            drive = {bottom(g): 0.0 for g in GROUPS}
             if held:
-                drive["top"] = 0.0
+                drive.update({node: 0.0 for node in spice.SENSES})
             base, _ = network.step(network.initial(), drive, joins)
-            drive[bottom(g)] = 1.0
+            for source in sources:
+                drive[source.replace("vsense_", "").replace("vb_", "b_")] = 1.0
             moved, delta = network.step(base, drive, joins)
-            results[(joined, held, g)] = {
-                "step_top": moved["top"],
-                "step_lnode": moved["lnode"],
-                "bottom_c": delta[bottom(g)],
-                "top_c": -(delta["top"] + delta.get("topl", 0.0)) if held else 0.0,
-            }
+            values = {"step_top": moved["top"], "step_lnode": moved["lnode"]}
+            values.update({f"{node}_c": -delta[node] if held else 0.0 for node in spice.SENSES})
+            if name in GROUPS:
+                values["bottom_c"] = delta[bottom(name)]
+            results[(joined, held, name)] = values
     return results
 
 
 def known_array():
-    array = Array.ideal(UNIT)
-    array.top_parasitic = 40e-15
-    array.topl_parasitic = 12e-15
-    array.lnode_parasitic = 4e-15
-    array.bridge = (16 * UNIT + 4e-15) / 15
-    array.bottom_parasitic = {g: 0.03 * UNITS[g] * UNIT + 1.7e-15 for g in GROUPS}
-    return array
+    units = {g: np.full(UNITS[g], UNIT * (1 + 0.01 * k)) for k, g in enumerate(GROUPS)}
+    strays = {("lnode", bottom("b32")): 0.6e-15, ("topl", bottom("l8")): 0.2e-15,
+              ("top", bottom("b16")): 0.05e-15, ("lnode", bottom("s1")): 0.35e-15,
+              ("top", "topl"): 0.46e-15, ("topl", "lnode"): 0.36e-15}
+    bottom_parasitic = {g: 0.1 * UNITS[g] * UNIT + 1.7e-15 for g in GROUPS}
+    return Array(units, (16 * UNIT + 4e-15) / 15, 40e-15, 50e-15, 4e-15, bottom_parasitic, strays)
 
 
 def test_array_from_runs_recovers_a_known_array():
     array = known_array()
     found = spice.array_from_runs(synthetic_runs(array))
-    assert found.unit_mean() == pytest.approx(UNIT, rel=1e-9)
+    for g in GROUPS:
+        assert found.capacitance(g) == pytest.approx(array.capacitance(g), rel=1e-9)
+        assert found.bottom_parasitic[g] == pytest.approx(array.bottom_parasitic[g], rel=1e-6)
     assert found.bridge == pytest.approx(array.bridge, rel=1e-9)
     assert found.top_parasitic == pytest.approx(array.top_parasitic, rel=1e-6)
+    assert found.topl_parasitic == pytest.approx(array.topl_parasitic, rel=1e-6)
     assert found.lnode_parasitic == pytest.approx(array.lnode_parasitic, rel=1e-6)
-    for g in GROUPS:
-        assert found.bottom_parasitic[g] == pytest.approx(array.bottom_parasitic[g], rel=1e-6)
+    for pair, value in found.strays.items():
+        assert value == pytest.approx(array.strays.get(pair, 0.0), rel=1e-6, abs=1e-21)
+
+
+def test_found_array_steps_like_the_runs():
+    # the deck holds the large bottoms while the split steps are read, the model floats them
+    results = synthetic_runs(known_array())
+    found = spice.array_from_runs(results)
+    for g, value in weights(found, True).items():
+        assert value == pytest.approx(results[(True, False, g)]["step_top"], rel=1e-9)
+    assert spice.weight_error(found, results) < spice.WEIGHT_TOLERANCE / 5
+
+
+def test_strays_stay_through_a_mismatch_draw():
+    array = known_array()
+    sample = array.drawn(np.random.default_rng(7), 1.5e-3, 1.4e-3)
+    assert sample.strays == array.strays
+    assert sample.bottom_parasitic == array.bottom_parasitic
+    assert not np.array_equal(sample.units["l8"], array.units["l8"])
 
 
 def test_array_from_runs_refuses_a_negative_parasitic():
     array = known_array()
     results = synthetic_runs(array)
     for g in MSB_SIDE:
-        results[(True, True, g)]["bottom_c"] = results[(True, True, g)]["top_c"] * 0.9
+        values = results[(False, True, g)]
+        values["bottom_c"] = 0.9 * (values["top_c"] + values["topl_c"] + values["lnode_c"])
+    with pytest.raises(MeasurementError):
+        spice.array_from_runs(results)
+
+
+def test_array_from_runs_refuses_a_negative_coupling():
+    results = synthetic_runs(known_array())
+    results[(False, True, "b32")]["top_c"] = -0.1e-15
     with pytest.raises(MeasurementError):
         spice.array_from_runs(results)
 
 
 def test_array_from_runs_refuses_a_missing_run():
     results = synthetic_runs(known_array())
-    del results[(False, False, "s4")]
+    del results[(False, True, "s4")]
     with pytest.raises(KeyError):
         spice.array_from_runs(results)
 

@@ -46,6 +46,23 @@ vref_charge (stretch) is missed at every corner, and the model shows the same ex
 
 At ss_cold the transistors read one code low from 3 to 893 and right at 1020, while the model reads every code right with the same trim code. Because the inputs are code centres, the transistors' transfer lies 0.5 to 1.5 LSB below the ideal one from 3 to 893 and within 0.5 LSB of it at 1020. The difference is within the limit, and its cause has not been isolated.
 
+### On the extracted array
+
+Run of `signoff sim signoff/altshift.toml agree --corner tt --out build/run_agree_tt -j 1` with the extraction of altshift_cdac and the model reading it as in doc/notes/model-converter.md. ss_cold and ff_hot have not been rerun on the extraction.
+
+| Figure | tt |
+|---|---|
+| transistor codes | 2 130 249 508 514 699 892 1019 |
+| model codes | 3 131 249 508 515 700 893 1020 |
+| code_diff_lsb | 1 |
+| trim code, transistors and model | 14, 15 |
+| VREF charge at 509, transistors, model bit-shift and conventional (fC) | 3556, 3344, 1994 |
+| vref_charge_ratio | 1.783 |
+| VREF charge at 515, transistors, model bit-shift and conventional (fC) | 2644, 2422, 2102 |
+| ngspice CPU (s) | 397 |
+
+model_agree holds (1 LSB against at most 2), and vref_charge is missed as on the schematic. The model reads 250 and 509 one code low, as the transistors do, and the other six inputs right, where the transistors read one code low. The VREF charge is about 1.5 times that of the schematic, because the extracted bottom lines carry about 0.4 of the array's capacitance in their own parasitics and coupling, and the transistors still draw 6 % to 9 % more than the model.
+
 ## Failures met
 
 | Case | Cause | Fix |

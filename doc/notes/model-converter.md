@@ -22,15 +22,18 @@ Every parameter comes from ngspice runs of the corner's netlists (altshift_boots
 
 | Parameter | Source |
 |---|---|
-| unit Cu, bottom-plate parasitic of every group | AC run at 1 MHz of altshift_cdac with g_rst low, g_shift at VCM + VDD, top held on vcm through 1 mohm: the top current for each MSB group is its capacitance, the rest of the bottom current its parasitic. Each MSB group keeps its own measured capacitance, so a miswired unit moves the model's weights, and every LSB unit takes the MSB side's mean unit |
-| bridge, lnode parasitic | the same run for the LSB groups, from the lnode step and the top current, with every LSB unit equal to the MSB unit |
-| top and topl parasitics | the top step of every group with top floating (1 Tohm), shift closed and open, with the comparator on top in reset |
+| capacitance of every group | AC run at 1 MHz of altshift_cdac with g_rst and lrst low, shift open, and top, topl and lnode each held through 1 mohm on its own sense source (vcm, vcm, vss): the current that each group's bottom sends into the sense of its own top node. Every group keeps its own value, so a miswired unit moves the model's weights and each LSB group carries its own lines |
+| strays | the same run: each bottom's current into the senses of the two other nodes (a bottom line's coupling to the other side), and each sense driven in turn for the couplings top to topl and topl to lnode. They stay fixed through the mismatch draws |
+| bridge | the same run: lnode's sense driven, current into top's sense, so the drawn bridge with its wiring |
+| bottom-plate parasitic | the rest of each bottom's current, to ground and to the other bottom lines |
+| top and lnode parasitics | each node's total with its sense driven, less every coupling above |
+| topl parasitic | the joined total (shift closed, top and topl driven together) less the split top parasitic and every coupling of top and topl. It takes the change of the shift switch's own capacitance as the switch closes |
 | mismatch per unit and bridge | the kit's sw_mm_cmim over the square root of the area Cu / sw_cap_mim_ca, read from the model parameters |
 | trip points | bisection on inn with top floating at mid-scale, in the deck and with the timing of the offset bench (altshift/offset.py: bootstrap, array and comparator, reltol 1e-4, 0.1 ns steps through each evaluation), at codes 16, 0, 31, 1, 2, 4, 8 with the joined load, and at code 16 with shift opened after the reset, one period before the evaluation as in the frame |
 | integration time | eval rising through VDD/2 to the latch nodes' mean falling through 0.9 VDD, 1 mV input |
 | comparator noise | .noise of the comparator with clk low and en high, int_p, int_n, reg_p and reg_n held at vdd by noiseless 10 ohm resistors, input-referred density from 1 kHz to 1 THz integrated through sinc^2(f T) over the integration time T |
 
-The bench stops with a non-zero exit when the model's steps of top differ from the netlist's by more than 0.2 % for any group, when a capacitance comes out negative, or when any ngspice run, measure or parse fails. Transients are noiseless, so the comparator noise is an estimate from .noise and the bench says so.
+The bench stops with a non-zero exit when the model's steps of top differ from the netlist's by more than 0.2 % for any group, when a capacitance comes out negative, or when any ngspice run, measure or parse fails. The netlist's steps come from the same deck with every sense floating, shift closed and open, one bottom at a time. A floating node still reaches its sense through 100 Mohm, which sets its dc level and changes a step by less than 1e-4 at 1 MHz. A coupling down to -1 aF reads as none, because the schematic has none and the solver leaves such values. Transients are noiseless, so the comparator noise is an estimate from .noise and the bench says so.
 
 The mismatch run converts a coherent sine of 4096 points and 1021 cycles, 2 LSB inside each end of the range, in each of 200 draws (numpy default_rng, seed 1). Every unit of the small, large and LSB sides and the bridge has its own draw. Each draw runs its own noisy trim search and then converts with kT/C and comparator noise on every decision. sndr_p5_db is the eleventh lowest SNDR. dnl_max_lsb is the worst |DNL| of that draw from noise-free transition levels (a ramp at LSB/8, then bisection), with the end-point LSB.
 
@@ -38,35 +41,47 @@ The VREF charge figure converts the centre of code 512 once on the array with ev
 
 ## Results
 
-Runs of `signoff sim signoff/altshift.toml model --corner CORNER` at each corner, with every MSB group at its own measured capacitance (schematic netlists of altshift_bootstrap, altshift_cdac and altshift_comparator, ngspice-45). Every figure is from the model except the block parameters, which are from the schematic runs named above.
+Runs of `signoff sim signoff/altshift.toml model --corner CORNER --out build/run_model_CORNER -j 1` at tt, ss_cold and ff_hot, on the extraction of altshift_cdac from build/layout/altshift_cdac.gds and the schematic netlists of altshift_bootstrap and altshift_comparator (ngspice-45). Every figure is from the model except the block parameters, which are from the runs named above.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_p5_db | 59.94 | 60.51 | 58.99 |
-| sndr_median_db | 60.14 | 60.76 | 59.21 |
-| dnl_max_lsb | 0.324 | 0.264 | 0.356 |
-| residual offset mean (mV) | -0.36 | -0.33 | -0.37 |
-| residual offset sigma (mV) | 0.074 | 0.263 | 0.278 |
-| residual offset worst (mV) | 1.10 | 0.50 | 1.23 |
-| Cu (fF) | 19.84 | 23.48 | 16.61 |
-| unit sigma (%) | 0.149 | 0.145 | 0.154 |
-| bridge (fF) | 21.45 | 25.33 | 18.00 |
-| beta | 0.0339 | 0.0287 | 0.0405 |
-| top, topl, lnode parasitic (fF) | 38.0, 12.4, 4.1 | 37.7, 12.8, 4.1 | 39.1, 12.3, 4.1 |
-| sampled top (fF) | 1342 | 1579 | 1133 |
-| model against netlist steps (%) | 0.003 | 0.006 | 0.021 |
-| kT/C (uV rms) | 56 | 45 | 70 |
-| comparator noise, estimate (uV rms) | 214 | 167 | 282 |
-| integration time (ns) | 9.47 | 11.75 | 8.23 |
-| trim step, mean (mV) | 0.75 | 0.57 | 0.91 |
-| trip at code 16 (mV) | 0.40 | 0.63 | 0.83 |
-| small-side trip shift (mV) | -4.6 | -2.8 | -7.2 |
-| VREF charge, mid-scale (fC) | 893 | 1049 | 754 |
-| over conventional switching | 0.635 | 0.634 | 0.635 |
+| sndr_p5_db | 59.24 | 60.02 | 58.23 |
+| sndr_median_db | 59.61 | 60.35 | 58.52 |
+| dnl_max_lsb | 0.827 | 0.729 | 0.980 |
+| model against netlist steps (%) | 0.021 | 0.017 | 0.013 |
+| residual offset mean (mV) | -0.29 | -0.22 | -0.54 |
+| residual offset sigma (mV) | 0.245 | 0.181 | 0.058 |
+| residual offset worst (mV) | 0.95 | 0.75 | 1.35 |
+| mean unit (fF) | 21.07 | 24.71 | 17.84 |
+| unit sigma (%) | 0.145 | 0.141 | 0.148 |
+| bridge (fF) | 23.25 | 27.08 | 19.85 |
+| beta | 0.395 | 0.337 | 0.467 |
+| top, topl, lnode parasitic (fF) | 60.9, 52.7, 15.1 | 61.3, 53.0, 15.2 | 60.1, 52.6, 15.1 |
+| sampled top (fF) | 1486 | 1724 | 1275 |
+| kT/C (uV rms) | 53 | 43 | 66 |
+| comparator noise, estimate (uV rms) | 214 | 166 | 282 |
+| integration time (ns) | 9.49 | 11.92 | 8.26 |
+| trim step, mean (mV) | 0.75 | 0.57 | 0.92 |
+| trip at code 16 (mV) | 0.56 | 0.99 | 1.03 |
+| small-side trip shift (mV) | -4.2 | -2.5 | -6.2 |
+| VREF charge, mid-scale (fC) | 1322 | 1478 | 1182 |
+| over conventional switching | 0.626 | 0.627 | 0.626 |
 | transients | 83 | 82 | 83 |
-| ngspice CPU (s) | 81 | 78 | 80 |
+| ngspice CPU (s) | 65 | 62 | 62 |
+
+At tt the extraction gives these group capacitances per unit (fF), each to its own node.
+
+| s1 | s2 | s4 | sx | b8 | b16 | b32 | l1 | l2 | l4 | l8 | ld |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 21.05 | 21.05 | 21.04 | 21.05 | 21.08 | 21.07 | 21.06 | 21.16 | 21.07 | 21.06 | 21.03 | 21.78 |
+
+The largest strays at tt are b_b32 to lnode (0.57 fF), top to topl (0.46 fF), b_b16 to lnode (0.41 fF), lnode to topl (0.36 fF), b_l8 to topl (0.22 fF) and b_s4 to topl (0.19 fF). The bridge reads 2.15 fF above its drawn 21.1 fF, which is the wiring between lnode and top. Beta is now the extracted bottom-plate load, most of it coupling between neighbouring bottom lines (b_b16 to b_b32 alone is 63 fF), and the model counts that coupling as ground.
+
+The same code still reads the schematic of altshift_cdac: the array deck alone on cells/altshift_cdac.spice with the tt header (a script run, not a bench) gives every stray and bottom-plate parasitic as zero and the steps within 0.008 %.
 
 The small-side shift is small_offset_mv minus pre_offset_mv. Nearly all of the CPU time goes into the trip bisections, and the model itself takes about 5 s. The estimated comparator noise is above the 0.25 mV budget at ff_hot, and it is the largest error term after quantisation at every corner (an ideal 10-bit quantiser gives 61.96 dB). The residual offset stays below 1.5 mV in all 200 trim searches at every corner.
+
+model_dnl (at most 0.5 LSB) is missed on the extracted array at all three corners, while model_sndr holds. The cause is in the nominal array, not in the draws. Every LSB bottom line also couples straight to top and topl (b_l8 0.27 fF, b_l4 0.11 fF), which adds 1.6 % to 2.6 % to its bridged weight, so the joined LSB side (l1 to l8) is 1.85 % heavier than 15/16 of s1 at tt (1.38 % at ss_cold, 2.40 % at ff_hot). The nominal array with an ideal comparator then gives a DNL of -0.64 LSB at code 511 at tt (-0.51 at ss_cold, -0.78 at ff_hot), B32 being 0.32 LSB light against the rest. Without those line couplings the same array gives 0.29 LSB. These figures come from the model on the parameters read by the tt, ss_cold and ff_hot runs above, with the bridge varied by hand, not from a bench. In the model the nominal DNL at tt is smallest (0.19 LSB) with the bridge about 0.75 fF below the extracted 23.25 fF. The bridge is sized in cells/altshift_cdac.spice and layout/altshift_cdac.tcl, which have not been changed for this.
 
 ## Failures met
 
@@ -78,7 +93,10 @@ The small-side shift is small_offset_mv minus pre_offset_mv. Nearly all of the C
 | the trip deck raised en on the rising clock edge | an en edge that leads the clock lets the latch start an evaluation that kicks the floating top | en rises 1 ns after the rising edge, as from the sequencer's flip-flop |
 | the trip at code 16 at ff_hot read 0.48 mV, against 0.83 mV on the offset bench's deck | the model had its own copy of the trip deck, without the offset bench's reltol and the 0.1 ns step held through each evaluation, and the trip follows the time step there (doc/notes/comparator-failures.md) | the model measures its trip points with the offset bench's deck and timing |
 | the bench found no deck when the run folder was given as a relative path | ngspice starts in the run folder and was passed a relative deck path | the run folder is resolved first |
+| on the extracted array the bench stopped with "the model's array is 3.90% off the netlist's steps" at tt (LSB groups 0.4 % to 3.9 % off, MSB groups within 0.07 %) | every LSB unit was taken as the MSB side's mean unit, all of lnode's coupling was folded into one bridge to top, and the bottom lines' couplings to the other side's nodes were left out | top, topl and lnode each have a held sense, the model reads every group's own capacitance, the bridge, and every stray coupling from the held runs (see Parameters), and the steps then agree within 0.021 % at tt |
+| with the full coupling read, the model's split steps still read 6.9 % and its joined ones 1.1 % below the netlist's at tt | through 1 Tohm, junction leakage pulled the floating top to 0.18 V (split) and 0.26 V (joined) instead of vcm, and the comparator's input capacitance is lower there | the floating senses use 100 Mohm, which holds top within 0.4 mV of vcm at tt and 8.4 mV at ff_hot |
+| model_dnl missed on the extracted array at tt, ss_cold and ff_hot (0.83, 0.73 and 0.98 LSB) | the LSB bottom lines' own couplings to top and topl make the joined LSB side 1.4 % to 2.4 % heavy (see Results) | none yet. The bridge would have to be sized with those couplings, and the limit stands |
 
 ## Open items
 
-The comparator's random offset is not drawn, because the model runs at the nominal netlist. The trip points are those of the schematic without mismatch, so the residual offset spread comes from noise alone, and the offset bench covers the mismatch samples. The kick is taken as a fixed trip shift of the first decision after the reset. A kick that builds up over the three small-side decisions is not modelled. The .noise estimate starts at 1 kHz, so flicker noise below that acts as offset and is left out. The array parameters come from the schematic estimates in altshift_cdac until the array is extracted. doc/notes/model-agreement.md compares the model with the transistors on the eight test inputs. The VREF charge figure above leaves out the small-side trip shift, which sends inputs within about 4 LSB above code 512 along the costlier path (see that note).
+The comparator's random offset is not drawn, because the model runs at the nominal netlist. The trip points are those of the schematic without mismatch, so the residual offset spread comes from noise alone, and the offset bench covers the mismatch samples. The kick is taken as a fixed trip shift of the first decision after the reset. A kick that builds up over the three small-side decisions is not modelled. The .noise estimate starts at 1 kHz, so flicker noise below that acts as offset and is left out. The array parameters come from the extraction of the drawn array, and the model counts the coupling between bottom lines as ground, which holds for the steps of top but not exactly for the VREF charge. doc/notes/model-agreement.md compares the model with the transistors on the eight test inputs. The VREF charge figure above leaves out the small-side trip shift, which sends inputs within about 4 LSB above code 512 along the costlier path (see that note).
