@@ -156,7 +156,7 @@ xq q_top q_vcm q_s1 q_s2 q_s4 q_sx q_b8 q_b16 q_b32 q_l1 q_l2 q_l4 q_l8 q_ld 0 0
 
 * bare kit devices of the unit and bridge sizes, stepped with the first line
 * bridge_l is the drawn bridge length and must follow cells/altshift_cdac.py
-.param bridge_l=3.20
+.param bridge_l=3.11
 vr_top r_top 0 0
 vr_unit r_unit 0 pwl(0 0 {qon(1)} 0 {qon(1)+qramp} {vref})
 vr_bridge r_bridge 0 pwl(0 0 {qon(1)} 0 {qon(1)+qramp} {vref})
@@ -403,13 +403,16 @@ let beta_msb = (msb_line - msb_top)/msb_top
 let beta_lsb = (lsb_line - lsb_top)/lsb_top
 
 * bridge: the lsb side weighs one unit at top when CB + C(lnode, top and topl) equals
-* Cu (C_lnode - CB) / (C_lsb - Cu), which is (16 Cu + Cp_lsb) / 15 for C_lsb = 16 Cu
+* (Cu - D) (C_lnode - CB) / (C_lsb - Cu + D), which is (16 Cu + Cp_lsb) / 15 for C_lsb = 16 Cu
+* and no direct coupling D of the lsb lines into top and topl
 let unit = top_s1
 let lsb_units = lnode_l1 + lnode_l2 + lnode_l4 + lnode_l8 + lnode_ld
+let lsb_direct = top_l1 + top_l2 + top_l4 + top_l8 + top_ld
 let bridge_total = to_top_lnode
 let lnode_other = total_lnode - bridge_total
-let bridge_target = unit*lnode_other/(lsb_units - unit)
-let lsb_weight = bridge_total*lsb_units/(total_lnode*unit)
+let bridge_target = (unit - lsb_direct)*lnode_other/(lsb_units - unit + lsb_direct)
+let lsb_weight = (bridge_total*lsb_units/total_lnode + lsb_direct)/unit
+let lsb_direct_ff = 1e15*lsb_direct
 let cp_lsb_ff = 1e15*(lnode_other - 16*lnode_l1)
 let bridge_ff = 1e15*bridge_total
 let bridge_error_ff = 1e15*(bridge_total - bridge_target)
@@ -446,7 +449,7 @@ let lsb_small_mv = 1000*lsb_small
 print rst_half_mv rst_settle_mv shift_settle_mv lnode_min_v lnode_max_v lnode_hold_min_v lnode_hold_max_v
 print shift_step_lsb lsb_small_mv code_err_lsb
 print beta_msb beta_lsb top_ground_ff topl_ground_ff cp_lsb_ff lnode_coupling_ff
-print bridge_ff bridge_error_ff lsb_weight unit_ff unit_kit_ff
+print bridge_ff bridge_error_ff lsb_weight lsb_direct_ff unit_ff unit_kit_ff
 print coupling_s2_ff coupling_s4_ff coupling_sx_ff coupling_b8_ff coupling_b16_ff coupling_b32_ff
 print coupling_l2_ff coupling_l4_ff coupling_l8_ff coupling_ld_ff coupling_max_ff cross_max_ff
 .endc

@@ -12,13 +12,16 @@ UNIT = "sky130_fd_pr__cap_mim_m3_1"
 MIM_AREA = 2.0           # fF/um2, sw_cap_mim_ca
 MIM_DW = 0.15            # um, sw_cap_mim_dw
 
-# Bridge resized once from the extracted array at tt (signoff sim signoff/altshift.toml array
-# --corner tt with l = 3.255): CB plus its 2.56 fF of lnode coupling to top and topl was
-# 24.01 fF against the 23.64 fF that (16 Cu + Cp_lsb) / 15 asks with Cp_lsb = 16.3 fF, so CB
-# drops by 0.37 fF, 0.06 um of length. layout/altshift_cdac.tcl and benches/array.sp draw and
-# measure the same length.
+# Bridge sized from the extracted array at tt (signoff sim signoff/altshift.toml array --corner
+# tt). At l = 3.255 CB plus its 2.56 fF of lnode coupling to top and topl was 24.01 fF against
+# the 23.64 fF of (16 Cu + Cp_lsb) / 15 with Cp_lsb = 16.3 fF, which gave l = 3.20. The model on
+# that extraction found the LSB side 1.9 % heavy all the same (DNL 0.83 LSB at code 511),
+# because the LSB lines couple 0.49 fF straight into top and topl. With that coupling D in the
+# rule, CB + C(lnode, top and topl) = (Cu - D)(C_lnode - CB) / (C_lsb - Cu + D), the bridge
+# was 0.55 fF over at l = 3.20, so l = 3.11. layout/altshift_cdac.tcl and benches/array.sp draw
+# and measure the same length.
 BRIDGE_W = 3
-BRIDGE_L = 3.20
+BRIDGE_L = 3.11
 
 GROUPS = [
     # name, bottom-plate port, top node, units
@@ -71,7 +74,8 @@ def main():
 
     out("")
     out("* bridge")
-    out("* CB + C(lnode, top and topl) = (16 Cu + Cp_lsb) / 15 on the extracted array at tt,")
+    out("* CB + C(lnode, top and topl) = (Cu - D)(C_lnode - CB) / (C_lsb - Cu + D) on the extracted")
+    out("* array at tt, with D the lsb lines' direct coupling into top and topl,")
     out(f"* Cu = {cu:.3f} fF, l = {BRIDGE_L} ({cb:.2f} fF)")
     out(f"xcbridge top lnode {UNIT} w={BRIDGE_W} l={BRIDGE_L}")
 

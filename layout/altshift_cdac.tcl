@@ -2,7 +2,7 @@ set pitch_x 6.0
 set pitch_y 4.54
 set pitch_bridge 4.8
 set gap_centre 7.0
-set bridge_l 3.20
+set bridge_l 3.11
 
 # placement map, north row first, columns west to east
 set map {
