@@ -92,7 +92,7 @@ Second review
 Layout review
 -------------
 
-The layout section of the plan was reviewed by reading and hand calculation, with the generated unit's size checked in a batch Magic run. The drawn cell answers each finding as below. Every run named here is on the extracted array, build/extracted/altshift_cdac.spice, with the bridge at 3.20 um.
+The layout section of the plan was reviewed by reading and hand calculation, with the generated unit's size checked in a batch Magic run. The drawn cell answers each finding as below. Every run named here is on the extracted array, build/extracted/altshift_cdac.spice, with the bridge at 3.11 um.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The layout section of the plan was reviewed by reading and hand calculation, wit
    * - L2
      - serious
      - The bridge, longer than a unit, breaks capm.11 and capm.2b in a 4.6 um row.
-     - The bridge's row 4.8 um from its neighbours, room for up to l = 3.52 um. The bridge was resized once from the extraction to 3.20 um and DRC rerun.
+     - The bridge's row 4.8 um from its neighbours, room for up to l = 3.52 um. The bridge was resized from the extraction to 3.20 um and then to 3.11 um, and DRC rerun after each.
      - The same run after the resize: zero DRC errors.
    * - L3
      - serious
@@ -121,8 +121,8 @@ The layout section of the plan was reviewed by reading and hand calculation, wit
    * - L4
      - moderate
      - Coupling from lnode to top or topl acts as bridge capacitance, and a resize that counted it in Cp_lsb would move the bridge the wrong way.
-     - CB + C(lnode, top and topl) = (16 Cu + Cp_lsb) / 15, and lnode kept 5.4 um from top with a vss shield between them.
-     - ``benches/array.sp`` prints cp_lsb_ff (16.3 fF), lnode_coupling_ff (2.5 fF), bridge_error_ff (-0.03, -0.09 and -0.02 fF at tt, ss_cold and ff_hot) and lsb_weight (0.997 to 0.999). Rows ``model_dnl`` and ``model_sndr`` in ``signoff run signoff/altshift.toml``.
+     - CB + C(lnode, top and topl) = (16 Cu + Cp_lsb) / 15, and lnode kept 5.4 um from top with a vss shield between them. The extraction added a term: the LSB lines couple 0.49 fF straight into top and topl, which the second resize counts (doc/notes/cdac-array.md, Bridge).
+     - ``benches/array.sp`` prints cp_lsb_ff (16.3 fF), lnode_coupling_ff (2.5 fF), lsb_direct_ff (0.49 fF), bridge_error_ff (-0.05, -0.19 and +0.03 fF at tt, ss_cold and ff_hot) and lsb_weight (0.993 to 1.001). Rows ``model_dnl`` and ``model_sndr`` in ``signoff run signoff/altshift.toml``, the model reading the extracted array: DNL 0.45, 0.37 and 0.56 LSB, so the stretch row ``model_dnl`` is missed at ff_hot and listed in ``signoff/pending``.
    * - L5
      - moderate
      - Keeping small-side lines away from the large-side plates cannot be met with point-symmetric pairs, and is not needed.

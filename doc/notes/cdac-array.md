@@ -27,7 +27,7 @@ The large side sits on the internal node topl and the LSB side on lnode.
 | xmclamp, xminvn, xminvp | nfet 0.42 / 0.15, nfet 0.42 / 0.15, pfet_01v8_hvt 0.84 / 0.15 | dummy-gate inverter driven from g_shift |
 | xmrst, top to vcm | nfet_01v8 1 / 0.15 | resets both plates through xmshift within a half cycle at ss_cold with margin |
 | xmlrst, lnode to vss | nfet_01v8 0.42 / 0.15 | 340 fF to reset in three cycles, and 31 pA of leakage at ff_hot with 1 V across it (0.02 fC over a frame against 24 fC for one LSB) |
-| xcbridge, top to lnode | MIM 3 / 3.20 | CB + C(lnode, top and topl) = (16 Cu + Cp_lsb)/15 on the extracted array, see below |
+| xcbridge, top to lnode | MIM 3 / 3.11 | the LSB side weighs one unit at top on the extracted array, see below |
 
 Every transistor has its junction areas and perimeters (0.29 um of contacted diffusion each side).
 
@@ -39,7 +39,13 @@ The dummy gate swings only 0 to VDD while the top plate sits at VCM, so the dumm
 
 The LSB side must weigh exactly one unit at top, which needs CB + C(lnode, top and topl) = (16 Cu + Cp_lsb)/15. Before the layout, Cp_lsb was estimated at 4.24 fF: the lnode wire (3.70 fF), the drain junction and gate overlap of xmlrst (0.30 fF) and the bridge bottom plate (0.24 fF), which is on lnode so that its parasitic is part of the compensated node. This gave CB = 21.45 fF. With the kit's carea = ca (w + dw)(l + dw), ca = 2 fF/um2 and dw = 0.15 um, w = 3 um gave l = 3.255 um, which was drawn first.
 
-The extraction found far more on lnode than the estimate. The array bench at tt on the extracted array with l = 3.255 um (`signoff sim signoff/altshift.toml array --corner tt`) measured Cp_lsb = 16.3 fF, mostly the lnode tracks and the vss shields beside them, and 2.56 fF of lnode coupling to top and topl, part of it the bridge's own top pad over its bottom plate. The rule then asks for CB + 2.56 fF = 23.64 fF, against the 24.01 fF drawn, so the bridge was resized once to l = 3.20 um (21.11 fF), a multiple of 0.01 um that the generator draws exactly. BRIDGE_L in cells/altshift_cdac.py, bridge_l in layout/altshift_cdac.tcl and bridge_l in benches/array.sp hold the same length. DRC and LVS were rerun after the resize (`signoff run signoff/altshift_cdac.toml`, zero errors and a match), and the bridge error is now within 0.09 fF at every corner (results below).
+The extraction found far more on lnode than the estimate. The array bench at tt on the extracted array with l = 3.255 um (`signoff sim signoff/altshift.toml array --corner tt`) measured Cp_lsb = 16.3 fF, mostly the lnode tracks and the vss shields beside them, and 2.56 fF of lnode coupling to top and topl, part of it the bridge's own top pad over its bottom plate. The rule then asked for CB + 2.56 fF = 23.64 fF, against the 24.01 fF drawn, so the bridge was resized to l = 3.20 um.
+
+The model on that extraction (`signoff sim signoff/altshift.toml model`) still found the LSB side 1.9 % heavy at tt and a DNL of 0.83, 0.73 and 0.98 LSB at tt, ss_cold and ff_hot, because the LSB bottom lines also couple 0.49 fF straight into top and topl, where the rule has no term. With that coupling D counted, the LSB side weighs one unit when
+
+CB + C(lnode, top and topl) = (Cu - D)(C_lnode - CB) / (C_lsb - Cu + D)
+
+with C_lnode every capacitance on lnode and C_lsb the LSB units' coupling to it. It reduces to (16 Cu + Cp_lsb)/15 for D = 0 and C_lsb = 16 Cu. The array bench at l = 3.20 um put the bridge 0.55 fF over this target, so it was resized a second time, to l = 3.11 um (20.54 fF), a multiple of 0.01 um that the generator draws exactly. BRIDGE_L in cells/altshift_cdac.py, bridge_l in layout/altshift_cdac.tcl and bridge_l in benches/array.sp hold the same length. DRC and LVS were rerun after each resize (`signoff run signoff/altshift_cdac.toml`, zero errors and a match). The bridge error is now -0.05, -0.19 and +0.03 fF at tt, ss_cold and ff_hot, and the model's DNL 0.45, 0.37 and 0.56 LSB (doc/notes/model-converter.md).
 
 A quick deck (array alone, ideal bottom-plate sources through 100 ohm, tt, 30 fF on top, with the former estimated loads) stepped S1, L8 and L1 by vref on the joined array. S1 moved top 1.9989 times as far as L8, and L8 8.0005 times as far as L1, so the LSB side was 0.06 % heavy, or 0.01 LSB over its 16 LSB.
 
@@ -63,8 +69,9 @@ Each input gets its own transient of 1.5 us. The plates are first reset at code 
 | top_ground_ff, topl_ground_ff | capacitance of top and topl to everything but the array's held nodes and lines |
 | cp_lsb_ff | capacitance of lnode to everything but the bridge side and the 16 LSB-side units (taken at 16 times L1) |
 | lnode_coupling_ff | coupling of lnode to top and topl beyond the bare kit bridge of the drawn length |
-| bridge_ff, bridge_error_ff | CB + C(lnode, top and topl), and its excess over (16 Cu + Cp_lsb) / 15 written with the measured unit and lnode totals |
-| lsb_weight | weight of the whole LSB side at top, in units of S1 (1 for an exact bridge) |
+| bridge_ff, bridge_error_ff | CB + C(lnode, top and topl), and its excess over the target of the rule above, written with the measured unit, lnode totals and lsb_direct_ff |
+| lsb_weight | weight of the whole LSB side at top, through the bridge and direct, in units of S1 (1 for an exact bridge) |
+| lsb_direct_ff | direct coupling of the five LSB lines into top and topl |
 | unit_ff, unit_kit_ff | S1's coupling into top, and a bare kit unit's |
 | coupling_G_ff | excess of group G's line-to-own-node coupling over its unit count times the lone unit's (S1 for top and topl, L1 for lnode) |
 | coupling_max_ff, cross_max_ff | largest excess, and the largest coupling of a line into the other side's node |
@@ -75,31 +82,32 @@ A failed measure leaves a sentinel of 999 (or -999 for a minimum, 1e-12 V for ls
 
 ## Results
 
-On the extracted array (build/extracted/altshift_cdac.spice, bridge at 3.20 um), from `signoff run signoff/altshift_cdac.toml` (run logs in build/signoff/altshift_cdac/spec/array/CORNER/run.log), with the schematics of the bootstrap, the drivers and the comparator.
+On the extracted array (build/extracted/altshift_cdac.spice, bridge at 3.11 um), from `signoff run signoff/altshift_cdac.toml` (run logs in build/signoff/altshift_cdac/spec/array/CORNER/run.log), with the schematics of the bootstrap, the drivers and the comparator.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code_err_lsb (array_codes, limit 3) | 1.13 | 1.06 | 1.19 |
+| code_err_lsb (array_codes, limit 3) | 1.22 | 1.16 | 1.26 |
 | beta_msb | 0.367 | 0.313 | 0.433 |
 | beta_lsb | 0.504 | 0.430 | 0.595 |
 | top_ground_ff | 12.19 | 12.16 | 12.06 |
-| topl_ground_ff | 52.1 | 52.1 | 52.1 |
-| cp_lsb_ff | 16.30 | 16.33 | 16.31 |
-| lnode_coupling_ff | 2.50 | 2.50 | 2.47 |
-| bridge_ff | 23.61 | 27.43 | 20.17 |
-| bridge_error_ff | -0.029 | -0.086 | -0.020 |
-| lsb_weight | 0.9988 | 0.9971 | 0.9991 |
+| topl_ground_ff | 52.1 | 52.2 | 52.1 |
+| cp_lsb_ff | 16.26 | 16.29 | 16.28 |
+| lnode_coupling_ff | 2.47 | 2.47 | 2.43 |
+| lsb_direct_ff | 0.49 | 0.49 | 0.47 |
+| bridge_ff | 23.01 | 26.75 | 19.65 |
+| bridge_error_ff | -0.047 | -0.192 | +0.027 |
+| lsb_weight | 0.998 | 0.993 | 1.001 |
 | unit_ff (kit unit) | 21.08 (19.85) | 24.72 (23.48) | 17.84 (16.61) |
 | coupling_max_ff (group) | 1.05 (L8) | 1.05 (L8) | 1.05 (L8) |
 | cross_max_ff | 0.57 | 0.57 | 0.57 |
 | shift_step_lsb | -2.44 | -2.04 | -2.56 |
-| lsb_small_mv | 0.786 | 0.814 | 0.755 |
+| lsb_small_mv | 0.787 | 0.816 | 0.756 |
 | rst_half_mv | 0.034 | 0.036 | 0.039 |
-| lnode_hold_min_v, lnode_hold_max_v | -0.030, 0.999 | -0.030, 1.007 | -0.030, 0.989 |
+| lnode_hold_min_v, lnode_hold_max_v | -0.029, 1.001 | -0.029, 1.009 | -0.029, 0.991 |
 
-The code errors of the eight inputs lie between +0.16 and +1.19 LSB at every corner. Every one is positive, so the residue ends a little below the ideal at every input. This bench does not separate the causes of that common part (the reset pedestal and the charge of the switches are both in it).
+The code errors of the eight inputs lie between +0.51 and +1.26 LSB at every corner. Every one is positive, so the residue ends a little below the ideal at every input. This bench does not separate the causes of that common part (the reset pedestal and the charge of the switches are both in it).
 
-The excess couplings at tt are -0.006 (S2), +0.008 (S4), -0.065 (SX), +0.001 (B8), +0.127 (B16), -0.503 (B32), -0.187 (L2), -0.413 (L4), -1.049 (L8) and +0.617 fF (LD). Against the 0.3 fF budget, B32, L4, L8 and LD are over. The references S1 and L1 are the only lone units next to the bridge, and each carries a little more coupling from its own line than an average unit (see Couplings below), which a large group multiplies. As a ratio the worst, L8, is 0.6 % of the group, about 0.05 LSB. The rows stay listed in signoff/pending.
+The excess couplings at tt are -0.007 (S2), +0.007 (S4), -0.065 (SX), -0.001 (B8), +0.123 (B16), -0.511 (B32), -0.188 (L2), -0.413 (L4), -1.049 (L8) and +0.616 fF (LD). Against the 0.3 fF budget, B32, L4, L8 and LD are over. The references S1 and L1 are the only lone units next to the bridge, and each carries a little more coupling from its own line than an average unit (see Couplings below), which a large group multiplies. As a ratio the worst, L8, is 0.6 % of the group, about 0.05 LSB. The rows stay listed in signoff/pending.
 
 Before the layout, on the schematic with the estimated wire and plate loads (a 9 x 9 grid at 4.5 um pitch, 0.037 fF/um), which have since left the schematic, the runs of `signoff sim signoff/altshift.toml array --corner CORNER` gave:
 
