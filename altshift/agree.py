@@ -18,7 +18,8 @@ STOP_TIME = 9.5e-6
 # the latch has settled, so that neither end splits the charge of a switching edge
 FRAME_LEAD = PERIOD / 4
 
-AGREE_CELLS = ("altshift_bootstrap", "altshift_cdac", "altshift_comparator", "altshift_driver")
+AGREE_CELLS = ("altshift_bootstrap", "altshift_cdac", "altshift_comparator", "altshift_driver", "altshift_centre",
+               "altshift_hold")
 
 CODE_NODES = tuple(f"v(code{bit})" for bit in range(10))
 TRIM_NODES = tuple(f"v(xadc.t{bit})" for bit in range(TRIM_BITS))

@@ -263,6 +263,8 @@ class Comparator:
 
     Each trim bit adds its own step, and the sum saturates as trim capacitance is
     added to the integration node: trip = trip_zero + S / (1 + saturation S).
+    centre is the rise of the joined trip in conversion, where the centring varactor
+    pulls top down at the join; the trim search does not see it.
     """
 
     trip_zero: float
@@ -270,6 +272,7 @@ class Comparator:
     small_shift: float = 0.0
     noise: float = 0.0
     saturation: float = 0.0
+    centre: float = 0.0
 
     def trip(self, code, joined=True):
         if not 0 <= code < 1 << TRIM_BITS:
@@ -282,7 +285,7 @@ class Comparator:
         return (self.trip(31) - self.trip(0)) / 31
 
     @classmethod
-    def from_trips(cls, trips, small_shift=0.0):
+    def from_trips(cls, trips, small_shift=0.0, centre=0.0):
         """Bit steps and saturation that reproduce the trips at codes 0, 1, 2, 4, 8, 16 and 31."""
         from scipy.optimize import brentq
 
@@ -303,7 +306,7 @@ class Comparator:
         if error(low) * error(high) > 0:
             raise ValueError("no saturation reproduces the trip at code 31")
         saturation = brentq(error, low, high, xtol=1e-12)
-        return cls(trips[0], tuple(steps(saturation)), small_shift, 0.0, saturation)
+        return cls(trips[0], tuple(steps(saturation)), small_shift, 0.0, saturation, centre)
 
 
 def clamp_code(code):
@@ -405,7 +408,7 @@ class Converter:
             segment = segment | np.where(kept, 1 << (position + 7), 0)
 
         # shift: the large side takes D, the small side the first joined test code
-        trip = self.comparator.trip(trim)
+        trip = self.comparator.trip(trim) + self.comparator.centre
         test = segment + 64
         for move in (64, 32, 16, 8, 4, 2, 1, None):
             dac = clamp_code(test)

@@ -22,7 +22,7 @@ GRID_STEP = 0.1e-9
 GRID_BEFORE = 0.75e-9
 GRID_AFTER = 4e-9
 
-NEEDED_CELLS = ("altshift_comparator", "altshift_cdac", "altshift_bootstrap")
+NEEDED_CELLS = ("altshift_comparator", "altshift_cdac", "altshift_bootstrap", "altshift_centre")
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -44,6 +44,11 @@ def enable_rise(joined):
     evaluation and kicked the floating top plate by 1.6 mV.
     """
     return (PERIOD if joined else 2 * PERIOD) + CLOCK_TO_OUTPUT
+
+
+def join_fall():
+    """hiz_large falls as at the join of a conversion, at the rising edge before the evaluation."""
+    return PERIOD + CLOCK_TO_OUTPUT
 
 
 def evaluations(votes, joined=True):
@@ -229,6 +234,9 @@ def deck(header, netlist):
         "xboot vin vcm ph rst shift g_rst g_shift 0 0 0 0 0 0 vref vdd 0 altshift_bootstrap",
         "xdac top vcm 0 0 0 0 0 0 vref 0 0 0 0 0 g_rst g_shift lrst vdd 0 altshift_cdac",
         "xcomp top inn clk en t0 t1 t2 t3 t4 dout vdd 0 altshift_comparator",
+        "xcentre top hiz 0 altshift_centre",
+        f"vhiz hiz_source 0 {hiz_wave(joined=True, converting=False)}",
+        "rhiz hiz_source hiz 100",
         "",
         "* time step grid, no connection to the circuit",
         "vgrid grid 0 pwl(" + " ".join(f"{t:.4g} {v}" for t, v in grid) + ")",
@@ -243,6 +251,16 @@ def deck(header, netlist):
 def enable_wave(joined):
     rise = enable_rise(joined)
     return f"pwl(0 0 {rise:g} 0 {rise + EDGE_DIGITAL:g} {{vdd}})"
+
+
+def hiz_wave(joined, converting):
+    """hiz_large: low through the trim search, high on the small side, falling at the join."""
+    if not joined:
+        return "pwl(0 {vdd} 1 {vdd})"
+    if not converting:
+        return "pwl(0 0 1 0)"
+    fall = join_fall()
+    return f"pwl(0 {{vdd}} {fall:g} {{vdd}} {fall + EDGE_DIGITAL:g} 0)"
 
 
 def shift_wave(joined):
@@ -299,6 +317,7 @@ class OffsetBench:
         self.tmax = tmax
         self.code = None
         self.joined = True
+        self.hiz = (True, False)
         self.runs = 0
 
     def set_code(self, code):
@@ -308,18 +327,28 @@ class OffsetBench:
             check_errors(self.spice.command(f"alter vt{bit} dc = {level * self.supply:.6g}"))
         self.code = code
 
-    def set_load(self, joined):
-        if joined == self.joined:
-            return
-        for source, wave in (("vshift", shift_wave(joined)), ("ven", enable_wave(joined))):
-            points = wave.replace("{vdd}", f"{self.supply:.6g}")[len("pwl("):-1]
-            check_errors(self.spice.command(f"alter @{source}[pwl] = [ {points} ]"))
-        self.joined = joined
+    def alter_wave(self, source, wave):
+        points = wave.replace("{vdd}", f"{self.supply:.6g}")[len("pwl("):-1]
+        check_errors(self.spice.command(f"alter @{source}[pwl] = [ {points} ]"))
 
-    def decisions(self, code, difference, votes=1, joined=True):
-        """dout at the rising edges after each evaluation, for inp - inn = difference."""
+    def set_load(self, joined, converting=False):
+        if joined != self.joined:
+            self.alter_wave("vshift", shift_wave(joined))
+            self.alter_wave("ven", enable_wave(joined))
+            self.joined = joined
+        hiz = (joined, converting and joined)
+        if hiz != self.hiz:
+            self.alter_wave("vhiz", hiz_wave(*hiz))
+            self.hiz = hiz
+
+    def decisions(self, code, difference, votes=1, joined=True, converting=False):
+        """dout at the rising edges after each evaluation, for inp - inn = difference.
+
+        converting lets hiz_large fall before the evaluation, as at the join of a conversion,
+        where the centring varactor moves top; the trim search runs with it low.
+        """
         self.set_code(code)
-        self.set_load(joined)
+        self.set_load(joined, converting)
         check_errors(self.spice.command(f"alter vinn dc = {self.common - difference:.9g}"))
         times = read_times(votes, joined)
         lines = self.spice.command(
@@ -335,18 +364,18 @@ class OffsetBench:
         self.runs += 1
         return results
 
-    def decide(self, code, joined=True):
-        return lambda difference: self.decisions(code, difference, 1, joined)[0]
+    def decide(self, code, joined=True, converting=False):
+        return lambda difference: self.decisions(code, difference, 1, joined, converting)[0]
 
-    def trip(self, code, low, high, steps, joined=True):
-        return bisect_trip(self.decide(code, joined), low, high, steps)
+    def trip(self, code, low, high, steps, joined=True, converting=False):
+        return bisect_trip(self.decide(code, joined, converting), low, high, steps)
 
-    def trip_near(self, code, guess, width, steps, low, high, wide_steps):
+    def trip_near(self, code, guess, width, steps, low, high, wide_steps, converting=False):
         """Bisection around a prediction, repeated over the whole range if it misses."""
         try:
-            return self.trip(code, guess - width, guess + width, steps)
+            return self.trip(code, guess - width, guess + width, steps, converting=converting)
         except MeasurementError:
-            return self.trip(code, low, high, wide_steps)
+            return self.trip(code, low, high, wide_steps, converting=converting)
 
     def measure(self):
         trip_centre = self.trip(TRIM_RESET, -32e-3, 32e-3, 10)
@@ -361,13 +390,17 @@ class OffsetBench:
 
         final, history = trim_search(lambda code: self.decisions(code, 0.0, VOTES))
         guess = trip_centre + (final - TRIM_RESET) * step
-        trip_final = self.trip_near(final, guess, 3e-3, 7, -32e-3, 32e-3, 11)
+        trip_search = self.trip_near(final, guess, 3e-3, 7, -32e-3, 32e-3, 11)
+        trip_final = self.trip_near(final, trip_search, 3e-3, 7, -32e-3, 32e-3, 11, converting=True)
 
         trip_small = self.trip(TRIM_RESET, -48e-3, 48e-3, 9, joined=False)
 
         figures = {
             "pre_mv": pre * 1e3,
             "post_mv": abs(trip_final) * 1e3,
+            "residual_mv": trip_final * 1e3,
+            "search_mv": trip_search * 1e3,
+            "centre_mv": (trip_final - trip_search) * 1e3,
             "cover": cover(pre, trip_down, trip_centre, trip_up),
             "small_mv": trip_small * 1e3,
             "trim_code": float(final),

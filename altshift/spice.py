@@ -21,6 +21,7 @@ FLOATING = 1e12
 TRIP_SPAN = 40e-3
 SMALL_SPAN = 60e-3
 TRIP_MARGIN = 0.5e-3
+CENTRE_SPAN = 3e-3
 TRIP_RESOLUTION = 20e-6
 
 WEIGHT_TOLERANCE = 2e-3
@@ -171,9 +172,9 @@ def weight_error(array, results):
 # comparator trip points on the floating top plate, in the offset bench's deck and timing
 
 class TripBench(OffsetBench):
-    def trip(self, code, low, high, joined=True):
+    def trip(self, code, low, high, joined=True, converting=False):
         steps = max(1, math.ceil(math.log2((high - low) / TRIP_RESOLUTION)))
-        return super().trip(code, low, high, steps, joined)
+        return super().trip(code, low, high, steps, joined, converting)
 
     def integration_time(self):
         """Time from eval rising to the latch nodes leaving vdd, with inp 1 mV above inn."""
@@ -207,7 +208,8 @@ class TripBench(OffsetBench):
         return value
 
     def measure(self):
-        """Trips at the reset code, both ends and every single bit, and the small-side trip."""
+        """Trips at the reset code, both ends and every single bit, the small-side trip and the
+        joined trip at the reset code with hiz_large falling as at the join."""
         trips = {16: self.trip(16, -TRIP_SPAN, TRIP_SPAN)}
         trips[0] = self.trip(0, trips[16] - TRIP_SPAN, trips[16])
         trips[31] = self.trip(31, trips[16], trips[16] + TRIP_SPAN)
@@ -215,8 +217,9 @@ class TripBench(OffsetBench):
         for code in (1, 2, 4, 8):
             trips[code] = self.trip(code, trips[0] - TRIP_MARGIN, trips[0] + 2 * code * step + TRIP_MARGIN)
         small = self.trip(16, -SMALL_SPAN, SMALL_SPAN, joined=False)
+        centre = self.trip(16, trips[16] - CENTRE_SPAN, trips[16] + CENTRE_SPAN, converting=True) - trips[16]
         try:
-            comparator = Comparator.from_trips(trips, small - trips[16])
+            comparator = Comparator.from_trips(trips, small - trips[16], centre)
         except ValueError as error:
             raise MeasurementError(str(error)) from error
         return comparator, trips, small

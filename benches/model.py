@@ -57,7 +57,7 @@ def main():
                                -8 * lsb, vref + 8 * lsb, lsb / 8)
     dnl_max = worst_magnitude(dnl(levels))
 
-    residual = np.array([comparator.trip(code) for code in trims])
+    residual = np.array([comparator.trip(code) + comparator.centre for code in trims])
 
     # vref charge of a mid-scale conversion, ideal comparator
     nominal = Converter(array.equal_units(), Comparator(0.0, (0.0,) * 5), vref, common, celsius)
@@ -83,6 +83,7 @@ def main():
         "trim_step_mv": comparator.step() * 1e3,
         "pre_offset_mv": trip[16] * 1e3,
         "small_offset_mv": parameters.small_trip * 1e3,
+        "centre_mv": comparator.centre * 1e3,
         "trip0_mv": trip[0] * 1e3,
         "trip31_mv": trip[31] * 1e3,
         "trim_saturation_per_v": comparator.saturation,

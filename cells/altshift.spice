@@ -1,7 +1,7 @@
 .subckt altshift vdd vss vref vcm vin clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + done cal_done
 
-xcore vin vref vcm clk ph rst shift en t0 t1 t2 t3 t4 hiz_large
+xcore vin vref vcm clk rst_n ph rst shift en t0 t1 t2 t3 t4 hiz_large
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dout vdd vss altshift_core
 
 * sequencer, run by d_cosim from the library that the deck names as altshift_sequencer_model

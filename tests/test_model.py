@@ -312,7 +312,7 @@ def test_noise_listing_refuses_missing_or_garbled_text(text):
 
 def test_missing_cells_are_named():
     text = ".subckt altshift_cdac top\n.ends\n.SUBCKT altshift_comparator inp\n.ends\n"
-    assert spice.missing_cells(text) == ["altshift_bootstrap"]
+    assert spice.missing_cells(text) == ["altshift_bootstrap", "altshift_centre"]
 
 
 def test_noise_deck_holds_the_comparator_nodes():

@@ -106,14 +106,17 @@ def test_cover_refuses_reversed_trim():
 # bench figures on a synthetic comparator
 
 class FakeBench(offset.OffsetBench):
-    def __init__(self, trip_of_code, small_mv):
+    def __init__(self, trip_of_code, small_mv, centre_mv=0.0):
         self.trip_of_code = trip_of_code
         self.small_mv = small_mv
+        self.centre_mv = centre_mv
         self.runs = 0
 
-    def decisions(self, code, difference, votes=1, joined=True):
+    def decisions(self, code, difference, votes=1, joined=True, converting=False):
         self.runs += 1
         trip = self.trip_of_code(code) if joined else self.small_mv * 1e-3
+        if joined and converting:
+            trip += self.centre_mv * 1e-3
         return [difference > trip] * votes
 
 
@@ -131,6 +134,17 @@ def test_figures_of_known_comparator(offset_mv):
     assert figures["trim_code"] == last_below
     assert figures["post_mv"] == pytest.approx(residual, abs=0.05)
     assert figures["post_mv"] <= 0.8
+
+
+def test_centring_moves_only_the_conversion_trip():
+    trip = linear_trim(-6.2, 0.8)
+    figures, _ = FakeBench(trip, -9.5, centre_mv=0.4).measure()
+    last_below = max(c for c in range(32) if trip(c) < 0)
+    assert figures["trim_code"] == last_below
+    assert figures["search_mv"] == pytest.approx(trip(last_below) * 1e3, abs=0.05)
+    assert figures["centre_mv"] == pytest.approx(0.4, abs=0.1)
+    assert figures["residual_mv"] == pytest.approx(trip(last_below) * 1e3 + 0.4, abs=0.05)
+    assert figures["post_mv"] == pytest.approx(abs(figures["residual_mv"]))
 
 
 def test_figures_with_uneven_steps():
@@ -179,7 +193,7 @@ def test_logic_level():
 
 def test_missing_cells():
     netlist = ".subckt altshift_comparator inp inn\n.ends\n.SUBCKT altshift_cdac top\n.ends\n"
-    assert offset.missing_cells(netlist) == ["altshift_bootstrap"]
+    assert offset.missing_cells(netlist) == ["altshift_bootstrap", "altshift_centre"]
 
 
 def test_trim_bits_lsb_first():
