@@ -242,7 +242,7 @@ def deck(header, netlist):
         "vgrid grid 0 pwl(" + " ".join(f"{t:.4g} {v}" for t, v in grid) + ")",
         "rgrid grid 0 1meg",
         "",
-        ".options reltol=1e-4",
+        ".options reltol=1e-5",
         ".end",
     ]
     return "\n".join(lines) + "\n"

@@ -2,7 +2,7 @@
 
 altshift is a 10-bit, 1 MS/s successive-approximation ADC hard IP for SKY130 (sky130A, 1.8 V devices). It is the housekeeping converter of a power-management chip and reads battery, rail and die-temperature voltages from -40 to 125 C on a 1.6 to 2.0 V supply. The input is single-ended, from 0 to VREF (1.2 V), and is sampled on the top plate of a bridged MIM capacitor array that is reset to VCM.
 
-The converter uses bit-shift switching. The three MSBs are resolved on a small sub-array of 1, 2 and 4 units and then shifted into the 8, 16 and 32 unit array through a boosted NMOS shift switch. The joined array finishes the conversion with eight decisions, one of them redundant, so that a small-side error of up to 64 LSB in either direction is corrected. The comparator's offset is trimmed at start-up by the same successive-approximation sequencer, which runs a 5-bit search on a capacitive trim with the DAC at mid-scale. No code is issued before `cal_done`.
+The converter uses bit-shift switching. The three MSBs are resolved on a small sub-array of 1, 2 and 4 units and then shifted into the 8, 16 and 32 unit array through a boosted NMOS shift switch. The joined array finishes the conversion with eight decisions, one of them redundant, so that a small-side error of up to 64 LSB in either direction is corrected. The comparator's offset is trimmed at start-up by the same successive-approximation sequencer, which runs a 5-bit search on a capacitive trim with the DAC at mid-scale. A small varactor on the top plate raises the trimmed trip point by about half a trim step at the join of every conversion, so the residual offset is centred on zero. The array is held at VCM while `rst_n` is low, so the trim starts from a settled top plate. No code is issued before `cal_done`.
 
 ```
             vin ──1k──┐
@@ -55,7 +55,7 @@ The project needs `signoff`, the sign-off tool installed on the design machines,
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block; the four leaf cells are signed off, `altshift_core` and `altshift` are included by the benches |
+| `cells/` | one SPICE subcircuit per block; the leaf cells are signed off, `altshift_core` and `altshift` are included by the benches |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks and command benches run by signoff |
 | `flow/` | the OpenROAD flow configuration and timing script for the sequencer |

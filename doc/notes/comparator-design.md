@@ -38,6 +38,12 @@ int_n carries the same banks and drivers with their inputs tied to code 16. At c
 
 The fixed integration load is a MOS capacitor of 4 / 2 um on each node. A MOS capacitor is used instead of a MIM cap because it tracks the varactors. The step follows the pair's overdrive over the node capacitance, and a MIM load, high at ss_cold and low at ff_hot, widens the spread. In the first cut (strong tail) the step at ff_hot was 2.0 times that at ss_cold with a MIM load and 1.85 times with a MOS load. The weak tail brought it to 1.6.
 
+### Residual centring
+
+The trim search keeps a bit when dout is 1, so it stops on the highest code whose trip is still below zero, and the residual lies between minus one step and zero. altshift_centre moves it up by about half a step in conversion. The cell is an nfet_01v8 of 0.42 / 0.2 um with its gate on top and its drain and source on hiz_large, placed in altshift_core. hiz_large is low through the whole trim search, rises while the top plate is reset, and falls at the join of every conversion. When it falls the channel forms, and the charge that it draws, with the overlap charge of the 1.6 to 2.0 V swing, pulls the floating top plate down by about half a trim step. Both terms scale with the supply and the threshold much as the trim step does, because the step follows the pair's overdrive. In a development deck (array, bootstrap, comparator in reset, hiz falling 31 ns after the reset release) the varactor moved top by -0.38, -0.27 and -0.54 mV at tt, ss_cold and ff_hot, against half the largest trim step of 0.41, 0.31 and 0.51 mV.
+
+A half trim unit on int_p, switched on after cal_done, would track the step more closely, but it needs a control port on the comparator and cal_done in the core. The varactor uses a signal that the core already has, and it moves top only in conversion.
+
 ## Sizes
 
 | Device | W / L (um) | Reason |
@@ -77,16 +83,19 @@ In plain ngspice runs of a development deck (clk through 100 ohm with 0.5 ns edg
 
 benches/offset.py measures the offset of one mismatch sample on the real array with the sequencer's trim search. It runs one ngspice process in pipe mode, so every transient of the sample shares one mismatch draw, and altshift/offset.py holds the search and the figures.
 
-The array (altshift_cdac) sits at mid-scale with B32 on the vref pin, every other bottom plate on vss, and shift closed through the real boosted switch from altshift_bootstrap. Every comparison starts from the operating point. shift rises at 1 ns and rst at 2 ns, rst falls with the falling clock edge at 31.25 ns, en rises 1 ns after the next rising edge, and the comparator evaluates at the falling edge after that. dout is read 0.5 ns before the following rising edge. The input difference is applied on inn, which has its own vcm source through 50 ohm with 10 pF, while the array resets to the vcm pin.
+The array (altshift_cdac) with altshift_centre on top sits at mid-scale with B32 on the vref pin, every other bottom plate on vss, and shift closed through the real boosted switch from altshift_bootstrap. Every comparison starts from the operating point. shift rises at 1 ns and rst at 2 ns, rst falls with the falling clock edge at 31.25 ns, en rises 1 ns after the next rising edge, and the comparator evaluates at the falling edge after that. dout is read 0.5 ns before the following rising edge. The input difference is applied on inn, which has its own vcm source through 50 ohm with 10 pF, while the array resets to the vcm pin.
 
 | Figure | Meaning |
 |---|---|
 | pre_mv | trip at code 16, signed |
-| post_mv | absolute trip at the code that the search reaches |
+| search_mv | trip at the code that the search reaches, as the search sees it (hiz_large low), signed |
+| residual_mv | trip at that code in conversion, with hiz_large falling 1 ns after the rising edge before the evaluation as at the join, signed |
+| post_mv | absolute value of residual_mv |
+| centre_mv | residual_mv - search_mv, the move of the centring varactor |
 | cover | pre_mv over the reach on the side that it needs: trip(31) - trip(16) when negative, trip(16) - trip(0) when positive |
 | small_mv | trip at code 16 on the isolated small side |
 | trim_code | code that the search reaches |
 
 The search starts from code 16 and decides bits 4 to 0, each by a majority of three comparisons after one reset release, with both inputs at vcm. dout = 1 keeps the trial bit. For small_mv the reset is released with shift closed and shift opens at the next falling edge, as in a conversion, so the figure includes the shift switch's release.
 
-Trip points are bisections: 10 steps over plus or minus 32 mV at code 16, 8 steps over 24 mV on the needed side, 7 steps over 6 mV around the final code's predicted trip (widened when it misses), and 9 steps over plus or minus 48 mV for the small side. A trip on the edge of its window, a missing or garbled value, an unclean dout level or any ngspice error stops the bench with a non-zero exit. The runs use reltol = 1e-4 and a 0.1 ns step held through each evaluation.
+Trip points are bisections: 10 steps over plus or minus 32 mV at code 16, 8 steps over 24 mV on the needed side, 7 steps over 6 mV around the final code's predicted trip and again around that trip in conversion (each widened when it misses), and 9 steps over plus or minus 48 mV for the small side, with hiz_large high as on the small side of a conversion. A trip on the edge of its window, a missing or garbled value, an unclean dout level or any ngspice error stops the bench with a non-zero exit. The runs use reltol = 1e-5 and a 0.1 ns step held through each evaluation.

@@ -14,7 +14,7 @@ The frame follows rtl/altshift_sequencer.sv step by step.
 | joined search | eight decisions, moves of 64 to 1, test codes clamped to 0 and 1023, code = test - dout |
 | calibration | top reset once (one kT/C draw), trim search from the MSB, each bit kept when two of three decisions give dout = 1 |
 
-dout is 1 when top - vcm exceeds the trip point plus a Gaussian noise draw with the comparator's rms noise. The trip point of trim code c is trip(0) + S / (1 + k S), where S is the sum of the steps of the bits set in c. The saturation k is needed because the trim capacitance adds to the integration node, so the bit steps do not add. The small side uses the same trip plus the small-side shift, which holds the latch kick on the 220 fF side and the charge of the shift switch as it opens.
+dout is 1 when top - vcm exceeds the trip point plus a Gaussian noise draw with the comparator's rms noise. In the joined search of a conversion the trip point is raised by the centring, which the trim search does not see. The trip point of trim code c is trip(0) + S / (1 + k S), where S is the sum of the steps of the bits set in c. The saturation k is needed because the trim capacitance adds to the integration node, so the bit steps do not add. The small side uses the same trip plus the small-side shift, which holds the latch kick on the 220 fF side and the charge of the shift switch as it opens.
 
 ## Parameters
 
@@ -26,7 +26,8 @@ Every parameter comes from ngspice runs of the corner's netlists (altshift_boots
 | bridge, lnode parasitic | the same run for the LSB groups, from the lnode step and the top current, with every LSB unit equal to the MSB unit |
 | top and topl parasitics | the top step of every group with top floating (1 Tohm), shift closed and open, with the comparator on top in reset |
 | mismatch per unit and bridge | the kit's sw_mm_cmim over the square root of the area Cu / sw_cap_mim_ca, read from the model parameters |
-| trip points | bisection on inn with top floating at mid-scale, in the deck and with the timing of the offset bench (altshift/offset.py: bootstrap, array and comparator, reltol 1e-4, 0.1 ns steps through each evaluation), at codes 16, 0, 31, 1, 2, 4, 8 with the joined load, and at code 16 with shift opened after the reset, one period before the evaluation as in the frame |
+| trip points | bisection on inn with top floating at mid-scale, in the deck and with the timing of the offset bench (altshift/offset.py: bootstrap, array and comparator, reltol 1e-5, 0.1 ns steps through each evaluation), at codes 16, 0, 31, 1, 2, 4, 8 with the joined load, and at code 16 with shift opened after the reset, one period before the evaluation as in the frame |
+| centring | the joined trip at code 16 with hiz_large falling as at the join, minus the trip at code 16, in the same deck (the rise that altshift_centre gives the joined trip in conversion) |
 | integration time | eval rising through VDD/2 to the latch nodes' mean falling through 0.9 VDD, 1 mV input |
 | comparator noise | .noise of the comparator with clk low and en high, int_p, int_n, reg_p and reg_n held at vdd by noiseless 10 ohm resistors, input-referred density from 1 kHz to 1 THz integrated through sinc^2(f T) over the integration time T |
 
@@ -38,7 +39,7 @@ The VREF charge figure converts the centre of code 512 once on the array with ev
 
 ## Results
 
-Runs of `signoff sim signoff/altshift.toml model --corner CORNER` at each corner, with every MSB group at its own measured capacitance (schematic netlists of altshift_bootstrap, altshift_cdac and altshift_comparator, ngspice-45). Every figure is from the model except the block parameters, which are from the schematic runs named above.
+Runs of `signoff sim signoff/altshift.toml model --corner CORNER` at each corner, made before the centring varactor and before the trip deck moved to reltol = 1e-5, with every MSB group at its own measured capacitance (schematic netlists of altshift_bootstrap, altshift_cdac and altshift_comparator, ngspice-45). Every figure is from the model except the block parameters, which are from the schematic runs named above.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
