@@ -21,22 +21,24 @@ Every figure below comes from the schematic (the capacitor array is not drawn ye
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| worst code error on the eight inputs (LSB) | 2 at tt, 3 at every corner | 0 | 1 | 0 | `conv` |
+| worst code error on the eight inputs (LSB) | 2 at tt, 3 at every corner | 0 | 0 | 0 | `conv` |
 | cal_done after reset release (cycles) | 40 | 19 | 19 | 19 | `conv` |
-| power at 1 MS/s (uW) | 25 at tt and 1.8 V | 12.98 | 10.15 | 32.52 | `conv` |
-| code error after a supply ramp from discharged boost capacitors (LSB) | 3 | | 1 | | `startup` |
+| power at 1 MS/s (uW) | 25 at tt and 1.8 V | 13.03 | 10.06 | 33.48 | `conv` |
+| power of the comparator, drivers, bootstrap and VREF over four frames (uW) | | 9.80, 1.18, 0.63, 1.66 | | 23.52, 5.72, 1.67, 1.44 | `power` |
+| code error after a supply ramp from discharged boost capacitors (LSB) | 3 | | 0 | | `startup` |
 | trim step, largest (mV) | 1.5 | 0.83 | 0.63 | 1.02 | `trim` |
 | trim reach up and down from code 16 (mV) | | 10.6, 12.5 | 8.2, 9.5 | 13.3, 15.5 | `trim` |
 | comparator noise, estimate from .noise (uV rms), model parameter | | 214 | 167 | 282 | `model` |
-| pre-trim offset, sigma of 20 samples (mV) | 8 | 2.97 | 2.66 | 3.51 | `offset` |
-| offset after the start-up trim, worst of 20 samples (mV) | 1.5 | 0.77 | 0.54 | 1.14 | `offset` |
-| pre-trim offset over the reach, mean +/- 3 sigma | +/-1 | 0.76 | 0.94 | 0.72 | `offset` |
+| pre-trim offset, sigma of 20 samples (mV) | 8 | 2.97 | 2.66 | 3.47 | `offset` |
+| offset after the start-up trim in conversion, worst of 20 samples (mV) | 1.5 | 0.37 | 0.28 | 0.54 | `offset` |
+| centring move of the trimmed trip at the join, range of 20 samples (mV) | | 0.35 to 0.40 | 0.26 to 0.30 | 0.49 to 0.59 | `offset` |
+| pre-trim offset over the reach, mean +/- 3 sigma | +/-1 | 0.76 | 0.94 | 0.70 | `offset` |
 | SNDR of the 5th-percentile mismatch draw (dB), model | 55 | 59.94 | 60.51 | 58.99 | `model` |
 | worst DNL of that draw (LSB), model | 0.5 (stretch) | 0.32 | 0.26 | 0.36 | `model` |
 | model against transistors, worst code difference on the eight inputs (LSB) | 2 | 0 | 1 | 0 | `agree` |
 | VREF charge at input 509 over the conventional model's (stretch, missed) | 1 | 1.857 | 1.832 | 1.886 | `agree` |
 
-The power row is a limit at the typical corner only; the figures at the other two corners are printed for reference. The comparator noise is an estimate, because ngspice's devices are silent in a transient. The model bench holds the comparator at the start of evaluation, runs `.noise`, and weights the input-referred density by the integration window. At ff_hot it is above the comparator's noise budget of 250 uV, and the trim step there is above its 1.0 mV budget. Both are listed in `signoff/pending`; the model carries the estimated noise and the measured steps into its figures.
+The power row is a limit at the typical corner only; the figures at the other two corners are printed for reference. The per-block power comes from benches/power.py over the first four frames of the conversion bench (doc/notes/power.md). At ff_hot 14.4 uW of the total is drawn with rst_n low, mostly leakage of the comparator's bit-4 trim drivers and of the bottom-plate drivers. The model, noise and agree rows were made before the centring varactor and the array hold, and the offset rows with the offset bench's trip deck at reltol = 1e-5. The comparator noise is an estimate, because ngspice's devices are silent in a transient. The model bench holds the comparator at the start of evaluation, runs `.noise`, and weights the input-referred density by the integration window. At ff_hot it is above the comparator's noise budget of 250 uV, and the trim step there is above its 1.0 mV budget. Both are listed in `signoff/pending`; the model carries the estimated noise and the measured steps into its figures.
 
 The sequencer's logic bench, its Icarus reset test and its OpenROAD flow (worst setup and hold slack at the slow and fast corners with a 5 % derate, and zero routing violations) are judged by `signoff run`. Items that are not met yet, or not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 

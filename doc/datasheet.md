@@ -33,7 +33,7 @@ The benches drive vref and vcm through 50 ohm with 10 pF from each pin to ground
 
 ## Operation
 
-After rst_n is released, two flip-flops synchronise the release. rst, shift and ph stay low through reset and synchronisation, so the boost capacitors of the reset and shift gates are charged before they are first used, even after a supply ramp from 0 V. The sequencer then resets the top plate with the DAC at mid-scale, releases the reset as in a conversion and runs a 5-bit search on the trim code from 16, each bit decided by a majority of three comparisons. cal_done rises 19 clock cycles after the release, and conversions start on the next cycle.
+While rst_n is low the array's reset and shift switches are held closed, so the top plates wait at vcm. After rst_n is released, two flip-flops synchronise the release, and during those two cycles the switches are open and the boost capacitors of the reset and shift gates recharge, even after a supply ramp from 0 V. The sequencer then resets the top plate with the DAC at mid-scale, releases the reset as in a conversion and runs a 5-bit search on the trim code from 16, each bit decided by a majority of three comparisons. cal_done rises 19 clock cycles after the release, and conversions start on the next cycle.
 
 A conversion takes 16 cycles. The input is tracked from the falling edge of cycle 0 and sampled when the top-plate reset opens on the falling edge of cycle 3. Cycles 5 to 7 resolve bits 9 to 7 on the small side, the large side takes them at the rising edge of cycle 8, and cycles 8 to 15 run the joined search. code is loaded with done at the rising edge of the next cycle 0. The result is clamped to 0 and 1023, so an input at either end of the range never wraps.
 
@@ -47,7 +47,7 @@ The curve comes from the `trim` bench (`make plots`), which drives the trim code
 
 ## Offset
 
-The `offset` bench draws one mismatch sample per run, loads the comparator with the real array, shift switch and reset release, and runs the sequencer's trim search. The plot shows the offset of each sample before the trim against its absolute value after the trim, for 20 samples at each corner. The specification's limit after the trim is 1.5 mV (dashed).
+The `offset` bench draws one mismatch sample per run, loads the comparator with the real array, shift switch and reset release, and runs the sequencer's trim search. The plot shows the offset of each sample before the trim against its absolute value after the trim in conversion, for 20 samples at each corner. A varactor on the top plate raises the trip point by about half a trim step at the join of every conversion, so the residual lies within about half a step of zero (0.37, 0.28 and 0.54 mV at worst at tt, ss_cold and ff_hot). The specification's limit after the trim is 1.5 mV (dashed).
 
 ![Offset before and after the start-up trim, 20 mismatch samples at each corner](img/offset_samples.png)
 

@@ -42,6 +42,18 @@ The fixed integration load is a MOS capacitor of 4 / 2 um on each node. A MOS ca
 
 The trim search keeps a bit when dout is 1, so it stops on the highest code whose trip is still below zero, and the residual lies between minus one step and zero. altshift_centre moves it up by about half a step in conversion. The cell is an nfet_01v8 of 0.42 / 0.2 um with its gate on top and its drain and source on hiz_large, placed in altshift_core. hiz_large is low through the whole trim search, rises while the top plate is reset, and falls at the join of every conversion. When it falls the channel forms, and the charge that it draws, with the overlap charge of the 1.6 to 2.0 V swing, pulls the floating top plate down by about half a trim step. Both terms scale with the supply and the threshold much as the trim step does, because the step follows the pair's overdrive. In a development deck (array, bootstrap, comparator in reset, hiz falling 31 ns after the reset release) the varactor moved top by -0.38, -0.27 and -0.54 mV at tt, ss_cold and ff_hot, against half the largest trim step of 0.41, 0.31 and 0.51 mV.
 
+The offset bench measures the residual both ways on every mismatch sample (`signoff sim signoff/altshift.toml offset --corner CORNER --samples 20`, reltol = 1e-5). search_mv is the residual as the search leaves it, residual_mv the residual in conversion.
+
+| Figure, 20 samples | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| largest trim step (mV), trim bench | 0.83 | 0.63 | 1.02 |
+| search_mv, range (mV) | -0.77 to 0.00 | -0.54 to -0.03 | -0.93 to 0.00 |
+| centre_mv, range (mV) | 0.35 to 0.40 | 0.26 to 0.30 | 0.49 to 0.59 |
+| residual_mv, range (mV) | -0.37 to 0.36 | -0.28 to 0.23 | -0.39 to 0.54 |
+| post_mv, worst (mV) | 0.37 | 0.28 | 0.54 |
+
+The worst residual falls from 0.93 to 0.45 of the largest step at tt, from 0.86 to 0.45 at ss_cold and from 0.91 to 0.53 at ff_hot.
+
 A half trim unit on int_p, switched on after cal_done, would track the step more closely, but it needs a control port on the comparator and cal_done in the core. The varactor uses a signal that the core already has, and it moves top only in conversion.
 
 ## Sizes

@@ -34,6 +34,10 @@ The first noise estimate held the integration nodes with ideal sources and integ
 
 With a strong tail (4 um) the pair ran at about 0.4 V overdrive, and the noise estimate was 0.31 mV at tt and 0.41 mV at ff_hot. For a given trim step the noise variance scales with the step over the trim unit's capacitance swing, so the unit was lengthened to 0.3 um (0.75 fF swing), the load capacitance raised, and the tail weakened (0.42 / 0.5 um) to lower the overdrive. The estimate fell to about 0.2 mV at tt and 0.28 mV at ff_hot. The price is a slower decision (15 ns at ss_cold for 0.12 mV) and more switched capacitance.
 
+## Residual on one side of zero
+
+The trim search stops on the highest code whose trip is below zero, so the residual lay between minus one step and zero, and at ff_hot it reached 0.93 of a 1.02 mV step. A varactor on top driven by hiz_large (altshift_centre, see "Residual centring" in doc/notes/comparator-design.md) was the first and only means tried, in the size first estimated (0.42 / 0.2 um), and it brought the worst residual to 0.45 to 0.53 of the largest step at the three corners. Its first offset runs at ff_hot, made with reltol = 1e-4, gave a centring move from -0.35 to 1.57 mV, which led to the next entry.
+
 ## Trip points that scattered at ff_hot
 
 With reltol = 1e-4 the offset bench's trip points at ff_hot scattered by about 0.6 mV from one evaluation to the next. In one mismatch sample the trip at code 16 read 4.37, 3.60 and 4.43 mV at the first, second and third evaluation after the reset release, and with hiz_large falling as at the join it read 4.27, 5.07 and 3.99 mV. The search, which takes a majority of three evaluations, then disagreed with the bisection, which reads the first, and the twenty samples of `signoff sim signoff/altshift.toml offset --corner ff_hot --samples 20` gave search residuals from -1.72 to +0.47 mV with a 1.02 mV step. With reltol = 1e-5 the three evaluations agreed within 0.03 mV (4.04 to 4.07 mV, and 4.59 to 4.62 mV at the join), as they did with a 0.05 ns step everywhere, and gear integration gave the same trips. reltol = 1e-5 took 2 s a transient, less than half the time of the smaller step, and the offset bench and the model's trip deck use it. These were development runs of one ff_hot sample's offset deck through altshift/offset.py.

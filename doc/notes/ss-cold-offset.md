@@ -30,3 +30,7 @@ The other suspects did not account for the shift. The shift switch's charge (-2.
 altshift_hold closes the array's reset and shift switches while rst_n is low (rst_held = rst or not rst_n, shift_held = shift or not rst_n), so the top plates wait for the trim at vcm. When rst_n rises, the switches open and the boost capacitors recharge for the two cycles of the reset synchroniser, and the trim's half-cycle reset then only has to settle the few millivolts that the release of the hold and the opening of the shift switch leave on the top plates. The gates sit between the sequencer and altshift_bootstrap, so the sequencer is unchanged, and a conversion sees rst and shift one gate delay later.
 
 The sequencer could give the same result with a trim reset as long as a conversion's (CAL_RESET of 3 instead of 1, two more cycles of cal_done time). That change is left to the sequencer, and the hold stays useful after it, because it also keeps the trim independent of the level at which the top plate comes out of power-up.
+
+## Results with the hold
+
+`signoff sim signoff/altshift.toml conv --corner ss_cold` now reads all eight inputs right (err_lsb 0, trim code 15, 19 cycles to cal_done, 10.06 uW), and `startup --corner ss_cold` reads 509 and 515 right after the supply ramp (err_lsb 0, 19 cycles). A copy of the conversion bench at ss_cold with eight further inputs, the centres of codes 37, 199, 333, 448, 600, 777, 901 and 990, read every one of them right (a development deck, not kept). The frame bench at tt and ff_hot gives a trim pedestal of -0.795 and -1.092 mV against -0.782 and -1.072 mV after a sampling instant.
