@@ -44,7 +44,7 @@ model_agree holds at every corner. The transistors draw 4 % to 9 % more VREF cha
 
 vref_charge (stretch) is missed at every corner, and the model shows the same excess as the transistors. Both inputs beside mid-scale take a costly path of the bit-shift scheme. A sweep of the model over all 1024 code centres (not a bench run) on an ideal array of 19.84 fF units with beta = 0.034, the tt parasitics and an ideal comparator puts the bit-shift charge above the conventional one at codes 448 to 511 (1.66 to 1.76 times) and 704 to 767 (1.20 to 1.24 times), and below it everywhere else (0.74 times on average over all codes). Input 509 lies in the first range. The small side's trip lies 4.5 mV below the joined one at tt (the shift switch's charge and the latch kick), about 4 LSB at top, so the small side also decides input 515 as below 512, and the joined search then corrects the code. On the same ideal array, a -4.5 mV small-side shift raises the charge at the centres of 512 and 515 from 887 and 880 fC to 1675 and 1668 fC. The mid-scale figure of benches/model.py (vref_charge_ratio_model, 0.635 at tt) converts the centre of code 512 with an ideal comparator, so it leaves this shift out and is optimistic.
 
-At ss_cold the transistors read one code low from 3 to 893 and right at 1020, while the model read every code right with the same trim code. Because the inputs are code centres, the transistors' transfer lay 0.5 to 1.5 LSB below the ideal one from 3 to 893. The start-up trim sampled its top plate 0.49 mV lower than the conversions, because its half-cycle reset did not settle the top plates from 0 V at ss_cold. altshift_hold now holds the array at vcm while rst_n is low (doc/notes/ss-cold-offset.md). The figures above were made before that change and before the centring varactor (doc/notes/comparator-design.md), which the model carries as a rise of the joined trip in conversion (centre_mv of the model bench).
+At ss_cold the transistors read one code low from 3 to 893 and right at 1020, while the model read every code right with the same trim code. Because the inputs are code centres, the transistors' transfer lay 0.5 to 1.5 LSB below the ideal one from 3 to 893. The start-up trim sampled its top plate 0.49 mV lower than the conversions, because its half-cycle reset did not settle the top plates from 0 V at ss_cold. altshift_hold now holds the array at vcm while rst_n is low (doc/notes/ss-cold-offset.md). The figures above were made before that change and before the centring varactor (doc/notes/comparator-design.md), which the model carries as a rise of the joined trip in conversion (centre_mv of the model bench). After both changes `signoff sim signoff/altshift.toml agree --corner ss_cold` reads every code right on both sides (code_diff_lsb 0). The trim code is 15 on the transistors and 14 in the model, and the transistors' VREF charge at input 515 fell to 1095 fC, below the conventional model's 1646 fC, because the higher trim code also raised the small side's trip and input 515 now takes the cheaper path. vref_charge_ratio at input 509 is 1.829. tt and ff_hot have not been rerun.
 
 ## Failures met
 

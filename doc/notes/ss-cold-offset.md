@@ -33,4 +33,4 @@ The sequencer could give the same result with a trim reset as long as a conversi
 
 ## Results with the hold
 
-`signoff sim signoff/altshift.toml conv --corner ss_cold` now reads all eight inputs right (err_lsb 0, trim code 15, 19 cycles to cal_done, 10.06 uW), and `startup --corner ss_cold` reads 509 and 515 right after the supply ramp (err_lsb 0, 19 cycles). A copy of the conversion bench at ss_cold with eight further inputs, the centres of codes 37, 199, 333, 448, 600, 777, 901 and 990, read every one of them right (a development deck, not kept). The frame bench at tt and ff_hot gives a trim pedestal of -0.795 and -1.092 mV against -0.782 and -1.072 mV after a sampling instant.
+`signoff sim signoff/altshift.toml conv --corner ss_cold` now reads all eight inputs right (err_lsb 0, 19 cycles to cal_done, 10.06 uW), and `startup --corner ss_cold` reads 509 and 515 right after the supply ramp (err_lsb 0, 19 cycles). A copy of the conversion bench at ss_cold with eight further inputs, the centres of codes 37, 199, 333, 448, 600, 777, 901 and 990, read every one of them right (a development deck, not kept). The frame bench at tt and ff_hot gives a trim pedestal of -0.795 and -1.092 mV against -0.782 and -1.072 mV after a sampling instant.
