@@ -1,7 +1,7 @@
 * trim unit and binary banks
 * the unit is a mos varactor, because the smallest kit mim cap is over ten times its 0.75 ff swing
 .subckt altshift_comparator_trim1 gate sel vss
-xcap sel gate sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap sel gate sel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.33 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 .subckt altshift_comparator_trim2 gate sel vss
