@@ -20,8 +20,11 @@ module altshift_sequencer (
   localparam logic [4:0] TRIM_RESET = 5'd16;
 
   // cycles of the calibration, counted from the first edge after the synchroniser
+  // rst is held for 1.5 cycles, because after power-up the reset has to charge the whole
+  // driven array from a discharged top plate, which takes 7 ns a time constant at ss and 125 C
   localparam int CAL_RESET = 1;
-  localparam int CAL_COMPARE = 2;
+  localparam int CAL_RESET_END = 2;
+  localparam int CAL_COMPARE = 3;
 
   // reset synchroniser
   logic sync_1, sync_2;
@@ -98,7 +101,7 @@ module altshift_sequencer (
         rst_rise   <= 1'b1;
         shift_open <= 1'b1;
       end
-      if (cal_step == 5'(CAL_RESET)) rst_rise <= 1'b0;
+      if (cal_step == 5'(CAL_RESET_END)) rst_rise <= 1'b0;
       if (cal_step == 5'(CAL_COMPARE - 1)) en <= 1'b1;
 
       if (cal_step >= 5'(CAL_COMPARE)) begin
@@ -181,7 +184,7 @@ module altshift_sequencer (
       ph_hold   <= 1'b0;
       shift_hold <= 1'b0;
     end else if (!converting) begin
-      rst_cut   <= sync_2 && cal_step == 5'(CAL_RESET);
+      rst_cut   <= sync_2 && cal_step == 5'(CAL_RESET_END);
       ph_hold   <= 1'b0;
       shift_hold <= 1'b0;
     end else begin

@@ -21,4 +21,6 @@ The last two runs used copies of rtl/altshift_sequencer.sv (build/debug/rtl_rese
 
 ## Fix
 
-Not mended. The drivers carry about a third of the time constant, and doubling them still leaves code 12. The boosted gate g_rst already sits about 0.95 VDD above vcm, and a higher boost would overstress the oxide. The mend belongs to the sequencer: the calibration reset must last long enough to settle the driven array from a discharged top plate. One more cycle (rst held for 1.5 cycles, 94 ns, against 13 time constants) settles it and makes cal_cycles 20, inside the 20-cycle budget and the 40-cycle limit, as the copy above shows. Wider reset and shift switches in the array would also do it, but by an estimate from the time constant (not simulated) they must be about 2.5 times wider, which adds channel charge on the small side.
+The drivers carry about a third of the time constant, and doubling them still leaves code 12. The boosted gate g_rst already sits about 0.95 VDD above vcm, and a higher boost would overstress the oxide. Wider reset and shift switches would also do it, but by an estimate from the time constant (not simulated) they must be about 2.5 times wider, which adds channel charge on the small side.
+
+The mend is in the sequencer. rtl/altshift_sequencer.sv now holds rst for 1.5 cycles in the calibration (CAL_RESET_END = 2, CAL_COMPARE = 3), 94 ns or 13 time constants at ss_hot, so cal_done comes one cycle later (20 cycles, against the 40-cycle limit). With it, `signoff sim benches/crossings.toml startup --corner ss_hot` converts 509 and 515 exactly (err_lsb 0, trim code 15, cal_cycles 20), and `make rtl-test` passes (505 checks). The other crossings and the locked corners were rerun with the mend (doc/notes/corner-crossings.md and the sign-off run).

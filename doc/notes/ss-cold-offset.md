@@ -29,7 +29,7 @@ The other suspects did not account for the shift. The shift switch's charge (-2.
 
 altshift_hold closes the array's reset and shift switches while rst_n is low (rst_held = rst or not rst_n, shift_held = shift or not rst_n), so the top plates wait for the trim at vcm. When rst_n rises, the switches open and the boost capacitors recharge for the two cycles of the reset synchroniser, and the trim's half-cycle reset then only has to settle the few millivolts that the release of the hold and the opening of the shift switch leave on the top plates. The gates sit between the sequencer and altshift_bootstrap, so the sequencer is unchanged, and a conversion sees rst and shift one gate delay later.
 
-The sequencer could give the same result with a trim reset as long as a conversion's (CAL_RESET of 3 instead of 1, two more cycles of cal_done time). That change is left to the sequencer, and the hold stays useful after it, because it also keeps the trim independent of the level at which the top plate comes out of power-up.
+A longer trim reset in the sequencer would give much the same result. The sequencer now holds rst for 1.5 cycles in the calibration (doc/notes/calibration-reset.md), which the start-up at ss and 125 C needs, and the hold stays useful with it, because it keeps the trim independent of the level at which the top plate comes out of power-up.
 
 ## Results with the hold
 
