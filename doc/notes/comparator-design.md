@@ -32,7 +32,9 @@ When eval rises, the pair's channel forms and takes its charge from the inputs, 
 
 ### Trim
 
-The trim switches MOS varactors on int_p, the integration node of the inp side. A unit is an nfet_01v8 of 0.42 / 0.3 um with its gate on the node and drain and source joined on a driver output. With the driver low the channel is inverted and the unit adds 1.12 fF. With the driver high the channel cannot form and the unit adds 0.37 fF (ac at tt). Bit k switches 2^k units, built from a binary hierarchy of unit subcircuits so that every unit is its own device. The drivers are inverters whose width scales with the bank (0.42 um per unit), so the channel current of every unit sees the same driver bounce. The smallest kit MIM cap is more than ten times the unit's 0.75 fF swing, which is why MOS varactors are used.
+The trim switches MOS varactors on int_p, the integration node of the inp side. A unit is an nfet_01v8 of 0.42 / 0.33 um with its gate on the node and drain and source joined on a driver output. With the driver low the channel is inverted, and with the driver high it cannot form. At the first length of 0.3 um the unit added 1.12 fF and 0.37 fF in these states (ac at tt). Bit k switches 2^k units, built from a binary hierarchy of unit subcircuits so that every unit is its own device. The drivers are inverters whose width scales with the bank (0.42 um per unit), so the channel current of every unit sees the same driver bounce. The smallest kit MIM cap is more than ten times the unit's 0.75 fF swing, which is why MOS varactors are used.
+
+The unit was 0.3 um long until the array was drawn. With every bench on the extracted array, the 20 mismatch samples of the offset bench gave a trim_cover of 1.03 at ss_cold (mean plus 3 sigma of the pre-trim offset over the reach on its side), where the limit is 1. The unit was lengthened to 0.33 um, which widens the reach and the step by about 10 % (reach 8.9 mV up and 10.4 mV down at ss_cold, largest step 1.18 mV at ff_hot, `signoff sim signoff/altshift.toml trim`), and trim_cover is 0.94 in `signoff run signoff/altshift.toml`.
 
 int_n carries the same banks and drivers with their inputs tied to code 16. At code 16 both sides are identical, and each code step adds or removes one unit on int_p. More capacitance on int_p slows the inp side, so the trip rises with the code. The code reaches 15 steps up and 16 steps down.
 
@@ -66,7 +68,7 @@ A half trim unit on int_p, switched on after cal_done, would track the step more
 | xkick_p, xkick_n | 4.4 / 1 | cancels the pair's kick on the joined array at all three corners |
 | xneu_p, xneu_n | 2 / 0.15 | matches the pair's 1.0 fF gate-drain overlap |
 | xload_p, xload_n | 4 / 2 | sets the trim step between 0.5 and 1.0 mV from ss_cold to ff_hot |
-| xcap (trim unit) | 0.42 / 0.3 | 0.75 fF swing, the noise for a given step falls with the unit's swing |
+| xcap (trim unit) | 0.42 / 0.33 | the reach at ss_cold on the drawn array; the noise for a given step falls with the unit's swing |
 | xreg_* | 1.5 / 0.15 | regeneration, fast enough at ss_cold |
 | xpre_* | 1 / 0.15 pfet | precharge within the half cycle |
 | xsel_*, xref_* | 0.42 um per unit | equal driver bounce per unit |

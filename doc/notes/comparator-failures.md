@@ -41,3 +41,7 @@ The trim search stops on the highest code whose trip is below zero, so the resid
 ## Trip points that scattered at ff_hot
 
 With reltol = 1e-4 the offset bench's trip points at ff_hot scattered by about 0.6 mV from one evaluation to the next. In one mismatch sample the trip at code 16 read 4.37, 3.60 and 4.43 mV at the first, second and third evaluation after the reset release, and with hiz_large falling as at the join it read 4.27, 5.07 and 3.99 mV. The search, which takes a majority of three evaluations, then disagreed with the bisection, which reads the first, and the twenty samples of `signoff sim signoff/altshift.toml offset --corner ff_hot --samples 20` gave search residuals from -1.72 to +0.47 mV with a 1.02 mV step. With reltol = 1e-5 the three evaluations agreed within 0.03 mV (4.04 to 4.07 mV, and 4.59 to 4.62 mV at the join), as they did with a 0.05 ns step everywhere, and gear integration gave the same trips. reltol = 1e-5 took 2 s a transient, less than half the time of the smaller step, and the offset bench and the model's trip deck use it. These were development runs of one ff_hot sample's offset deck through altshift/offset.py.
+
+## Trim reach short at ss_cold on the drawn array
+
+Once every bench simulated the extracted array, `signoff run signoff/altshift.toml` failed trim_cover at ss_cold with 1.03 (mean plus 3 sigma of the 20 samples' pre-trim offset over the reach on its side, at most 1). The 20 samples at ss_cold had a mean pre-trim offset of +0.93 mV and a sigma of 2.83 mV against a downward reach of 9.5 mV. With the schematic array the same 20 seeds had given a sigma of 2.66 mV and a trim_cover of 0.94, so the margin was small to begin with. The runs did not separate whether the extracted array draws other samples from the same seeds or loads the comparator differently. The trim unit was lengthened from 0.3 to 0.33 um, which widens the reach and the step by about 10 %. trim_cover is then 0.94 and the largest step at ff_hot 1.18 mV, within the 1.5 mV limit but further above the 1.0 mV budget (signoff/pending).
