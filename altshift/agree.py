@@ -12,7 +12,7 @@ CENTRES = (3, 131, 250, 509, 515, 700, 893, 1020)
 
 PERIOD = 62.5e-9
 TIME_STEP = 0.1e-9
-STOP_TIME = 9.5e-6
+STOP_TIME = 9.6e-6
 
 # frames are cut a quarter period ahead of their first rising edge, while the clock is low and
 # the latch has settled, so that neither end splits the charge of a switching edge

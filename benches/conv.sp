@@ -34,7 +34,7 @@ xadc vdd 0 vref vcm vin clk rst_n code0 code1 code2 code3 code4 code5 code6 code
 set num_threads=1
 save v(vdd) v(vref_source) v(done) v(cal_done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(code8) v(code9) i(vsupply) i(vreference)
-tran 0.1n 9.5u
+tran 0.1n 9.6u
 
 meas tran supply_volts avg v(vdd) from=0 to=9u
 meas tran reference_volts avg v(vref_source) from=0 to=9u

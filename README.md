@@ -17,51 +17,65 @@ The converter uses bit-shift switching. The three MSBs are resolved on a small s
 
 ## Results
 
-Every figure below comes from the schematic (the capacitor array is not drawn yet) or, where marked, from the model with parameters from schematic block simulations. Each row names its bench, and each figure was made by `signoff sim signoff/altshift.toml BENCH --corner CORNER`, with `--samples 20` for the offset rows. The specification's limits are in `signoff/altshift.limits.toml`.
+The capacitor array is drawn (layout/altshift_cdac.tcl), and every transistor bench simulates its extraction together with the schematics of the other cells. The Source column says where a figure comes from: extracted (the extracted array in a transistor bench), schematic (a bench of a cell that is not drawn, without the array) or model (the Python model with parameters read from the extracted netlist at that corner). The runs are named below the table. The specification's limits are in `signoff/altshift.limits.toml` and `signoff/altshift_cdac.limits.toml`.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| worst code error on the eight inputs (LSB) | 2 at tt, 3 at every corner | 0 | 0 | 0 | `conv` |
-| cal_done after reset release (cycles) | 40 | 19 | 19 | 19 | `conv` |
-| power at 1 MS/s (uW) | 25 at tt and 1.8 V | 13.03 | 10.06 | 33.48 | `conv` |
-| power of the comparator, drivers, bootstrap and VREF over four frames (uW) | | 9.80, 1.18, 0.63, 1.66 | | 23.52, 5.72, 1.67, 1.44 | `power` |
-| code error after a supply ramp from discharged boost capacitors (LSB) | 3 | | 0 | | `startup` |
-| trim step, largest (mV) | 1.5 | 0.83 | 0.63 | 1.02 | `trim` |
-| trim reach up and down from code 16 (mV) | | 10.6, 12.5 | 8.2, 9.5 | 13.3, 15.5 | `trim` |
-| comparator noise, estimate from .noise (uV rms), model parameter | | 214 | 167 | 282 | `model` |
-| pre-trim offset, sigma of 20 samples (mV) | 8 | 2.97 | 2.66 | 3.47 | `offset` |
-| offset after the start-up trim in conversion, worst of 20 samples (mV) | 1.5 | 0.37 | 0.28 | 0.54 | `offset` |
-| centring move of the trimmed trip at the join, range of 20 samples (mV) | | 0.35 to 0.40 | 0.26 to 0.30 | 0.49 to 0.59 | `offset` |
-| pre-trim offset over the reach, mean +/- 3 sigma | +/-1 | 0.76 | 0.94 | 0.70 | `offset` |
-| SNDR of the 5th-percentile mismatch draw (dB), model | 55 | 59.94 | 60.51 | 58.99 | `model` |
-| worst DNL of that draw (LSB), model | 0.5 (stretch) | 0.32 | 0.26 | 0.36 | `model` |
-| model against transistors, worst code difference on the eight inputs (LSB) | 2 | 0 | 1 | 0 | `agree` |
-| VREF charge at input 509 over the conventional model's (stretch, missed) | 1 | 1.857 | 1.832 | 1.886 | `agree` |
+| Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| worst code error on the eight inputs (LSB) | 2 at tt, 3 at every corner | 0 | 0 | 0 | extracted | `conv` |
+| cal_done after reset release (cycles) | 40 | 20 | 20 | 20 | extracted | `conv` |
+| power at 1 MS/s (uW) | 25 at tt and 1.8 V | 13.90 | 10.82 | 34.64 | extracted | `conv` |
+| code error after a supply ramp from discharged boost capacitors (LSB) | 3 | | 0 | | extracted | `startup` |
+| worst residue error of the eight inputs at the end of the frame (LSB) | 3 | 1.22 | 1.16 | 1.26 | extracted | `array` |
+| beta, MSB side and LSB side | | 0.367, 0.504 | 0.313, 0.430 | 0.433, 0.595 | extracted | `array` |
+| top and topl capacitance to ground (fF) | | 12.2, 52.1 | 12.2, 52.2 | 12.1, 52.1 | extracted | `array` |
+| Cp_lsb and lnode coupling to top and topl (fF) | | 16.3, 2.47 | 16.3, 2.47 | 16.3, 2.43 | extracted | `array` |
+| bridge error against its rule (fF), LSB side weight in units | | -0.05, 0.998 | -0.19, 0.993 | +0.03, 1.001 | extracted | `array` |
+| largest excess bottom-to-top coupling of a group (fF) | 0.3 (budget) | 1.05 (L8) | 1.05 (L8) | 1.05 (L8) | extracted | `array` |
+| trim step, largest (mV) | 1.5 | 0.91 | 0.70 | 1.18 | schematic | `trim` |
+| trim reach up and down from code 16 (mV) | | 11.6, 13.7 | 8.9, 10.4 | 14.5, 17.2 | schematic | `trim` |
+| comparator noise, estimate from .noise (uV rms), model parameter | | 212 | 165 | 280 | schematic | `model` |
+| pre-trim offset, sigma of 20 samples (mV) | 8 | 3.51 | 2.83 | 4.27 | extracted | `offset` |
+| offset after the start-up trim in conversion, worst of 20 samples (mV) | 1.5 | 0.44 | 0.39 | 0.51 | extracted | `offset` |
+| pre-trim offset over the reach, mean +/- 3 sigma | +/-1 | 0.85 | 0.94 | 0.83 | extracted | `offset` |
+| SNDR of the 5th-percentile mismatch draw (dB) | 55 | 59.59 | 60.17 | 58.59 | model | `model` |
+| worst DNL of that draw (LSB) | 0.5 (stretch, missed at ff_hot) | 0.46 | 0.45 | 0.63 | model | `model` |
+| model against transistors, worst code difference on the eight inputs (LSB) | 2 | 0 | 0 | 0 | extracted and model | `agree` |
+| VREF charge at input 509 over the conventional model's (stretch, missed) | 1 | 1.780 | 1.768 | 1.793 | extracted and model | `agree` |
+| power of the comparator, drivers, bootstrap and VREF over four frames (uW) | | 9.91, 1.18, 0.64, 2.52 | | 23.70, 5.71, 1.68, 2.30 | extracted | `power` |
+| the same as shares of the total (%) | | 69, 8, 4, 18 | | 68, 16, 5, 7 | extracted | `power` |
 
-The power row is a limit at the typical corner only; the figures at the other two corners are printed for reference. The per-block power comes from benches/power.py over the first four frames of the conversion bench (doc/notes/power.md). At ff_hot 14.4 uW of the total is drawn with rst_n low, mostly leakage of the comparator's bit-4 trim drivers and of the bottom-plate drivers. The model, noise and agree rows were made before the centring varactor and the array hold, and the offset rows with the offset bench's trip deck at reltol = 1e-5. The comparator noise is an estimate, because ngspice's devices are silent in a transient. The model bench holds the comparator at the start of evaluation, runs `.noise`, and weights the input-referred density by the integration window. At ff_hot it is above the comparator's noise budget of 250 uV, and the trim step there is above its 1.0 mV budget. Both are listed in `signoff/pending`; the model carries the estimated noise and the measured steps into its figures.
+The conv and agree rows come from `signoff sim signoff/altshift.toml conv` and `agree --corner CORNER` on the final design. Every other converter row comes from `signoff run signoff/altshift.toml` on the same design before the conversion bench's transient was lengthened by one clock period for the longer calibration, which changes no circuit. The array rows come from `signoff run signoff/altshift_cdac.toml`, whose one row, array_codes, is the residue error. The per-block power comes from `signoff sim signoff/altshift.toml power --corner CORNER` over the first four frames of the conversion bench on the final design (doc/notes/power.md). The array hold and the shift dummy's inverter take the remaining 0.6 % at tt and 4.7 % at ff_hot.
 
-The sequencer's logic bench, its Icarus reset test and its OpenROAD flow (worst setup and hold slack at the slow and fast corners with a 5 % derate, and zero routing violations) are judged by `signoff run`. Items that are not met yet, or not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+The power row is a limit at the typical corner only; the figures at the other two corners are printed for reference. At ff_hot the converter draws about 35 uW, and 14 uW of that is drawn with rst_n low, where nothing switches (schematic array, doc/notes/power.md). It is subthreshold leakage at 125 C and 2.0 V: the comparator's two bit-4 trim drivers leak about 1.3 uA each through their 6.72 um PMOS devices (5.2 uW), and the twelve bottom-plate drivers leak 4.4 uW together. The rest grows with the supply and with the faster devices.
+
+The comparator noise is an estimate, because ngspice's devices are silent in a transient. The model bench holds the comparator at the start of evaluation, runs `.noise`, and weights the input-referred density by the integration window. At ff_hot it is above the comparator's noise budget of 250 uV, and the trim step there is above its 1.0 mV budget. Both are listed in `signoff/pending`; the model carries the estimated noise and the measured steps into its figures.
+
+The sequencer's logic bench, its Icarus reset test and its OpenROAD flow (worst setup and hold slack at the slow and fast corners with a 5 % derate, and zero routing violations) are judged by `signoff run`. The array's DRC (zero errors in the kit's KLayout deck and in Magic's full rules), its LVS match and its extraction are judged by `signoff run signoff/altshift_cdac.toml`. Items that are not met yet are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Use
 
-`make` builds the sequencer's Verilator library for d_cosim and converts the eight test inputs at the typical corner, printing each code. `make test` runs the tests and the whole sign-off.
+`make` builds the sequencer's Verilator library for d_cosim and converts the eight test inputs at the typical corner, printing each code. `make layout` draws the capacitor array in Magic and writes build/layout/altshift_cdac.gds, which the sign-off extracts. `make test` runs the tests and both sign-offs, the array's and the converter's.
 
 ```
 make
+make layout
 make test
 ```
 
-The project needs `signoff`, the sign-off tool installed on the design machines, as well as ngspice 45, Verilator, Icarus Verilog, the OpenROAD flow scripts and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/altshift.toml` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, with its reason.
+Outside CI, `make crossings` runs the block benches at the five crossings of the operating ranges (doc/notes/corner-crossings.md), `make layout-png` renders the array's layout to doc/img/altshift_cdac.png, and `make plots` redraws the datasheet's trim and offset curves.
+
+The project needs `signoff`, the sign-off tool installed on the design machines, as well as ngspice 45, Verilator, Icarus Verilog, Magic, netgen, KLayout, the OpenROAD flow scripts and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/altshift.toml` and `signoff run signoff/altshift_cdac.toml` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, with its reason.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block; the leaf cells are signed off, `altshift_core` and `altshift` are included by the benches |
+| `layout/` | the Magic script that draws altshift_cdac from the kit's generated devices |
 | `rtl/` | the sequencer and its d_cosim wrapper |
-| `benches/` | ngspice decks and command benches run by signoff |
+| `benches/` | ngspice decks and command benches run by signoff, and the crossing corners |
 | `flow/` | the OpenROAD flow configuration and timing script for the sequencer |
 | `altshift/` | measurement code used by the benches |
 | `tests/` | tests of the measurement code and the sequencer's bench; `tests/faults/` holds planted faults |
-| `doc/` | design review and design notes |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review and design notes |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |

@@ -16,11 +16,11 @@ benches/crossings.toml includes signoff/altshift.toml and adds these corners. It
 
 A figure is held to every row of signoff/altshift.limits.toml and signoff/altshift.toml that uses it, with the same bar. Three figures have rows: trim.step_mv (trim_step, at most 1.5 mV), startup.err_lsb (startup_conversion, at most 3 LSB) and startup.cal_cycles (startup_cal_time, at most 40 cycles). No row uses a figure of the bootstrap, driver or array benches, so those are listed for the record.
 
-The capacitor array is the schematic one (cells/altshift_cdac.spice with its estimated parasitics). signoff/altshift.toml has no [[cell]] layout key for altshift_cdac. The array bench is the one of commit 4406459 on main, which was merged before the array runs.
+The bootstrap and driver benches do not contain the capacitor array. The trim, start-up and array runs were made on the final design: the extracted array (bridge at 3.11 um), the trim unit at 0.33 um, the array hold and centring varactor, and the sequencer's 1.5-cycle calibration reset. The array bench's own row, array_codes (at most 3 LSB), belongs to signoff/altshift_cdac.toml and is judged here with the same bar.
 
 ## Results
 
-Schematic netlists of all four leaf cells, ngspice-45, runs of `make crossings` in build/crossings/BENCH_CROSSING. The first start-up runs used benches/startup.sp without the clock load of doc/notes/startup-timestep.md. Four of their folders were copied to build/crossings-first before the rerun, and the folder of the run that stopped at ff_cold was emptied by its rerun. The start-up rows without that label are the reruns with the clock load.
+ngspice-45, runs of `make crossings` in build/crossings/BENCH_CROSSING. The bootstrap and driver rows come from the first `make crossings`, with the same bootstrap and driver cells. The trim, start-up and array rows come from `make crossings BENCHES="trim startup array"` on the final design.
 
 | Bench | Crossing | Figures | Rows | Run folder |
 |---|---|---|---|---|
@@ -34,50 +34,33 @@ Schematic netlists of all four leaf cells, ngspice-45, runs of `make crossings` 
 | driver | ff_cold | tau_ns 0.581, settle_ns 5.33, err31_mv 0.00021, overlap_fc 4.4e-08, energy_fj 64.6, qref_rise_fc 336, qref_fall_fc -5.04, idle_na 0.0369 | no row | build/crossings/driver_ff_cold |
 | driver | ss_cold_low_rc | tau_ns 0.766, settle_ns 7.68, err31_mv 0.00021, overlap_fc 1.4e-10, energy_fj 39.1, qref_rise_fc 333, qref_fall_fc -3.21, idle_na 0.0192 | no row | build/crossings/driver_ss_cold_low_rc |
 | driver | ff_hot_high_rc | tau_ns 1.02, settle_ns 8.79, err31_mv 6.4e-05, overlap_fc 0.0009, energy_fj 95.4, qref_rise_fc 471, qref_fall_fc -5.15, idle_na 78.7 | no row | build/crossings/driver_ff_hot_high_rc |
-| trim | ss_hot | step_mv 0.783, reach_up_mv 10.2, reach_down_mv 12, step_min_mv 0.652, trip16_mv 0.295 | trim_step (at most 1.5 mV): met | build/crossings/trim_ss_hot |
-| trim | ff_hot_low | step_mv 0.914, reach_up_mv 11.9, reach_down_mv 13.9, step_min_mv 0.761, trip16_mv 0.457 | trim_step (at most 1.5 mV): met | build/crossings/trim_ff_hot_low |
-| trim | ff_cold | step_mv 0.848, reach_up_mv 10.7, reach_down_mv 12.5, step_min_mv 0.673, trip16_mv 0.226 | trim_step (at most 1.5 mV): met | build/crossings/trim_ff_cold |
-| trim | ss_cold_low_rc | step_mv 0.63, reach_up_mv 8.15, reach_down_mv 9.51, step_min_mv 0.52, trip16_mv 0.286 | trim_step (at most 1.5 mV): met | build/crossings/trim_ss_cold_low_rc |
-| trim | ff_hot_high_rc | step_mv 1.02, reach_up_mv 13.3, reach_down_mv 15.5, step_min_mv 0.848, trip16_mv 0.296 | trim_step (at most 1.5 mV): met | build/crossings/trim_ff_hot_high_rc |
-| startup, first run | ss_hot | cal_cycles 19, trim_code 10, code_509 505, code_515 511, err_lsb 4 | startup_conversion (at most 3 LSB): missed, startup_cal_time (at most 40 cycles): met | build/crossings-first/startup_ss_hot |
-| startup, first run | ff_hot_low | cal_cycles 19, trim_code 15, code_509 509, code_515 515, err_lsb 0 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings-first/startup_ff_hot_low |
-| startup, first run | ff_cold | stopped at 1.9375 us, timestep too small | startup_conversion and startup_cal_time: no value, failed | emptied by the rerun |
-| startup, first run | ss_cold_low_rc | cal_cycles 19, trim_code 15, code_509 509, code_515 515, err_lsb 0 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings-first/startup_ss_cold_low_rc |
-| startup, first run | ff_hot_high_rc | cal_cycles 19, trim_code 14, code_509 508, code_515 514, err_lsb 1 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings-first/startup_ff_hot_high_rc |
-| startup | ss_hot | cal_cycles 19, trim_code 10, code_509 505, code_515 511, err_lsb 4 | startup_conversion (at most 3 LSB): missed, startup_cal_time (at most 40 cycles): met | build/crossings/startup_ss_hot |
-| startup | ff_hot_low | cal_cycles 19, trim_code 15, code_509 509, code_515 515, err_lsb 0 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings/startup_ff_hot_low |
-| startup | ff_cold | cal_cycles 19, trim_code 15, code_509 509, code_515 515, err_lsb 0 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings/startup_ff_cold |
-| startup | ss_cold_low_rc | cal_cycles 19, trim_code 15, code_509 509, code_515 515, err_lsb 0 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings/startup_ss_cold_low_rc |
-| startup | ff_hot_high_rc | cal_cycles 19, trim_code 14, code_509 508, code_515 514, err_lsb 1 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings/startup_ff_hot_high_rc |
-| array | ss_hot | rst_half_mv 0.063, rst_settle_mv 0.0001, shift_settle_mv 0.0016, lnode_min_v -0.119, lnode_max_v 1.13, lnode_hold_min_v -0.0276, lnode_hold_max_v 1.04, shift_step_lsb -2.05, lsb_small_mv 0.829, code_err_lsb 0.9, beta_msb 0.0261, beta_lsb 0.0389, top_ground_ff 6.71, topl_ground_ff 11.8, cp_lsb_ff 4.18, lnode_coupling_ff -0.0221, bridge_ff 25.3, bridge_error_ff -0.0187, lsb_weight 0.999, unit_ff 23.5, unit_kit_ff 23.5, coupling_max_ff 0.0629, cross_max_ff 0.0018 | no row | build/crossings/array_ss_hot |
-| array | ff_hot_low | rst_half_mv 0.0729, rst_settle_mv 0.0001, shift_settle_mv 0.0024, lnode_min_v -0.149, lnode_max_v 1.16, lnode_hold_min_v -0.0259, lnode_hold_max_v 1.04, shift_step_lsb -2.78, lsb_small_mv 0.763, code_err_lsb 1.19, beta_msb 0.0369, beta_lsb 0.055, top_ground_ff 6.46, topl_ground_ff 11.7, cp_lsb_ff 4.1, lnode_coupling_ff -0.0221, bridge_ff 18, bridge_error_ff -0.0141, lsb_weight 0.999, unit_ff 16.6, unit_kit_ff 16.6, coupling_max_ff 0.0565, cross_max_ff 0.0018 | no row | build/crossings/array_ff_hot_low |
-| array | ff_cold | rst_half_mv 0.0084, rst_settle_mv 0, shift_settle_mv 0.0006, lnode_min_v -0.17, lnode_max_v 1.15, lnode_hold_min_v -0.0262, lnode_hold_max_v 1.04, shift_step_lsb -2.93, lsb_small_mv 0.757, code_err_lsb 0.953, beta_msb 0.0369, beta_lsb 0.055, top_ground_ff 6.61, topl_ground_ff 11.6, cp_lsb_ff 4.05, lnode_coupling_ff -0.002, bridge_ff 18, bridge_error_ff 0.0074, lsb_weight 1, unit_ff 16.6, unit_kit_ff 16.6, coupling_max_ff 0.0046, cross_max_ff 0.00015 | no row | build/crossings/array_ff_cold |
-| array | ss_cold_low_rc | rst_half_mv 0.0156, rst_settle_mv 0, shift_settle_mv 0.0006, lnode_min_v -0.19, lnode_max_v 1.1, lnode_hold_min_v -0.0258, lnode_hold_max_v 1.04, shift_step_lsb -2.7, lsb_small_mv 0.759, code_err_lsb 1.25, beta_msb 0.0369, beta_lsb 0.055, top_ground_ff 6.55, topl_ground_ff 11.7, cp_lsb_ff 4.13, lnode_coupling_ff -0.002, bridge_ff 18, bridge_error_ff 0.002, lsb_weight 1, unit_ff 16.6, unit_kit_ff 16.6, coupling_max_ff 0.0511, cross_max_ff 0.00015 | no row | build/crossings/array_ss_cold_low_rc |
-| array | ff_hot_high_rc | rst_half_mv 0.0317, rst_settle_mv 0.0001, shift_settle_mv 0.0017, lnode_min_v -0.114, lnode_max_v 1.18, lnode_hold_min_v -0.0279, lnode_hold_max_v 1.04, shift_step_lsb -2.1, lsb_small_mv 0.827, code_err_lsb 0.751, beta_msb 0.0261, beta_lsb 0.0389, top_ground_ff 6.66, topl_ground_ff 11.7, cp_lsb_ff 4.1, lnode_coupling_ff -0.0221, bridge_ff 25.3, bridge_error_ff -0.0134, lsb_weight 1, unit_ff 23.5, unit_kit_ff 23.5, coupling_max_ff 0.461, cross_max_ff 0.0018 | no row | build/crossings/array_ff_hot_high_rc |
+| trim | ss_hot | step_mv 0.87, reach_up_mv 11.1, reach_down_mv 13.2, step_min_mv 0.717, trip16_mv 0.302 | trim_step (at most 1.5 mV): met | build/crossings/trim_ss_hot |
+| trim | ff_hot_low | step_mv 1, reach_up_mv 13, reach_down_mv 15.3, step_min_mv 0.827, trip16_mv 0.451 | trim_step (at most 1.5 mV): met | build/crossings/trim_ff_hot_low |
+| trim | ff_cold | step_mv 0.914, reach_up_mv 11.7, reach_down_mv 13.8, step_min_mv 0.739, trip16_mv 0.238 | trim_step (at most 1.5 mV): met | build/crossings/trim_ff_cold |
+| trim | ss_cold_low_rc | step_mv 0.695, reach_up_mv 8.88, reach_down_mv 10.4, step_min_mv 0.564, trip16_mv 0.275 | trim_step (at most 1.5 mV): met | build/crossings/trim_ss_cold_low_rc |
+| trim | ff_hot_high_rc | step_mv 1.18, reach_up_mv 14.5, reach_down_mv 17.2, step_min_mv 0.914, trip16_mv 0.301 | trim_step (at most 1.5 mV): met | build/crossings/trim_ff_hot_high_rc |
+| startup | ss_hot | cal_cycles 20, trim_code 15, code_509 509, code_515 515, err_lsb 0 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings/startup_ss_hot |
+| startup | ff_hot_low | cal_cycles 20, trim_code 15, code_509 509, code_515 515, err_lsb 0 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings/startup_ff_hot_low |
+| startup | ff_cold | cal_cycles 20, trim_code 15, code_509 509, code_515 515, err_lsb 0 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings/startup_ff_cold |
+| startup | ss_cold_low_rc | cal_cycles 20, trim_code 15, code_509 509, code_515 515, err_lsb 0 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings/startup_ss_cold_low_rc |
+| startup | ff_hot_high_rc | cal_cycles 20, trim_code 15, code_509 509, code_515 515, err_lsb 0 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings/startup_ff_hot_high_rc |
+| array | ss_hot | code_err_lsb 1.2, beta_msb 0.313, beta_lsb 0.43, cp_lsb_ff 16.4, lnode_coupling_ff 2.43, bridge_error_ff -0.248, lsb_weight 0.992, shift_step_lsb -2.08, rst_half_mv 0.105, lnode_hold_min_v -0.0292, lnode_hold_max_v 1.01, coupling_max_ff 1.05 | no row (array_codes, at most 3 LSB, belongs to signoff/altshift_cdac.toml: met) | build/crossings/array_ss_hot |
+| array | ff_hot_low | code_err_lsb 1.52, beta_msb 0.433, beta_lsb 0.595, cp_lsb_ff 16.3, lnode_coupling_ff 2.43, bridge_error_ff 0.0265, lsb_weight 1, shift_step_lsb -2.68, rst_half_mv 0.0948, lnode_hold_min_v -0.0288, lnode_hold_max_v 0.991, coupling_max_ff 1.05 | no row (array_codes, at most 3 LSB, belongs to signoff/altshift_cdac.toml: met) | build/crossings/array_ff_hot_low |
+| array | ff_cold | code_err_lsb 1.23, beta_msb 0.433, beta_lsb 0.595, cp_lsb_ff 16.2, lnode_coupling_ff 2.47, bridge_error_ff 0.0825, lsb_weight 1, shift_step_lsb -2.65, rst_half_mv 0.0146, lnode_hold_min_v -0.0292, lnode_hold_max_v 0.991, coupling_max_ff 1.05 | no row (array_codes, at most 3 LSB, belongs to signoff/altshift_cdac.toml: met) | build/crossings/array_ff_cold |
+| array | ss_cold_low_rc | code_err_lsb 1.57, beta_msb 0.433, beta_lsb 0.595, cp_lsb_ff 16.3, lnode_coupling_ff 2.47, bridge_error_ff 0.0772, lsb_weight 1, shift_step_lsb -2.66, rst_half_mv 0.0289, lnode_hold_min_v -0.0285, lnode_hold_max_v 0.991, coupling_max_ff 1.05 | no row (array_codes, at most 3 LSB, belongs to signoff/altshift_cdac.toml: met) | build/crossings/array_ss_cold_low_rc |
+| array | ff_hot_high_rc | code_err_lsb 0.952, beta_msb 0.313, beta_lsb 0.43, cp_lsb_ff 16.3, lnode_coupling_ff 2.43, bridge_error_ff -0.243, lsb_weight 0.992, shift_step_lsb -2.01, rst_half_mv 0.0493, lnode_hold_min_v -0.0298, lnode_hold_max_v 1.01, coupling_max_ff 1.05 | no row (array_codes, at most 3 LSB, belongs to signoff/altshift_cdac.toml: met) | build/crossings/array_ff_hot_high_rc |
 
 ## Failures
 
-Two start-up runs failed, and each has its own note.
+Two start-up runs of the first `make crossings` failed. Each has its own note.
 
 | Crossing | Failure | Note | State |
 |---|---|---|---|
-| ss_hot | err_lsb 4 against 3 LSB, trim code 10 | doc/notes/calibration-reset.md | open, the calibration reset of the sequencer is too short to settle the driven array after power-up |
+| ss_hot | err_lsb 4 against 3 LSB, trim code 10, with the calibration reset held for half a cycle | doc/notes/calibration-reset.md | mended: the sequencer holds the calibration reset for 1.5 cycles, and the rerun above gives err_lsb 0 with trim code 15 |
 | ff_cold | transient stopped with timestep too small at a clock edge | doc/notes/startup-timestep.md | mended in the bench with 20 fF on clk, rerun at every crossing and the locked corners |
 
-With the clock load the start-up bench gave, at the locked corners (`signoff sim signoff/altshift.toml startup --corner CORNER --out build/run_startup_CORNER -j 1`):
-
-| Corner | cal_cycles | trim_code | code_509 | code_515 | err_lsb |
-|---|---|---|---|---|---|
-| tt | 19 | 15 | 509 | 515 | 0 |
-| ss_cold | 19 | 14 | 508 | 514 | 1 |
-| ff_hot | 19 | 15 | 509 | 515 | 0 |
-
-At ss_cold this equals a copy of the deck without the clock load (build/debug/startup_ss_cold), which also gave codes 508 and 514 with trim code 14.
+The worst case over the crossings is the array bench's code error of 1.57 LSB at ss_cold_low_rc (array_codes allows 3), and every start-up run converts both inputs exactly.
 
 ## Figures without a row
 
-oxide_margin_mv of the bootstrap is negative at every crossing, as at the locked corners. ff_cold is the worst at -107.4 mV, beyond the -100.5 mV of ff_hot, which the pending row bootstrap_overstress lists.
-
-trim.step_mv is 1.023 mV at ff_hot_high_rc, inside the 1.5 mV row but above the 1.0 mV budget, the same as ff_hot (pending row trim_step_budget). Every crossing keeps a reach of at least 8.15 mV on each side.
-
-In the array bench at ff_hot_high_rc, coupling_b8_ff is -0.46 fF while every other group and every other crossing stays within 0.07 fF. In the schematic array nothing but its units couples a line to the top plates, so this figure looks like an artefact of the charge measurement at that corner rather than a property of the array. It was not investigated further.
+oxide_margin_mv of the bootstrap is negative at every crossing, as at the locked corners. ff_cold is the worst at -107.4 mV, beyond the -100.5 mV of ff_hot, which the pending row bootstrap_overstress lists. The largest trim step of the crossings, 1.18 mV at ff_hot_high_rc, equals that of ff_hot and is listed in trim_step_budget.

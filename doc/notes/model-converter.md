@@ -42,33 +42,33 @@ The VREF charge figure converts the centre of code 512 once on the array with ev
 
 ## Results
 
-Runs of `signoff sim signoff/altshift.toml model --corner CORNER --out build/run_model_CORNER -j 1` at tt, ss_cold and ff_hot, on the extraction of altshift_cdac from build/layout/altshift_cdac.gds and the schematic netlists of altshift_bootstrap and altshift_comparator (ngspice-45). Every figure is from the model except the block parameters, which are from the runs named above.
+Runs of `signoff run signoff/altshift.toml` (the model bench at tt, ss_cold and ff_hot) on the final design: the extraction of altshift_cdac with the bridge at 3.11 um, the trim unit at 0.33 um, the centring varactor and the array hold, and the schematic netlists of altshift_bootstrap and altshift_comparator (ngspice-45). Every figure is from the model except the block parameters, which are from the runs named above. Earlier runs with the bridge at 3.20 um and the first trim unit gave a DNL of 0.827, 0.729 and 0.980 LSB (see Failures).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_p5_db | 59.24 | 60.02 | 58.23 |
-| sndr_median_db | 59.61 | 60.35 | 58.52 |
-| dnl_max_lsb | 0.827 | 0.729 | 0.980 |
+| sndr_p5_db | 59.59 | 60.17 | 58.59 |
+| sndr_median_db | 59.91 | 60.50 | 58.89 |
+| dnl_max_lsb | 0.461 | 0.445 | 0.629 |
 | model against netlist steps (%) | 0.021 | 0.017 | 0.013 |
-| residual offset mean (mV) | -0.29 | -0.22 | -0.54 |
-| residual offset sigma (mV) | 0.245 | 0.181 | 0.058 |
-| residual offset worst (mV) | 0.95 | 0.75 | 1.35 |
+| residual offset mean (mV) | 0.04 | -0.03 | 0.05 |
+| residual offset sigma (mV) | 0.206 | 0.078 | 0.102 |
+| residual offset worst (mV) | 0.74 | 0.66 | 0.96 |
+| centring move (mV) | 0.35 | 0.24 | 0.46 |
 | mean unit (fF) | 21.07 | 24.71 | 17.84 |
 | unit sigma (%) | 0.145 | 0.141 | 0.148 |
-| bridge (fF) | 23.25 | 27.08 | 19.85 |
+| bridge (fF) | 22.65 | 26.39 | 19.33 |
 | beta | 0.395 | 0.337 | 0.467 |
-| top, topl, lnode parasitic (fF) | 60.9, 52.7, 15.1 | 61.3, 53.0, 15.2 | 60.1, 52.6, 15.1 |
-| sampled top (fF) | 1486 | 1724 | 1275 |
+| top, topl, lnode parasitic (fF) | 60.9, 52.7, 15.1 | 61.3, 53.0, 15.1 | 60.1, 52.6, 15.1 |
+| sampled top (fF) | 1486 | 1723 | 1274 |
 | kT/C (uV rms) | 53 | 43 | 66 |
-| comparator noise, estimate (uV rms) | 214 | 166 | 282 |
-| integration time (ns) | 9.49 | 11.92 | 8.26 |
-| trim step, mean (mV) | 0.75 | 0.57 | 0.92 |
-| trip at code 16 (mV) | 0.56 | 0.99 | 1.03 |
-| small-side trip shift (mV) | -4.2 | -2.5 | -6.2 |
-| VREF charge, mid-scale (fC) | 1322 | 1478 | 1182 |
+| comparator noise, estimate (uV rms) | 212 | 165 | 280 |
+| integration time (ns) | 9.64 | 12.11 | 8.38 |
+| trim step, mean (mV) | 0.82 | 0.63 | 1.03 |
+| small-side trip shift (mV) | -3.6 | -1.5 | -5.8 |
+| VREF charge, mid-scale (fC) | 1321 | 1478 | 1182 |
 | over conventional switching | 0.626 | 0.627 | 0.626 |
-| transients | 83 | 82 | 83 |
-| ngspice CPU (s) | 65 | 62 | 62 |
+| transients | 92 | 91 | 93 |
+| ngspice CPU (s) | 119 | 113 | 128 |
 
 At tt the extraction gives these group capacitances per unit (fF), each to its own node.
 
@@ -82,7 +82,7 @@ The same code still reads the schematic of altshift_cdac: the array deck alone o
 
 The small-side shift is small_offset_mv minus pre_offset_mv. Nearly all of the CPU time goes into the trip bisections, and the model itself takes about 5 s. The estimated comparator noise is above the 0.25 mV budget at ff_hot, and it is the largest error term after quantisation at every corner (an ideal 10-bit quantiser gives 61.96 dB). The residual offset stays below 1.5 mV in all 200 trim searches at every corner.
 
-model_dnl (at most 0.5 LSB) is missed on the extracted array at all three corners, while model_sndr holds. The cause is in the nominal array, not in the draws. Every LSB bottom line also couples straight to top and topl (b_l8 0.27 fF, b_l4 0.11 fF), which adds 1.6 % to 2.6 % to its bridged weight, so the joined LSB side (l1 to l8) is 1.85 % heavier than 15/16 of s1 at tt (1.38 % at ss_cold, 2.40 % at ff_hot). The nominal array with an ideal comparator then gives a DNL of -0.64 LSB at code 511 at tt (-0.51 at ss_cold, -0.78 at ff_hot), B32 being 0.32 LSB light against the rest. Without those line couplings the same array gives 0.29 LSB. These figures come from the model on the parameters read by the tt, ss_cold and ff_hot runs above, with the bridge varied by hand, not from a bench. In the model the nominal DNL at tt is smallest (0.19 LSB) with the bridge about 0.75 fF below the extracted 23.25 fF. The bridge is sized in cells/altshift_cdac.spice and layout/altshift_cdac.tcl, which have not been changed for this.
+With the bridge at 3.20 um, model_dnl (at most 0.5 LSB, a stretch row) was missed on the extracted array at all three corners, while model_sndr held. The cause is in the nominal array, not in the draws. Every LSB bottom line also couples straight to top and topl (b_l8 0.27 fF, b_l4 0.11 fF), which adds 1.6 % to 2.6 % to its bridged weight, so the joined LSB side (l1 to l8) is 1.85 % heavier than 15/16 of s1 at tt (1.38 % at ss_cold, 2.40 % at ff_hot). The nominal array with an ideal comparator then gives a DNL of -0.64 LSB at code 511 at tt (-0.51 at ss_cold, -0.78 at ff_hot), B32 being 0.32 LSB light against the rest. Without those line couplings the same array gives 0.29 LSB. These figures come from the model on the parameters read by the tt, ss_cold and ff_hot runs above, with the bridge varied by hand, not from a bench. In the model the nominal DNL at tt is smallest (0.19 LSB) with the bridge about 0.75 fF below the extracted 23.25 fF. The bridge is sized in cells/altshift_cdac.spice and layout/altshift_cdac.tcl, which have not been changed for this. The bridge was then resized to 3.11 um with these couplings counted (doc/notes/cdac-array.md, Bridge), which gave 0.45, 0.37 and 0.56 LSB, and with the final trim unit and centring 0.46, 0.45 and 0.63 LSB (Results). What remains at ff_hot comes from the couplings differing between the groups, which no bridge size removes, and stays listed in signoff/pending (model_dnl_stretch).
 
 ## Failures met
 
@@ -96,7 +96,7 @@ model_dnl (at most 0.5 LSB) is missed on the extracted array at all three corner
 | the bench found no deck when the run folder was given as a relative path | ngspice starts in the run folder and was passed a relative deck path | the run folder is resolved first |
 | on the extracted array the bench stopped with "the model's array is 3.90% off the netlist's steps" at tt (LSB groups 0.4 % to 3.9 % off, MSB groups within 0.07 %) | every LSB unit was taken as the MSB side's mean unit, all of lnode's coupling was folded into one bridge to top, and the bottom lines' couplings to the other side's nodes were left out | top, topl and lnode each have a held sense, the model reads every group's own capacitance, the bridge, and every stray coupling from the held runs (see Parameters), and the steps then agree within 0.021 % at tt |
 | with the full coupling read, the model's split steps still read 6.9 % and its joined ones 1.1 % below the netlist's at tt | through 1 Tohm, junction leakage pulled the floating top to 0.18 V (split) and 0.26 V (joined) instead of vcm, and the comparator's input capacitance is lower there | the floating senses use 100 Mohm, which holds top within 0.4 mV of vcm at tt and 8.4 mV at ff_hot |
-| model_dnl missed on the extracted array at tt, ss_cold and ff_hot (0.83, 0.73 and 0.98 LSB) | the LSB bottom lines' own couplings to top and topl make the joined LSB side 1.4 % to 2.4 % heavy (see Results) | none yet. The bridge would have to be sized with those couplings, and the limit stands |
+| model_dnl missed on the extracted array at tt, ss_cold and ff_hot (0.83, 0.73 and 0.98 LSB) | the LSB bottom lines' own couplings to top and topl make the joined LSB side 1.4 % to 2.4 % heavy (see Results) | the bridge resized with those couplings counted (3.11 um): 0.46, 0.45 and 0.63 LSB, missed at ff_hot only and listed in signoff/pending |
 
 ## Open items
 

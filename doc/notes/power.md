@@ -41,3 +41,19 @@ At ff_hot the converter draws 33.7 uW, of which 14.4 uW is drawn with rst_n low,
 The bit-4 drivers hold their outputs low at the reset code, so their 6.72 um PMOS devices are off and leak 190 nA/um, which is 5.2 uW of the comparator's 8.3 uW. Each of the twelve bottom-plate drivers leaks 0.18 uA from vdd in its logic at ff_hot (an operating point of one driver with d and hiz low), 4.4 uW in all. The rest (33.7 - 14.4 = 19.3 uW) is about 1.5 times the same part at tt (13.1 uW), against the factor of (2.0 / 1.8)^2 = 1.23 that the supply alone would give.
 
 The power row is a limit at tt only. Leakage at ff_hot could be cut by giving the trim and balance drivers high-threshold PMOS devices (pfet_01v8_hvt), which do not switch during a conversion, so their speed does not matter. That change has not been tried.
+
+## On the drawn array
+
+With the extracted array, the trim unit at 0.33 um and the 1.5-cycle calibration reset, `signoff sim signoff/altshift.toml power --corner tt` and `--corner ff_hot` give:
+
+| Block | tt (uW) | tt share | ff_hot (uW) | ff_hot share |
+|---|---|---|---|---|
+| comparator | 9.91 | 69.1 % | 23.70 | 67.7 % |
+| drivers | 1.18 | 8.3 % | 5.71 | 16.3 % |
+| VREF | 2.52 | 17.6 % | 2.30 | 6.6 % |
+| bootstrap | 0.64 | 4.5 % | 1.68 | 4.8 % |
+| hold | 0.05 | 0.3 % | 0.97 | 2.8 % |
+| array (shift dummy driver) | 0.04 | 0.3 % | 0.66 | 1.9 % |
+| total | 14.34 | | 35.03 | |
+
+The VREF power grows on the drawn array, which agrees with the larger bottom-plate parasitics of the extraction (beta of 0.31 to 0.60, doc/notes/cdac-array.md); the runs did not separate the causes. The reset-window figures above were not rerun.
