@@ -3,7 +3,7 @@ RTL := rtl/altshift_sequencer.sv rtl/altshift_cosim.sv
 COSIM := $(BUILD)/cosim/altshift_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim convert rtl-test test plots layout layout-png crossings clean
+.PHONY: all cosim convert rtl-test test plots layout layout-png crossings sequencer-power clean
 
 all: convert
 
@@ -41,6 +41,20 @@ plots:
 	  signoff sim signoff/altshift.toml offset --corner $$corner --samples 20 --out $(BUILD)/run_offset_$$corner -j 4 || exit 1; \
 	done
 	$(PYTHON) doc/plots.py
+
+# sequencer power at tt with the activity of a gate-level run of the routed netlist
+# the flow runs here on FLOW_CORES cores, in its own folder, with benches/flow.py's settings
+FLOW_CORES ?= 2
+SEQUENCER_POWER := $(BUILD)/sequencer_power
+SEQUENCER_FINAL := $(SEQUENCER_POWER)/flow/results/sky130hd/altshift_sequencer/base/6_final.odb
+sequencer-power: $(SEQUENCER_FINAL)
+	$(PYTHON) flow/power.py $(SEQUENCER_POWER)
+
+$(SEQUENCER_FINAL): rtl/altshift_sequencer.sv flow/config.mk flow/constraint.sdc
+	rm -rf $(SEQUENCER_POWER)/flow && mkdir -p $(SEQUENCER_POWER)/flow
+	cd $(SEQUENCER_POWER)/flow && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp ALTSHIFT_ROOT=$(CURDIR) NUM_CORES=$(FLOW_CORES) \
+	  make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk > make.log 2>&1 || (tail -20 make.log; exit 1)
+	test -f $@
 
 # capacitor array: magic draws it from the kit's generators, klayout renders it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
