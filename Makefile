@@ -33,14 +33,26 @@ test: $(COSIM) layout
 	signoff run signoff/altshift.toml || status=1; \
 	exit $$status
 
-# datasheet curves: the trim and offset benches at every corner, then doc/plots.py
+# datasheet curves: the model's records, the trim and offset benches at every corner, then doc/plots.py
+# signoff empties a run folder when it starts, so each run's printout is kept beside its folder as
+# run_BENCH_CORNER.log and a failed run leaves no log. The offset runs take OFFSET_JOBS workers each.
 CORNERS := tt ss_cold ff_hot
-plots:
-	for corner in $(CORNERS); do \
-	  signoff sim signoff/altshift.toml trim --corner $$corner --out $(BUILD)/run_trim_$$corner -j 1 || exit 1; \
-	  signoff sim signoff/altshift.toml offset --corner $$corner --samples 20 --out $(BUILD)/run_offset_$$corner -j 4 || exit 1; \
-	done
+OFFSET_JOBS ?= 2
+PLOT_RUNS := $(foreach corner,$(CORNERS),$(BUILD)/run_trim_$(corner).log $(BUILD)/run_offset_$(corner).log)
+PLOT_INPUTS := $(COSIM) $(wildcard cells/*.spice) signoff/altshift.toml signoff/altshift.limits.toml
+
+plots: linearity spectrum layout-png $(PLOT_RUNS)
 	$(PYTHON) doc/plots.py
+
+$(BUILD)/run_trim_%.log: $(PLOT_INPUTS) benches/trim.sp | layout
+	signoff sim signoff/altshift.toml trim --corner $* --out $(BUILD)/run_trim_$* -j 1 > $@.part 2>&1 \
+	  || (tail -20 $@.part; exit 1)
+	mv $@.part $@
+
+$(BUILD)/run_offset_%.log: $(PLOT_INPUTS) benches/offset.py $(wildcard altshift/*.py) | layout
+	signoff sim signoff/altshift.toml offset --corner $* --samples 20 --out $(BUILD)/run_offset_$* -j $(OFFSET_JOBS) \
+	  > $@.part 2>&1 || (tail -20 $@.part; exit 1)
+	mv $@.part $@
 
 # sequencer power at tt with the activity of a gate-level run of the routed netlist
 # the flow runs here on FLOW_CORES cores, in its own folder, with benches/flow.py's settings

@@ -62,7 +62,7 @@ make layout
 make test
 ```
 
-Outside CI, `make crossings` runs the block benches at the five crossings of the operating ranges (doc/notes/corner-crossings.md), `make layout-png` renders the array's layout to doc/img/altshift_cdac.png, and `make plots` redraws the datasheet's trim and offset curves.
+Outside CI, `make crossings` runs the block benches at the five crossings of the operating ranges (doc/notes/corner-crossings.md), and `make layout-png` renders the array's layout to doc/img/altshift_cdac.png. The datasheet gives the pins, the timing, every figure with its source and run, and the power with the figure of merit. `make plots` makes every record and run that its plots are drawn from (the model's linearity and spectrum records, the trim and offset benches at the three corners) and redraws them, and `make sequencer-power` estimates the sequencer's power from the routed netlist.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, as well as ngspice 45, Verilator, Icarus Verilog, Magic, netgen, KLayout, the OpenROAD flow scripts and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/altshift.toml` and `signoff run signoff/altshift_cdac.toml` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, with its reason.
 

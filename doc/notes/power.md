@@ -57,3 +57,36 @@ With the extracted array, the trim unit at 0.33 um and the 1.5-cycle calibration
 | total | 14.34 | | 35.03 | |
 
 The VREF power grows on the drawn array, which agrees with the larger bottom-plate parasitics of the extraction (beta of 0.31 to 0.60, doc/notes/cdac-array.md); the runs did not separate the causes. The reset-window figures above were not rerun.
+
+## Sequencer
+
+The analog figures above leave out the sequencer, which runs in d_cosim. Its power is estimated on the routed netlist of the stock OpenROAD flow (flow/config.mk, the settings of benches/flow.py) with the typical library, sky130_fd_sc_hd__tt_025C_1v80 (25 C, 1.8 V), and the flow's parasitics (6_final.spef). `make sequencer-power` runs these steps and stops at the first that fails:
+
+1. The flow, in build/sequencer_power/flow on FLOW_CORES cores (2 unless set).
+2. flow/power.tcl writes the netlist's delays at tt as SDF and reports the power with OpenSTA's default activity.
+3. flow/tb_power.sv runs the routed netlist in Icarus with those delays and the kit's cell models, and writes a VCD of every net. It is the workload of the converter: one start-up trim against a 2.3 mV offset with a 0.8 mV step, then 256 frames of a coherent full-scale sine (61 cycles) at 16 MHz, with a behavioural comparator and a small-side error of -2.5 LSB. It checks the trim code and every code, and a single error stops the target.
+4. flow/power.tcl reads the VCD (read_vcd, every pin annotated) and reports the power over the whole run, 257 us, of which the reset and the trim are 1.4 us.
+5. The same bench without delays (the kit's functional models) gives the power without glitches.
+
+flow/power.py prints the figures and writes them to build/sequencer_power/power.txt.
+
+The logic bench tests/rtl/tb_sequencer.sv is not used for the activity. It reads trim the instant cal_done rises, which holds in the RTL, where both change in the same time step. In the routed netlist the trim outputs settle up to a gate delay after cal_done, so that bench reads the code before the last trim bit is cleared and reports 83 failures that belong to the bench (the trim code read 5 ns later is the RTL's). flow/tb_power.sv reads its outputs at the falling edge after each strobe.
+
+### Results
+
+`make sequencer-power` at commit ecf47e0 (OpenROAD 26Q2, Yosys 0.69, Icarus Verilog, routed netlist of 682 cells with 69 flip-flops):
+
+| Figure | Power at tt (uW) |
+|---|---|
+| simulated activity, routed delays | 163.2 |
+| of which clock tree (9 clkbuf_16 and its loads) | 55.1 |
+| of which flip-flops | 49.0 |
+| of which logic | 50.7 |
+| of which hold buffers (135 dlygate4sd3) | 6.4 |
+| of which port buffers | 2.0 |
+| simulated activity, no delays | 136.2 |
+| OpenSTA default activity, tt | 348.6 |
+| flow report (6_finish.rpt, finish report_power), default activity, slow library | 263.0 |
+| flow report, default activity, fast library | 391.0 |
+
+The estimate is 163 uW, more than ten times the analog blocks' 13.9 uW. The default activity (0.1 toggles per clock period on every input, propagated through the logic) overstates the logic's share by a factor of about four, and the flow's report gives no typical figure. Glitches add 27 uW to the zero-delay figure. The clock tree and the flip-flops take two thirds, and they change little with the input, because the clock runs on every cycle. The sequencer is not in the specification's power row, which covers the sampling switches, drivers, comparator and VREF. A lighter clock tree, or clock gating of the flip-flops that hold still for most of a frame (the calibration state and the code register), has not been tried.
