@@ -35,11 +35,12 @@ test: $(COSIM) layout
 
 # datasheet curves: the model's records, the trim and offset benches at every corner, then doc/plots.py
 # signoff empties a run folder when it starts, so each run's printout is kept beside its folder as
-# run_BENCH_CORNER.log and a failed run leaves no log. The offset runs take OFFSET_JOBS workers each.
+# run_BENCH_CORNER.log and a failed run leaves no log. Each offset run takes OFFSET_JOBS workers, and
+# make without -j runs one bench at a time.
 CORNERS := tt ss_cold ff_hot
 OFFSET_JOBS ?= 2
 PLOT_RUNS := $(foreach corner,$(CORNERS),$(BUILD)/run_trim_$(corner).log $(BUILD)/run_offset_$(corner).log)
-PLOT_INPUTS := $(COSIM) $(wildcard cells/*.spice) signoff/altshift.toml signoff/altshift.limits.toml
+PLOT_INPUTS := $(COSIM) $(wildcard cells/*.spice) layout/altshift_cdac.tcl signoff/altshift.toml signoff/altshift.limits.toml
 
 plots: linearity spectrum layout-png $(PLOT_RUNS)
 	$(PYTHON) doc/plots.py

@@ -47,7 +47,12 @@ def check_number(record, key, path):
 
 def read_record(kind, corner):
     path = RECORDS / f"{kind}_{corner}.json"
-    record = json.loads(path.read_text())
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: {error}") from error
+    if not isinstance(record, dict):
+        raise ValueError(f"{path}: not a record")
     if record.get("corner") != corner:
         raise ValueError(f"{path}: corner {record.get('corner')!r}, expected {corner}")
     if not isinstance(record.get("run"), str) or not record["run"].strip():
@@ -263,6 +268,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, KeyError, IndexError, json.JSONDecodeError) as error:
+    except (OSError, ValueError, KeyError, IndexError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)

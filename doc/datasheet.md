@@ -20,7 +20,7 @@ Every figure in this datasheet names its source and its run. Extracted means a t
 | done | output | high for one clock cycle when a new code is available | sequencer output buffer, timed for 10 fF |
 | cal_done | output | high once the start-up trim has finished, low while rst_n is low | sequencer output buffer, timed for 10 fF |
 
-The outputs change about 1 ns after the rising clock edge at tt (the timed gate-level run of the sequencer run) and are constrained for 5 ns of external delay (flow/constraint.sdc).
+The outputs change about 1 ns after the rising clock edge at tt (the timed gate-level run of `make sequencer-power`) and are constrained for 5 ns of external delay (flow/constraint.sdc).
 
 ## Operating conditions
 
@@ -111,8 +111,8 @@ The plot and the offset rows of the results come from the runs offset_tt, offset
 | median SNDR of the 200 draws (dB) | | 59.91 | 60.50 | 58.89 | model | signoff |
 | ENOB of the 5th-percentile draw, (SNDR - 1.76) / 6.02 (bit) | | 9.61 | 9.70 | 9.44 | model | signoff |
 | worst DNL of that draw (LSB) | 0.5 (stretch) | 0.46 | 0.45 | 0.63 | model | signoff |
-| worst INL of that draw (LSB) | | not recorded | not recorded | not recorded | model | linearity |
-| SFDR of that draw (dB) | | not recorded | not recorded | not recorded | model | spectrum |
+| worst INL of the linearity record (LSB) | | not recorded | not recorded | not recorded | model | linearity |
+| SFDR of the 5th-percentile draw (dB) | | not recorded | not recorded | not recorded | model | spectrum |
 | residual offset of 200 noisy trim searches, mean, sigma and worst (mV) | | 0.04, 0.206, 0.74 | -0.03, 0.078, 0.66 | 0.05, 0.102, 0.96 | model | signoff |
 | model against transistors, worst code difference on the eight inputs (LSB) | 2 | 0 | 0 | 0 | extracted and model | agree |
 | VREF charge at input 509 over the conventional model's | 1 (stretch) | 1.780 | 1.768 | 1.793 | extracted and model | agree |
@@ -136,11 +136,11 @@ The final design is the extracted array with the bridge at 3.11 um, the trim uni
 
 ## Linearity and noise
 
-The model converts a coherent sine of 4096 points and 1021 cycles in each of 200 capacitor-mismatch draws (seed 1), each draw with its own noisy trim search, kT/C noise and comparator noise on every decision. The 5th-percentile draw is the eleventh lowest SNDR. Its DNL and INL come from noise-free transition levels with the end-point LSB. The four plots below are drawn from the records build/records/linearity_CORNER.json and spectrum_CORNER.json, and the run that wrote each record is printed under the plot.
+The model converts a coherent sine of 4096 points and 1021 cycles in each of 200 capacitor-mismatch draws (seed 1), each draw with its own noisy trim search, kT/C noise and comparator noise on every decision. The 5th-percentile draw is the one with the eleventh lowest SNDR. DNL and INL come from noise-free transition levels with the end-point LSB. The linearity record of a corner holds the transition levels, DNL and INL of one draw and the worst DNL and INL of every draw, and the spectrum record holds the spectrum of the 5th-percentile draw and the SNDR of every draw. The four plots below are drawn from these records (build/records/linearity_CORNER.json and spectrum_CORNER.json), and the run that wrote each record is printed under its plot.
 
-![Transfer of the 5th-percentile draw, and its transition levels near mid-scale](img/transfer.png)
+![Transfer, and the transition levels near mid-scale](img/transfer.png)
 
-![DNL and INL of the 5th-percentile draw at the three corners](img/dnl_inl.png)
+![DNL and INL at the three corners](img/dnl_inl.png)
 
 ![Spectrum of the 5th-percentile draw at tt, 4096 points](img/spectrum.png)
 
