@@ -92,7 +92,18 @@ The offset bench draws one mismatch sample per run, loads the comparator with th
 
 ![Offset before and after the start-up trim, 20 mismatch samples at each corner](img/offset_samples.png)
 
-The plot and the offset rows of the results come from the runs offset_tt, offset_ss_cold and offset_ff_hot.
+| Figure (extracted, offset, 20 samples) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pre-trim offset, range (mV) | -5.84 to 6.47 | -4.41 to 5.91 | -6.72 to 8.34 |
+| pre-trim offset, sigma (mV), at most 8 | 3.51 | 2.83 | 4.27 |
+| trim code reached | 8 to 23 | 6 to 23 | 8 to 22 |
+| residual as the search leaves it (mV) | -0.79 to -0.01 | -0.62 to -0.06 | -1.01 to -0.03 |
+| move of the centring varactor (mV) | 0.30 to 0.40 | 0.21 to 0.26 | 0.45 to 0.54 |
+| residual in conversion (mV) | -0.44 to 0.34 | -0.39 to 0.20 | -0.51 to 0.51 |
+| offset after the trim, worst (mV), at most 1.5 | 0.44 | 0.39 | 0.51 |
+| small-side offset at code 16 (mV) | -10.6 to 2.3 | -7.2 to 3.5 | -13.8 to 2.2 |
+
+The plot and the table come from the runs offset_tt, offset_ss_cold and offset_ff_hot. The small side's offset is not trimmed, and the joined search's redundancy absorbs it.
 
 ## Results
 
