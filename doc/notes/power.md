@@ -74,7 +74,7 @@ The logic bench tests/rtl/tb_sequencer.sv is not used for the activity. It reads
 
 ### Results
 
-`make sequencer-power` at commit ecf47e0 (OpenROAD 26Q2, Yosys 0.69, Icarus Verilog, routed netlist of 682 cells with 69 flip-flops):
+`make sequencer-power` at commit 42b34f5, from an empty build/sequencer_power in 2 min 16 s on two cores (OpenROAD 26Q2, Yosys 0.69, Icarus Verilog; the routed netlist holds 682 cells, 69 of them flip-flops):
 
 | Figure | Power at tt (uW) |
 |---|---|
