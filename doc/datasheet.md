@@ -113,10 +113,10 @@ The plot and the table come from the runs offset_tt, offset_ss_cold and offset_f
 | cal_done after the release of rst_n (cycles) | 40 | 20 | 20 | 20 | extracted | conv |
 | code error after a supply ramp from discharged boost capacitors (LSB) | 3 | | 0 | | extracted | signoff |
 | power at 1 MS/s without the sequencer (uW) | 25 at tt and 1.8 V | 13.90 | 10.82 | 34.64 | extracted | conv |
-| pre-trim offset, sigma of 20 samples (mV) | 8 | 3.51 | 2.83 | 4.27 | extracted | offset |
-| offset after the trim in conversion, worst of 20 samples (mV) | 1.5 | 0.44 | 0.39 | 0.51 | extracted | offset |
-| pre-trim offset over the trim reach, mean plus 3 sigma | 1 | 0.85 | 0.94 | 0.83 | extracted | offset |
-| largest trim step (mV) | 1.5 | 0.91 | 0.70 | 1.18 | schematic | trim |
+| pre-trim offset, sigma of 20 samples (mV) | 8 | 3.51 | 2.83 | 4.27 | extracted | offset_CORNER |
+| offset after the trim in conversion, worst of 20 samples (mV) | 1.5 | 0.44 | 0.39 | 0.51 | extracted | offset_CORNER |
+| pre-trim offset over the trim reach, mean plus 3 sigma | 1 | 0.85 | 0.94 | 0.83 | extracted | offset_CORNER |
+| largest trim step (mV) | 1.5 | 0.91 | 0.70 | 1.18 | schematic | trim_CORNER |
 | comparator noise (uV rms), estimate from .noise | | 212 | 165 | 280 | schematic | signoff |
 | SNDR of the 5th-percentile mismatch draw (dB) | 55 | 59.59 | 60.17 | 58.59 | model | signoff |
 | median SNDR of the 200 draws (dB) | | 59.91 | 60.50 | 58.89 | model | signoff |
@@ -126,7 +126,7 @@ The plot and the table come from the runs offset_tt, offset_ss_cold and offset_f
 | SFDR of the 5th-percentile draw (dB) | | not recorded | not recorded | not recorded | model | spectrum |
 | residual offset of 200 noisy trim searches, mean, sigma and worst (mV) | | 0.04, 0.206, 0.74 | -0.03, 0.078, 0.66 | 0.05, 0.102, 0.96 | model | signoff |
 | model against transistors, worst code difference on the eight inputs (LSB) | 2 | 0 | 0 | 0 | extracted and model | agree |
-| VREF charge at input 509 over the conventional model's | 1 (stretch) | 1.780 | 1.768 | 1.793 | extracted and model | agree |
+| VREF charge at input 509 over the conventional model's | below 1 (stretch) | 1.780 | 1.768 | 1.793 | extracted and model | agree |
 | worst residue error of the eight inputs at the end of the frame (LSB) | 3 | 1.22 | 1.16 | 1.26 | extracted | array |
 
 The specification's limits are locked in signoff/altshift.limits.toml and signoff/altshift_cdac.limits.toml. The power limit holds at the typical corner only, and the other two corners are printed for reference. The comparator noise is an estimate, because ngspice's devices are silent in a transient. The model holds the comparator at the start of evaluation, runs `.noise`, and weights the input-referred density by the integration window. The model carries that noise, kT/C noise, the capacitor mismatch of 200 fixed-seed draws and the measured trim steps into its figures.
@@ -200,7 +200,7 @@ The analog figures come from the power bench, which runs the circuit of the conv
 | sequencer, OpenSTA default activity | 348.6 | routed netlist, tt library | sequencer |
 | total, analog over eight frames and sequencer | 177.1 | | |
 
-At ff_hot the analog blocks draw 35.0 uW over four frames, 14.8 uW of it with rst_n low, where nothing switches (power). Most of that is subthreshold leakage at 125 C and 2.0 V in the comparator's trim drivers and the bottom-plate drivers. With rst_n low at tt the analog blocks draw 0.24 uW. The sequencer's power with rst_n low has not been estimated. Its clock tree and flip-flops, two thirds of its power in conversion, are clocked whenever clk runs, so the clock should be stopped while the converter is held in reset.
+At ff_hot the analog blocks draw 35.0 uW over four frames, 14.8 uW of it with rst_n low, where only the comparator's clock gate switches (power). Most of that is subthreshold leakage at 125 C and 2.0 V in the comparator's trim drivers and the bottom-plate drivers. With rst_n low at tt the analog blocks draw 0.24 uW. The sequencer's power with rst_n low has not been estimated. Its clock tree and flip-flops, two thirds of its power in conversion, are clocked whenever clk runs, so the clock should be stopped while the converter is held in reset.
 
 The Walden figure of merit is FoM = P / (2^ENOB fs), with fs = 1 MS/s and ENOB = (59.59 - 1.76) / 6.02 = 9.61 bit from the model's sndr_p5_db at tt (signoff), because the spectrum record of the 5th-percentile draw has not been written yet.
 
@@ -217,10 +217,10 @@ The items that are not met are listed in signoff/pending, which CI prints.
 
 | Item | State and reason |
 |---|---|
-| VREF charge (stretch row vref_charge) | missed at every corner: the frame of input 509 takes 1.780, 1.768 and 1.793 times the conventional model's VREF charge (agree). Bit-shift switching costs more than conventional switching for codes 448 to 511, and the small side's trip, 4.5 mV below the joined one, sends input 515 the same way. No change to the switching or the small-side trip has been tried yet |
-| model DNL (stretch row model_dnl) | 0.63 LSB at ff_hot against 0.5 (0.46 and 0.45 at tt and ss_cold, signoff). Two bridge resizes brought it from 0.98 LSB, and the rest comes from the LSB lines' direct coupling into the top plates, which differs from group to group |
-| bootstrap oxide margin | the boosted gates exceed VDD across the oxide for under a nanosecond after a rising control edge, by 91.5, 79.4 and 100.5 mV at tt, ss_cold and ff_hot and 107.4 mV at the crossing ff_cold. Three recorded attempts left 42 to 64 mV, and the steady state is within VDD |
+| VREF charge (stretch row vref_charge) | Missed at every corner. The frame of input 509 takes 1.780, 1.768 and 1.793 times the conventional model's VREF charge (agree). Bit-shift switching costs more than conventional switching for codes 448 to 511, and the small side's trip, 4.5 mV below the joined one, sends input 515 the same way. No change to the switching or the small-side trip has been tried yet |
+| model DNL (stretch row model_dnl) | 0.63 LSB at ff_hot against 0.5 (0.46 and 0.45 at tt and ss_cold, signoff). Two bridge resizes brought it from 0.98 to 0.56 LSB, before the trim unit and the centring changed the comparator's trip points, and the rest comes from the LSB lines' direct coupling into the top plates, which differs from group to group |
+| bootstrap oxide margin | The boosted gates exceed VDD across the oxide for under a nanosecond after a rising control edge, by 91.5, 79.4 and 100.5 mV at tt, ss_cold and ff_hot and 107.4 mV at the crossing ff_cold. Three recorded attempts left 42 to 64 mV, and the steady state is within VDD |
 | comparator noise budget | 280 uV rms at ff_hot against a 250 uV budget (212 and 165 uV at tt and ss_cold). The model carries it, and the SNDR and trimmed-offset rows are met at ff_hot |
 | trim step budget | 1.18 mV at ff_hot against a budget of 1.0 mV. The specification's limit of 1.5 mV is met. The 0.33 um trim unit, which the trim reach at ss_cold on the drawn array needs, raised the ff_hot step from 1.02 mV |
-| array coupling budget | the excess bottom-to-top coupling of B32 (-0.50 fF), L4 (-0.41), L8 (-1.05) and LD (+0.62) is over the 0.3 fF budget at tt. The worst ratio error is 0.6 % of L8, about 0.05 LSB |
+| array coupling budget | The excess bottom-to-top coupling of B32 (-0.50 fF), L4 (-0.41), L8 (-1.05) and LD (+0.62) is over the 0.3 fF budget at tt. The worst ratio error is 0.6 % of L8, about 0.05 LSB |
 | stretch rows' wording in the sign-off | `signoff run` prints the stretch rows model_dnl and vref_charge as missed on the schematic, while the model and agree benches simulate the extracted array. The figures are the extracted array's |
