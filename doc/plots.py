@@ -71,8 +71,8 @@ def read_linearity(corner):
     for key in ("dnl_max_lsb", "inl_max_lsb"):
         check_number(record, key, path)
     levels = check_list(record, "levels_v", 1023, path)
-    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
-        raise ValueError(f"{path}: levels_v is not increasing")
+    if any(later < earlier for earlier, later in zip(levels, levels[1:])):
+        raise ValueError(f"{path}: levels_v falls")
     return record
 
 
