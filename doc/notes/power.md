@@ -79,7 +79,7 @@ The logic bench tests/rtl/tb_sequencer.sv is not used for the activity. It reads
 | Figure | Power at tt (uW) |
 |---|---|
 | simulated activity, routed delays | 163.2 |
-| of which clock tree (9 clkbuf_16 and its loads) | 55.1 |
+| of which clock tree (nine clkbuf_16 and seven clock-load cells) | 55.1 |
 | of which flip-flops | 49.0 |
 | of which logic | 50.7 |
 | of which hold buffers (135 dlygate4sd3) | 6.4 |
