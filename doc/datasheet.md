@@ -147,7 +147,7 @@ The final design is the extracted array with the bridge at 3.11 um, the trim uni
 
 ## Linearity and noise
 
-The model converts a coherent sine of 4096 points and 1021 cycles in each of 200 capacitor-mismatch draws (seed 1), each draw with its own noisy trim search, kT/C noise and comparator noise on every decision. The 5th-percentile draw is the one with the eleventh lowest SNDR. DNL and INL come from noise-free transition levels with the end-point LSB. The linearity record of a corner holds the transition levels, DNL and INL of one draw and the worst DNL and INL of every draw, and the spectrum record holds the spectrum of the 5th-percentile draw and the SNDR of every draw. The four plots below are drawn from these records (build/records/linearity_CORNER.json and spectrum_CORNER.json), and the run that wrote each record is printed under its plot. These records have not been written for this revision, so the four plots are not drawn yet, and the INL and SFDR rows of the results are empty.
+The model converts a coherent sine of 4096 points and 1021 cycles in each of 200 capacitor-mismatch draws (seed 1), each draw with its own noisy trim search, kT/C noise and comparator noise on every decision. The 5th-percentile draw is the one with the eleventh lowest SNDR. DNL and INL come from noise-free transition levels with the end-point LSB. The linearity record of a corner holds the transition levels, DNL and INL of one draw and the worst DNL and INL of every draw, and the spectrum record holds the spectrum of the 5th-percentile draw and the SNDR of every draw. The four plots below are drawn from these records (build/records/linearity_CORNER.json and spectrum_CORNER.json), and the run that wrote each record is printed under its plot. These records have not been written for this revision, so the four plots are not drawn yet, and the INL and SFDR rows of the results read not recorded.
 
 ![Transfer, and the transition levels near mid-scale](img/transfer.png)
 
