@@ -3,7 +3,7 @@ RTL := rtl/altshift_sequencer.sv rtl/altshift_cosim.sv
 COSIM := $(BUILD)/cosim/altshift_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim convert rtl-test test plots layout layout-png crossings clean
+.PHONY: all cosim convert rtl-test test plots layout layout-png crossings sequencer-power clean
 
 all: convert
 
@@ -33,14 +33,41 @@ test: $(COSIM) layout
 	signoff run signoff/altshift.toml || status=1; \
 	exit $$status
 
-# datasheet curves: the trim and offset benches at every corner, then doc/plots.py
+# datasheet curves: the model's records, the trim and offset benches at every corner, then doc/plots.py
+# signoff empties a run folder when it starts, so each run's printout is kept beside its folder as
+# run_BENCH_CORNER.log and a failed run leaves no log. Each offset run takes OFFSET_JOBS workers, and
+# make without -j runs one bench at a time.
 CORNERS := tt ss_cold ff_hot
-plots:
-	for corner in $(CORNERS); do \
-	  signoff sim signoff/altshift.toml trim --corner $$corner --out $(BUILD)/run_trim_$$corner -j 1 || exit 1; \
-	  signoff sim signoff/altshift.toml offset --corner $$corner --samples 20 --out $(BUILD)/run_offset_$$corner -j 4 || exit 1; \
-	done
+OFFSET_JOBS ?= 2
+PLOT_RUNS := $(foreach corner,$(CORNERS),$(BUILD)/run_trim_$(corner).log $(BUILD)/run_offset_$(corner).log)
+PLOT_INPUTS := $(COSIM) $(wildcard cells/*.spice) layout/altshift_cdac.tcl signoff/altshift.toml signoff/altshift.limits.toml
+
+plots: linearity spectrum layout-png $(PLOT_RUNS)
 	$(PYTHON) doc/plots.py
+
+$(BUILD)/run_trim_%.log: $(PLOT_INPUTS) benches/trim.sp | layout
+	signoff sim signoff/altshift.toml trim --corner $* --out $(BUILD)/run_trim_$* -j 1 > $@.part 2>&1 \
+	  || (tail -20 $@.part; exit 1)
+	mv $@.part $@
+
+$(BUILD)/run_offset_%.log: $(PLOT_INPUTS) benches/offset.py $(wildcard altshift/*.py) | layout
+	signoff sim signoff/altshift.toml offset --corner $* --samples 20 --out $(BUILD)/run_offset_$* -j $(OFFSET_JOBS) \
+	  > $@.part 2>&1 || (tail -20 $@.part; exit 1)
+	mv $@.part $@
+
+# sequencer power at tt with the activity of a gate-level run of the routed netlist
+# the flow runs here on FLOW_CORES cores, in its own folder, with benches/flow.py's settings
+FLOW_CORES ?= 2
+SEQUENCER_POWER := $(BUILD)/sequencer_power
+SEQUENCER_FINAL := $(SEQUENCER_POWER)/flow/results/sky130hd/altshift_sequencer/base/6_final.odb
+sequencer-power: $(SEQUENCER_FINAL)
+	$(PYTHON) flow/power.py $(SEQUENCER_POWER)
+
+$(SEQUENCER_FINAL): rtl/altshift_sequencer.sv flow/config.mk flow/constraint.sdc
+	rm -rf $(SEQUENCER_POWER)/flow && mkdir -p $(SEQUENCER_POWER)/flow
+	cd $(SEQUENCER_POWER)/flow && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp ALTSHIFT_ROOT=$(CURDIR) NUM_CORES=$(FLOW_CORES) \
+	  make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk > make.log 2>&1 || (tail -20 make.log; exit 1)
+	test -f $@
 
 # capacitor array: magic draws it from the kit's generators, klayout renders it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
