@@ -3,7 +3,7 @@ RTL := rtl/altshift_sequencer.sv rtl/altshift_cosim.sv
 COSIM := $(BUILD)/cosim/altshift_cosim.so
 PYTHON ?= python3
 
-.PHONY: all cosim convert rtl-test test plots layout layout-png crossings clean
+.PHONY: all cosim convert rtl-test test plots layout layout-png crossings linearity spectrum sweep clean
 
 all: convert
 
@@ -83,6 +83,48 @@ $(BUILD)/crossings/%/sim.log: $(CROSSING_INPUTS) benches/$$(firstword $$(subst _
 	mkdir -p $(BUILD)/crossings/$*; \
 	if [ $$status -ne 0 ]; then mv $(BUILD)/crossings/$*.log $(BUILD)/crossings/$*/failed.log; exit $$status; fi; \
 	mv $(BUILD)/crossings/$*.log $@
+
+# long records, outside CI: the model bench once at each corner, whose parameters the linearity
+# and spectrum scripts reuse, and the transistors on 32 inputs in chunks of 8, two runs at a time
+RECORDS := $(BUILD)/records
+RECORD_CORNERS := tt ss_cold ff_hot
+SWEEP_CORNERS := tt ss_cold
+SWEEP_CHUNKS := 1 2 3 4
+RECORD_JOBS ?= 2
+MODEL_RUNS := $(foreach corner,$(RECORD_CORNERS),$(RECORDS)/model_$(corner)/sim.log)
+SWEEP_RUNS := $(foreach corner,$(SWEEP_CORNERS),$(RECORDS)/model_$(corner)/sim.log \
+  $(foreach chunk,$(SWEEP_CHUNKS),$(RECORDS)/sweep$(chunk)_$(corner)/sim.log))
+RECORD_INPUTS := $(wildcard cells/*.spice) altshift/model.py altshift/offset.py altshift/spice.py \
+  signoff/altshift.toml signoff/altshift.limits.toml $(BUILD)/layout/altshift_cdac.gds
+
+linearity spectrum: layout
+	$(MAKE) -k -j $(RECORD_JOBS) $(MODEL_RUNS); status=$$?; \
+	for corner in $(RECORD_CORNERS); do $(PYTHON) benches/$@.py $$corner || status=1; done; \
+	exit $$status
+
+sweep: $(COSIM) layout
+	$(MAKE) -k -j $(RECORD_JOBS) $(SWEEP_RUNS); status=$$?; \
+	for corner in $(SWEEP_CORNERS); do $(PYTHON) benches/sweep.py collect $$corner || status=1; done; \
+	exit $$status
+
+# signoff empties a run folder when it starts, so its printout is moved in once the run ends
+$(RECORDS)/model_%/sim.log: $(RECORD_INPUTS) benches/model.py
+	mkdir -p $(RECORDS)
+	signoff sim signoff/altshift.toml model --corner $* --out $(RECORDS)/model_$* -j 1 \
+	  > $(RECORDS)/model_$*.log 2>&1; status=$$?; \
+	mkdir -p $(RECORDS)/model_$*; \
+	if [ $$status -ne 0 ]; then mv $(RECORDS)/model_$*.log $(RECORDS)/model_$*/failed.log; exit $$status; fi; \
+	mv $(RECORDS)/model_$*.log $@
+
+$(RECORDS)/sweep%/sim.log: $(RECORD_INPUTS) $(COSIM) altshift/agree.py altshift/records.py benches/sweep.py \
+  benches/sweep.toml benches/conv.sp
+	mkdir -p $(RECORDS)
+	chunk=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
+	signoff sim benches/sweep.toml sweep$$chunk --corner $$corner --out $(RECORDS)/sweep$* -j 1 \
+	  > $(RECORDS)/sweep$*.log 2>&1; status=$$?; \
+	mkdir -p $(RECORDS)/sweep$*; \
+	if [ $$status -ne 0 ]; then mv $(RECORDS)/sweep$*.log $(RECORDS)/sweep$*/failed.log; exit $$status; fi; \
+	mv $(RECORDS)/sweep$*.log $@
 
 clean:
 	rm -rf $(BUILD)

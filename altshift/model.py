@@ -1,11 +1,12 @@
 """Behavioural model of the altshift converter built on charge conservation."""
 
+import json
 import math
 from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from altshift.offset import TRIM_BITS, VOTES, trim_search
+from altshift.offset import TRIM_BITS, TRIM_RESET, VOTES, trim_search
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
@@ -292,6 +293,10 @@ class Comparator:
     def step(self):
         return (self.trip(31) - self.trip(0)) / 31
 
+    def shifted(self, offset):
+        """The same comparator with every trip point, joined and small side, moved by offset."""
+        return replace(self, trip_zero=self.trip_zero + offset)
+
     @classmethod
     def from_trips(cls, trips, small_shift=0.0, centre=0.0):
         """Bit steps and saturation that reproduce the trips at codes 0, 1, 2, 4, 8, 16 and 31."""
@@ -444,6 +449,133 @@ class Converter:
         return code, charge
 
 
+@dataclass
+class ModelParameters:
+    """Everything that a converter and its mismatch draws need, as benches/model.py reads it."""
+
+    array: Array
+    comparator: Comparator
+    sigma_unit: float
+    sigma_bridge: float
+    sigma_offset: float
+    vref: float
+    vcm: float
+    celsius: float
+
+    def converter(self, array=None, comparator=None):
+        return Converter(array or self.array, comparator or self.comparator, self.vref, self.vcm,
+                         self.celsius)
+
+    def to_json(self):
+        array = self.array
+        return {
+            "array": {
+                "units_f": {g: [float(u) for u in array.units[g]] for g in GROUPS},
+                "bridge_f": array.bridge,
+                "top_parasitic_f": array.top_parasitic,
+                "topl_parasitic_f": array.topl_parasitic,
+                "lnode_parasitic_f": array.lnode_parasitic,
+                "bottom_parasitic_f": {g: array.bottom_parasitic.get(g, 0.0) for g in GROUPS},
+                "strays_f": [[a, b, c] for (a, b), c in array.strays.items()],
+            },
+            "comparator": {
+                "trip_zero_v": self.comparator.trip_zero,
+                "bit_steps_v": list(self.comparator.bit_steps),
+                "small_shift_v": self.comparator.small_shift,
+                "noise_v": self.comparator.noise,
+                "saturation_per_v": self.comparator.saturation,
+                "centre_v": self.comparator.centre,
+            },
+            "sigma_unit": self.sigma_unit,
+            "sigma_bridge": self.sigma_bridge,
+            "sigma_offset_v": self.sigma_offset,
+            "vref_v": self.vref,
+            "vcm_v": self.vcm,
+            "celsius": self.celsius,
+        }
+
+    @classmethod
+    def from_json(cls, data):
+        """Parameters from to_json's dictionary; a missing or malformed entry raises."""
+        try:
+            stored = data["array"]
+            units = {g: np.asarray(stored["units_f"][g], dtype=float) for g in GROUPS}
+            for g in GROUPS:
+                if units[g].shape != (UNITS[g],):
+                    raise ValueError(f"group {g} holds {units[g].size} units, not {UNITS[g]}")
+            strays = {}
+            for a, b, c in stored["strays_f"]:
+                strays[(str(a), str(b))] = float(c)
+            array = Array(units, float(stored["bridge_f"]), float(stored["top_parasitic_f"]),
+                          float(stored["topl_parasitic_f"]), float(stored["lnode_parasitic_f"]),
+                          {g: float(stored["bottom_parasitic_f"][g]) for g in GROUPS}, strays)
+            trips = data["comparator"]
+            steps = tuple(float(v) for v in trips["bit_steps_v"])
+            if len(steps) != TRIM_BITS:
+                raise ValueError(f"the comparator holds {len(steps)} trim steps, not {TRIM_BITS}")
+            comparator = Comparator(float(trips["trip_zero_v"]), steps, float(trips["small_shift_v"]),
+                                    float(trips["noise_v"]), float(trips["saturation_per_v"]),
+                                    float(trips["centre_v"]))
+            result = cls(array, comparator, float(data["sigma_unit"]), float(data["sigma_bridge"]),
+                         float(data["sigma_offset_v"]), float(data["vref_v"]), float(data["vcm_v"]),
+                         float(data["celsius"]))
+        except (KeyError, TypeError) as error:
+            raise ValueError(f"the model parameters lack {error}") from error
+        values = [result.sigma_unit, result.sigma_bridge, result.sigma_offset, result.vref, result.vcm,
+                  result.celsius, array.bridge, comparator.trip_zero, comparator.noise, *steps]
+        values += [float(u) for g in GROUPS for u in units[g]]
+        if not all(math.isfinite(v) for v in values):
+            raise ValueError("the model parameters hold a value that is not finite")
+        return result
+
+    def dumps(self):
+        return json.dumps(self.to_json(), indent=1)
+
+    @classmethod
+    def loads(cls, text):
+        try:
+            data = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise ValueError(f"garbled model parameters: {error}") from error
+        return cls.from_json(data)
+
+
+@dataclass
+class Draw:
+    array: Array
+    comparator: Comparator
+    trim: int
+    codes: np.ndarray
+    sndr: float
+
+    def residual(self):
+        """Trip point of the joined search in conversion after the trim."""
+        return self.comparator.trip(self.trim) + self.comparator.centre
+
+    def pre_trim(self):
+        """Trip point at the reset code, where the trim search starts."""
+        return self.comparator.trip(TRIM_RESET)
+
+
+def mismatch_draws(parameters, vin, cycles, draws, seed):
+    """Converts vin once in each of the draws, from one generator seeded with seed.
+
+    A draw takes, in this order: every unit of the small, large and LSB sides, the bridge, the
+    comparator's offset (every trip point alike), the kT/C of the trim's reset and its decisions,
+    then the record's kT/C and comparator noise.
+    """
+    rng = np.random.default_rng(seed)
+    result = []
+    for _ in range(draws):
+        array = parameters.array.drawn(rng, parameters.sigma_unit, parameters.sigma_bridge)
+        comparator = parameters.comparator.shifted(parameters.sigma_offset * rng.standard_normal())
+        converter = parameters.converter(array, comparator)
+        trim = converter.calibrate(rng)
+        codes, _ = converter.convert(vin, trim, rng)
+        result.append(Draw(array, comparator, trim, codes, sndr_db(codes, cycles)))
+    return result
+
+
 def sine_input(vref, points, cycles, amplitude):
     n = np.arange(points)
     return vref / 2 + amplitude * np.sin(2 * np.pi * cycles * n / points)
@@ -502,3 +634,37 @@ def dnl(levels):
     width = np.diff(levels)
     lsb = (levels[-1] - levels[0]) / (len(levels) - 1)
     return width / lsb - 1
+
+
+def inl(levels):
+    """INL of codes 1 to 1022, the end-point deviation of each code's upper transition."""
+    return np.cumsum(dnl(levels))
+
+
+def power_dbfs(codes):
+    """Power of each bin of a coherent record, bin 0 to N/2, in dB relative to a full-scale sine.
+
+    Mid-scale is taken off first, so bin 0 holds the record's offset from it.
+    """
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or len(codes) < 8 or len(codes) % 2:
+        raise ValueError("the spectrum needs an even record of codes")
+    full_scale = CODES / 2 * len(codes) / 2
+    magnitude = np.abs(np.fft.rfft(codes - (CODES - 1) / 2)) / full_scale
+    return 20 * np.log10(np.maximum(magnitude, 1e-15))
+
+
+def sfdr_db(codes, cycles):
+    """Signal bin against the largest other bin but DC."""
+    codes = np.asarray(codes, dtype=float)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    signal = power[cycles]
+    power[[0, cycles]] = 0.0
+    spur = power.max()
+    if not spur > 0:
+        raise ValueError("the record holds no spur")
+    return 10 * math.log10(signal / spur)
+
+
+def enob(sndr):
+    return (sndr - 1.76) / 6.02

@@ -56,13 +56,74 @@ SENSE_LEVEL = {"top": "{vcm}", "topl": "{vcm}", "lnode": "0"}
 STRAY_FLOOR = 1e-18
 
 
-def array_deck(header, netlist):
+@dataclass
+class Pair:
+    model: str
+    width: float
+    length: float
+    multiplier: float = 1.0
+
+
+def input_pair(netlist_text):
+    """Device model and size of the comparator's input pair, xin_p and xin_n alike."""
+    body = subckt_text(netlist_text, "altshift_comparator")
+    found = {}
+    for name in ("xin_p", "xin_n"):
+        match = re.search(rf"^\s*{name}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)((?:\s+\w+\s*=\s*\S+)*)\s*$",
+                          body, re.IGNORECASE | re.MULTILINE)
+        if not match:
+            raise MeasurementError(f"the comparator has no device {name}")
+        sizes = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", match.group(2))}
+        try:
+            pair = Pair(match.group(1).lower(), float(sizes["w"]), float(sizes["l"]),
+                        float(sizes.get("mult", 1)))
+        except (KeyError, ValueError) as error:
+            raise MeasurementError(f"{name} has no readable w and l: {match.group(0).strip()}") from error
+        if "m" in sizes or "nf" in sizes:
+            raise MeasurementError(f"{name} is folded or repeated, which the offset draw does not cover")
+        found[name] = pair
+    if found["xin_p"] != found["xin_n"]:
+        raise MeasurementError("xin_p and xin_n differ")
+    return found["xin_p"]
+
+
+def probe_lines(pair):
+    """A copy of the input device whose own threshold shift is 1 V.
+
+    The kit adds the Pelgrom term to that shift (swx_vth) and scales the sum by its own
+    geometry factor into delvto, so the copy's delvto reads the factor for the pair's size.
+    """
+    return [
+        "* threshold probe of the input pair's device",
+        ".subckt pair_probe d g",
+        f".param sw_vth0_{pair.model} = 1",
+        f".param sw_vth0_{pair.model}_mc = 0",
+        f"xdevice d g 0 0 {pair.model} w={pair.width:g} l={pair.length:g} mult={pair.multiplier:g}",
+        ".ends",
+        "xpair_probe vdd vcm pair_probe",
+    ]
+
+
+PROBE_DELVTO = "@m.xpair_probe.xdevice.m{model}[delvto]"
+
+
+def pelgrom_sigma(slope, factor, pair, geometry):
+    """Input-referred offset sigma of the pair: two devices, each slope * factor / sqrt(W L mult)."""
+    if not (slope > 0 and geometry > 0 and factor >= 0):
+        raise MeasurementError("the kit's threshold mismatch parameters are not positive")
+    area = pair.width * pair.length * pair.multiplier
+    return math.sqrt(2) * slope * factor * geometry / math.sqrt(area)
+
+
+def array_deck(header, netlist, pair):
     lines = [
         "* altshift_cdac weights and parasitics, small signal",
         f".include {header}",
         f".include {netlist}",
         ".csparam mim_mismatch = {sw_mm_cmim}",
         ".csparam mim_area = {sw_cap_mim_ca}",
+        f".csparam mos_mismatch = {{sw_mm_vth0_{pair.model}}}",
+        ".csparam mismatch_scale = {mismatch_factor}",
         "",
         "vdd vdd 0 {vdd}",
         "vvcm vcm 0 {vcm}",
@@ -99,6 +160,8 @@ def array_deck(header, netlist):
         f"xdac top vcm {bottoms} g_rst g_shift lrst vdd 0 altshift_cdac",
         "xcomp top vcm clk en t0 t1 t2 t3 t4 dout vdd 0 altshift_comparator",
         "",
+        *probe_lines(pair),
+        "",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -115,14 +178,19 @@ def array_sources(joined, held):
     return sources
 
 
-def array_runs(spice, supply, common):
+def array_runs(spice, supply, common, pair):
     """Steps of top and lnode and the currents of every sense and bottom for 1 V on each source.
 
     Currents are read as capacitances: {node}_c is the charge that the node's sense takes,
     so a coupling where the node is held and minus its total where it is driven.
     """
     check_errors(spice.command("set numdgt=10"))
-    constants = read_values(spice, "print mim_mismatch mim_area", ("mim_mismatch", "mim_area"))
+    constants = read_values(spice, "print mim_mismatch mim_area mos_mismatch mismatch_scale",
+                            ("mim_mismatch", "mim_area", "mos_mismatch", "mismatch_scale"))
+    probe = PROBE_DELVTO.format(model=pair.model)
+    constants.update(read_values(spice, f"op\nlet pair_geometry = {probe}\nprint pair_geometry",
+                                 ("pair_geometry",)))
+    check_errors(spice.command("destroy all"))
     omega = 2 * math.pi * AC_FREQUENCY
     results = {}
     for joined, held in ((False, True), (True, True), (True, False), (False, False)):
@@ -364,6 +432,7 @@ class BlockParameters:
     weight_error: float
     sigma_unit: float
     sigma_bridge: float
+    sigma_offset: float
     comparator: Comparator
     trips: dict
     small_trip: float
@@ -388,9 +457,10 @@ def block_parameters(workdir, header, netlist, supply, common):
     if missing:
         raise MeasurementError("the bench's netlist lacks " + ", ".join(missing))
 
-    # array weights and parasitics
-    results, constants = run_deck(workdir, "array", array_deck(header, netlist),
-                                  lambda spice: array_runs(spice, supply, common))
+    # array weights and parasitics, and the kit's mismatch constants
+    pair = input_pair(netlist_text)
+    results, constants = run_deck(workdir, "array", array_deck(header, netlist, pair),
+                                  lambda spice: array_runs(spice, supply, common, pair))
     array = array_from_runs(results)
     mismatch = weight_error(array, results)
     if mismatch > WEIGHT_TOLERANCE:
@@ -398,6 +468,8 @@ def block_parameters(workdir, header, netlist, supply, common):
     unit_area = array.unit_mean() / constants["mim_area"]
     sigma_unit = constants["mim_mismatch"] / math.sqrt(unit_area)
     sigma_bridge = constants["mim_mismatch"] / math.sqrt(array.bridge / constants["mim_area"])
+    sigma_offset = pelgrom_sigma(constants["mos_mismatch"], constants["mismatch_scale"], pair,
+                                 constants["pair_geometry"])
 
     # comparator trip points and integration time
     def trips(spice):
@@ -413,7 +485,7 @@ def block_parameters(workdir, header, netlist, supply, common):
                                   lambda spice: noise_density(spice, workdir))
     comparator.noise = integrated_noise(frequency, density, integration)
 
-    return BlockParameters(array, mismatch, sigma_unit, sigma_bridge, comparator, trip, small,
+    return BlockParameters(array, mismatch, sigma_unit, sigma_bridge, sigma_offset, comparator, trip, small,
                            integration, transients)
 
 

@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from altshift.model import (CODES, Comparator, Converter, dnl, kt_c_noise, rank_lowest, sine_input,
-                            sndr_db, transition_levels, worst_magnitude)
+from altshift.model import (CODES, Comparator, Converter, ModelParameters, dnl, kt_c_noise,
+                            mismatch_draws, rank_lowest, sine_input, transition_levels, worst_magnitude)
 from altshift.offset import MeasurementError
 from altshift.spice import block_parameters, corner_from_environment, print_figures, run_bench
 
@@ -20,6 +20,7 @@ POINTS = 4096
 CYCLES = 1021
 HEADROOM_LSB = 2
 MID_SCALE_CODE = 512
+PARAMETERS_FILE = "model_parameters.json"
 
 
 def main():
@@ -36,28 +37,27 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     simulation_cpu = children.ru_utime + children.ru_stime
 
-    # capacitor-mismatch draws
+    # parameters kept for the long records, which rebuild the model without ngspice
+    model = ModelParameters(array, comparator, sigma_unit, parameters.sigma_bridge, parameters.sigma_offset,
+                            vref, common, celsius)
+    (workdir / PARAMETERS_FILE).write_text(model.dumps() + "\n")
+
+    # capacitor and offset draws
     lsb = vref / CODES
     vin = sine_input(vref, POINTS, CYCLES, vref / 2 - HEADROOM_LSB * lsb)
-    rng = np.random.default_rng(SEED)
-    sndr, trims, drawn = [], [], []
-    for _ in range(DRAWS):
-        sample = array.drawn(rng, sigma_unit, parameters.sigma_bridge)
-        converter = Converter(sample, comparator, vref, common, celsius)
-        trim = converter.calibrate(rng)
-        codes, _ = converter.convert(vin, trim, rng)
-        sndr.append(sndr_db(codes, CYCLES))
-        trims.append(trim)
-        drawn.append(sample)
+    draws = mismatch_draws(model, vin, CYCLES, DRAWS, SEED)
+    sndr = [draw.sndr for draw in draws]
     index = rank_lowest(sndr, RANK)
 
     # DNL of the draw at that rank, noise free
-    converter = Converter(drawn[index], comparator, vref, common, celsius)
-    levels = transition_levels(lambda v: converter.convert(v, trims[index])[0],
+    ranked = draws[index]
+    converter = model.converter(ranked.array, ranked.comparator)
+    levels = transition_levels(lambda v: converter.convert(v, ranked.trim)[0],
                                -8 * lsb, vref + 8 * lsb, lsb / 8)
     dnl_max = worst_magnitude(dnl(levels))
 
-    residual = np.array([comparator.trip(code) + comparator.centre for code in trims])
+    pre_trim = np.array([draw.pre_trim() for draw in draws])
+    residual = np.array([draw.residual() for draw in draws])
 
     # vref charge of a mid-scale conversion, ideal comparator
     nominal = Converter(array.equal_units(), Comparator(0.0, (0.0,) * 5), vref, common, celsius)
@@ -87,6 +87,10 @@ def main():
         "trip0_mv": trip[0] * 1e3,
         "trip31_mv": trip[31] * 1e3,
         "trim_saturation_per_v": comparator.saturation,
+        "offset_sigma_mv": parameters.sigma_offset * 1e3,
+        "pre_trim_offset_mean_mv": float(np.mean(pre_trim)) * 1e3,
+        "pre_trim_offset_sigma_mv": float(np.std(pre_trim)) * 1e3,
+        "pre_trim_offset_max_mv": float(np.max(np.abs(pre_trim))) * 1e3,
         "sndr_p5_db": sndr[index],
         "sndr_median_db": float(np.median(sndr)),
         "dnl_max_lsb": dnl_max,
@@ -101,7 +105,8 @@ def main():
         "python_cpu_s": time.process_time() - start,
     }
     print("figures from the model, parameters from block simulations of the corner's netlists;"
-          " comparator_noise_uv is an estimate from .noise over integration_ps")
+          " comparator_noise_uv is an estimate from .noise over integration_ps; offset_sigma_mv is the"
+          " input pair's threshold mismatch from the kit's Pelgrom parameters, drawn in every draw")
     print_figures(figures)
 
 
