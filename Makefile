@@ -95,7 +95,7 @@ MODEL_RUNS := $(foreach corner,$(RECORD_CORNERS),$(RECORDS)/model_$(corner)/sim.
 SWEEP_RUNS := $(foreach corner,$(SWEEP_CORNERS),$(RECORDS)/model_$(corner)/sim.log \
   $(foreach chunk,$(SWEEP_CHUNKS),$(RECORDS)/sweep$(chunk)_$(corner)/sim.log))
 RECORD_INPUTS := $(wildcard cells/*.spice) altshift/model.py altshift/offset.py altshift/spice.py \
-  signoff/altshift.toml signoff/altshift.limits.toml $(BUILD)/layout/altshift_cdac.gds
+  signoff/altshift.toml signoff/altshift.limits.toml
 
 linearity spectrum: layout
 	$(MAKE) -k -j $(RECORD_JOBS) $(MODEL_RUNS); status=$$?; \

@@ -557,6 +557,33 @@ class Draw:
         return self.comparator.trip(TRIM_RESET)
 
 
+# the mismatch record of benches/model.py
+SEED = 1
+DRAWS = 200
+RANK = 10
+POINTS = 4096
+CYCLES = 1021
+HEADROOM_LSB = 2
+
+
+def record_input(vref):
+    """The coherent sine of the mismatch record, HEADROOM_LSB inside each end of the range."""
+    return sine_input(vref, POINTS, CYCLES, vref / 2 - HEADROOM_LSB * vref / CODES)
+
+
+def mismatch_record(parameters):
+    """The draws of the mismatch record and the index of the one at RANK from the lowest SNDR."""
+    draws = mismatch_draws(parameters, record_input(parameters.vref), CYCLES, DRAWS, SEED)
+    return draws, rank_lowest([draw.sndr for draw in draws], RANK)
+
+
+def ramp_levels(converter, trim):
+    """Noise-free transition levels of codes 1 to 1023, a ramp at LSB/8 and then bisection."""
+    lsb = converter.vref / CODES
+    return transition_levels(lambda v: converter.convert(v, trim)[0], -8 * lsb, converter.vref + 8 * lsb,
+                             lsb / 8)
+
+
 def mismatch_draws(parameters, vin, cycles, draws, seed):
     """Converts vin once in each of the draws, from one generator seeded with seed.
 

@@ -8,17 +8,11 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from altshift.model import (CODES, Comparator, Converter, ModelParameters, dnl, kt_c_noise,
-                            mismatch_draws, rank_lowest, sine_input, transition_levels, worst_magnitude)
+from altshift.model import (CODES, Comparator, Converter, ModelParameters, dnl, kt_c_noise, mismatch_record,
+                            ramp_levels, worst_magnitude)
 from altshift.offset import MeasurementError
 from altshift.spice import block_parameters, corner_from_environment, print_figures, run_bench
 
-SEED = 1
-DRAWS = 200
-RANK = 10
-POINTS = 4096
-CYCLES = 1021
-HEADROOM_LSB = 2
 MID_SCALE_CODE = 512
 PARAMETERS_FILE = "model_parameters.json"
 
@@ -43,17 +37,12 @@ def main():
     (workdir / PARAMETERS_FILE).write_text(model.dumps() + "\n")
 
     # capacitor and offset draws
-    lsb = vref / CODES
-    vin = sine_input(vref, POINTS, CYCLES, vref / 2 - HEADROOM_LSB * lsb)
-    draws = mismatch_draws(model, vin, CYCLES, DRAWS, SEED)
+    draws, index = mismatch_record(model)
     sndr = [draw.sndr for draw in draws]
-    index = rank_lowest(sndr, RANK)
 
     # DNL of the draw at that rank, noise free
     ranked = draws[index]
-    converter = model.converter(ranked.array, ranked.comparator)
-    levels = transition_levels(lambda v: converter.convert(v, ranked.trim)[0],
-                               -8 * lsb, vref + 8 * lsb, lsb / 8)
+    levels = ramp_levels(model.converter(ranked.array, ranked.comparator), ranked.trim)
     dnl_max = worst_magnitude(dnl(levels))
 
     pre_trim = np.array([draw.pre_trim() for draw in draws])
@@ -61,7 +50,7 @@ def main():
 
     # vref charge of a mid-scale conversion, ideal comparator
     nominal = Converter(array.equal_units(), Comparator(0.0, (0.0,) * 5), vref, common, celsius)
-    mid = np.array([(MID_SCALE_CODE + 0.5) * lsb])
+    mid = np.array([(MID_SCALE_CODE + 0.5) * vref / CODES])
     code_shift, charge_shift = nominal.convert(mid, 16)
     code_conventional, charge_conventional = nominal.convert_conventional(mid)
     if code_shift[0] != MID_SCALE_CODE or code_conventional[0] != MID_SCALE_CODE:

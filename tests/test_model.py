@@ -8,8 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from altshift.model import (CODES, GROUPS, MSB_SIDE, SMALL, UNITS, Array, Comparator,
-                            Converter, Network, bottom, dnl, kt_c_noise, rank_lowest, sine_input,
+from altshift.model import (CODES, CYCLES, GROUPS, MSB_SIDE, POINTS, SMALL, UNITS, Array, Comparator,
+                            Converter, ModelParameters, Network, bottom, dnl, enob, inl, kt_c_noise,
+                            mismatch_draws, power_dbfs, rank_lowest, record_input, sfdr_db, sine_input,
                             sndr_db, transition_levels, weights, worst_magnitude)
 from altshift.offset import MeasurementError
 from altshift import spice
@@ -115,6 +116,118 @@ def test_comparator_trip_adds_bit_steps():
         comparator.trip(32)
 
 
+def test_offset_moves_joined_and_small_trips_alike():
+    comparator = Comparator(-1e-3, (1e-4, 2e-4, 4e-4, 8e-4, 16e-4), small_shift=5e-3, centre=0.3e-3)
+    moved = comparator.shifted(2.5e-3)
+    for code in (0, 16, 31):
+        assert moved.trip(code) - comparator.trip(code) == pytest.approx(2.5e-3)
+        assert moved.trip(code, joined=False) - comparator.trip(code, joined=False) == pytest.approx(2.5e-3)
+    assert moved.centre == comparator.centre
+
+
+# offset and mismatch draws
+
+def kit_like_parameters(sigma_offset):
+    steps = (0.75e-3, 1.5e-3, 3.0e-3, 6.0e-3, 12.0e-3)
+    comparator = Comparator(-12e-3, steps, -3.6e-3, 212e-6, 5.0, 0.35e-3)
+    return ModelParameters(known_array(), comparator, 1.45e-3, 1.4e-3, sigma_offset, VREF, VCM, 27.0)
+
+
+def test_draws_are_fixed_by_the_seed():
+    vin = sine_input(VREF, 256, 61, VREF / 2 - 2 * LSB)
+    first = mismatch_draws(kit_like_parameters(1.8e-3), vin, 61, 4, 1)
+    second = mismatch_draws(kit_like_parameters(1.8e-3), vin, 61, 4, 1)
+    for a, b in zip(first, second):
+        assert a.trim == b.trim
+        assert a.comparator.trip_zero == b.comparator.trip_zero
+        assert np.array_equal(a.codes, b.codes)
+        assert np.array_equal(a.array.units["b32"], b.array.units["b32"])
+
+
+def test_every_draw_has_its_own_offset_and_trim():
+    vin = sine_input(VREF, 64, 13, VREF / 2 - 2 * LSB)
+    parameters = kit_like_parameters(1.8e-3)
+    draws = mismatch_draws(parameters, vin, 13, 200, 1)
+    pre_trim = np.array([draw.pre_trim() for draw in draws])
+    residual = np.array([draw.residual() for draw in draws])
+    assert np.std(pre_trim) == pytest.approx(1.8e-3, rel=0.15)
+    assert np.mean(pre_trim) == pytest.approx(parameters.comparator.trip(16), abs=0.4e-3)
+    assert len({draw.trim for draw in draws}) >= 5
+    assert np.std(residual) < np.std(pre_trim) / 3
+
+
+def test_draws_without_offset_keep_the_nominal_trips():
+    vin = sine_input(VREF, 64, 13, VREF / 2 - 2 * LSB)
+    parameters = kit_like_parameters(0.0)
+    for draw in mismatch_draws(parameters, vin, 13, 5, 1):
+        assert draw.comparator == parameters.comparator
+
+
+def test_parameters_survive_their_json():
+    parameters = kit_like_parameters(1.77e-3)
+    found = ModelParameters.loads(parameters.dumps())
+    assert found.comparator == parameters.comparator
+    assert found.array.strays == parameters.array.strays
+    assert found.array.bottom_parasitic == parameters.array.bottom_parasitic
+    for g in GROUPS:
+        assert np.array_equal(found.array.units[g], parameters.array.units[g])
+    assert (found.sigma_offset, found.vref, found.vcm, found.celsius) == (1.77e-3, VREF, VCM, 27.0)
+    vin = centres(np.arange(0, CODES, 37))
+    assert np.array_equal(found.converter().convert(vin, 16)[0], parameters.converter().convert(vin, 16)[0])
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("sigma_offset_v"),
+    lambda data: data["array"]["units_f"]["b8"].pop(),
+    lambda data: data["comparator"]["bit_steps_v"].pop(),
+    lambda data: data["comparator"].update(noise_v=float("nan")),
+    lambda data: data["array"]["units_f"].pop("l4"),
+])
+def test_parameters_refuse_a_missing_or_bad_entry(change):
+    data = kit_like_parameters(1.77e-3).to_json()
+    change(data)
+    with pytest.raises(ValueError):
+        ModelParameters.from_json(data)
+
+
+def test_parameters_refuse_garbled_text():
+    with pytest.raises(ValueError):
+        ModelParameters.loads(kit_like_parameters(1.77e-3).dumps()[:-40])
+
+
+def test_pelgrom_sigma_of_the_input_pair():
+    pair = spice.Pair("sky130_fd_pr__nfet_01v8", 4.0, 2.0)
+    # two devices of 8 um2, each 3.356 mV um / sqrt(8 um2) scaled by the geometry factor
+    assert spice.pelgrom_sigma(3.356e-3, 1.0, pair, 1.057185) == pytest.approx(1.774e-3, rel=1e-3)
+    wider = spice.Pair("sky130_fd_pr__nfet_01v8", 16.0, 2.0)
+    assert spice.pelgrom_sigma(3.356e-3, 1.0, wider, 1.0) == pytest.approx(
+        spice.pelgrom_sigma(3.356e-3, 1.0, pair, 1.0) / 2, rel=1e-12)
+    with pytest.raises(MeasurementError):
+        spice.pelgrom_sigma(0.0, 1.0, pair, 1.0)
+
+
+def test_input_pair_is_read_from_the_comparator():
+    netlist = (ROOT / "cells/altshift_comparator.spice").read_text()
+    pair = spice.input_pair(netlist)
+    assert pair == spice.Pair("sky130_fd_pr__nfet_01v8", 4.0, 2.0, 1.0)
+    deck = spice.array_deck(Path("header.spice"), Path("cells.spice"), pair)
+    assert "sw_mm_vth0_sky130_fd_pr__nfet_01v8" in deck
+    assert "xdevice d g 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 mult=1" in deck
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xin_n int_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=2", "xin_n int_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=1"),
+    ("xin_p int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2", "xin_q int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2"),
+    ("xin_p int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2", "xin_p int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4"),
+    ("xin_p int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2", "xin_p int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2"),
+])
+def test_input_pair_refuses_a_mismatched_or_missing_device(old, new):
+    netlist = (ROOT / "cells/altshift_comparator.spice").read_text()
+    assert old in netlist
+    with pytest.raises(MeasurementError):
+        spice.input_pair(netlist.replace(old, new))
+
+
 # noise
 
 def test_kt_c_of_known_capacitances():
@@ -172,11 +285,64 @@ def test_dnl_of_a_wide_and_a_narrow_code():
     assert worst_magnitude(result) == pytest.approx(0.3, abs=1e-3)
 
 
+def test_inl_of_a_step_in_the_transfer():
+    levels = np.arange(1, CODES, dtype=float)
+    levels[300:] += 0.4
+    result = inl(levels)
+    assert len(result) == CODES - 2
+    # transition 301 and above sit 0.4 LSB late, and the end-point line tilts by 0.4 LSB over the range
+    tilt = 0.4 / 1022
+    assert result[298] == pytest.approx(-299 * tilt, abs=1e-3)
+    assert result[299] == pytest.approx(0.4 - 300 * tilt, abs=1e-3)
+    assert result[-1] == pytest.approx(0.0, abs=1e-9)
+    assert worst_magnitude(result) == pytest.approx(0.4 - 300 * tilt, abs=1e-3)
+
+
+def test_inl_of_a_bow():
+    codes = np.arange(1, CODES, dtype=float)
+    levels = codes + 2.0 * np.sin(np.pi * (codes - 1) / (CODES - 2))
+    result = inl(levels)
+    assert worst_magnitude(result) == pytest.approx(2.0, abs=0.01)
+    assert result[510] > 0
+    assert worst_magnitude(inl(codes - 2.0 * np.sin(np.pi * (codes - 1) / (CODES - 2)))) == pytest.approx(2.0, abs=0.01)
+
+
 def test_transition_levels_of_the_ideal_array():
     converter = ideal_converter()
     levels = transition_levels(lambda v: converter.convert(v, 16)[0], -8 * LSB, VREF + 8 * LSB, LSB / 8)
     assert np.max(np.abs(levels / LSB - np.arange(1, CODES))) < 1e-3
     assert worst_magnitude(dnl(levels)) < 1e-3
+
+
+def test_full_scale_sine_is_zero_dbfs():
+    vin = sine_input(VREF, POINTS, CYCLES, VREF / 2 * (1 - 1e-9))
+    codes = np.clip(np.floor(vin / LSB), 0, CODES - 1)
+    power = power_dbfs(codes)
+    assert len(power) == POINTS // 2 + 1
+    assert power[CYCLES] == pytest.approx(0.0, abs=0.05)
+    half = np.floor(sine_input(VREF, POINTS, CYCLES, VREF / 4) / LSB)
+    assert power_dbfs(half)[CYCLES] == pytest.approx(-6.02, abs=0.05)
+    assert np.all(np.isfinite(power))
+
+
+@pytest.mark.parametrize("first, second", [(1e-3, 3e-4), (3e-4, 1e-3)])
+def test_sfdr_takes_the_largest_spur(first, second):
+    n = np.arange(POINTS)
+    tone = lambda cycles, level: 500 * level * np.sin(2 * np.pi * cycles * n / POINTS)
+    codes = 511.5 + tone(CYCLES, 1) + tone(3 * CYCLES % POINTS, first) + tone(517, second)
+    assert sfdr_db(codes, CYCLES) == pytest.approx(60.0, abs=0.01)
+
+
+def test_enob_of_an_ideal_quantiser():
+    assert enob(61.96) == pytest.approx(10.0, abs=0.01)
+    assert enob(55.94) == pytest.approx(9.0, abs=0.01)
+
+
+def test_record_input_stays_inside_the_range():
+    vin = record_input(VREF)
+    assert len(vin) == POINTS
+    assert vin.min() == pytest.approx(2 * LSB, rel=1e-3)
+    assert vin.max() == pytest.approx(VREF - 2 * LSB, rel=1e-3)
 
 
 def test_mismatch_draws_are_fixed_by_the_seed():
