@@ -29,6 +29,7 @@ Every parameter comes from ngspice runs of the corner's netlists (altshift_boots
 | top and lnode parasitics | each node's total with its sense driven, less every coupling above |
 | topl parasitic | the joined total (shift closed, top and topl driven together) less the split top parasitic and every coupling of top and topl. It takes the change of the shift switch's own capacitance as the switch closes |
 | mismatch per unit and bridge | the kit's sw_mm_cmim over the square root of the area Cu / sw_cap_mim_ca, read from the model parameters |
+| comparator offset sigma | the threshold mismatch of the input pair (xin_p and xin_n) as the kit's models apply it, read in the same deck (see below) |
 | trip points | bisection on inn with top floating at mid-scale, in the deck and with the timing of the offset bench (altshift/offset.py: bootstrap, array and comparator, reltol 1e-5, 0.1 ns steps through each evaluation), at codes 16, 0, 31, 1, 2, 4, 8 with the joined load, and at code 16 with shift opened after the reset, one period before the evaluation as in the frame |
 | centring | the joined trip at code 16 with hiz_large falling as at the join, minus the trip at code 16, in the same deck (the rise that altshift_centre gives the joined trip in conversion) |
 | integration time | eval rising through VDD/2 to the latch nodes' mean falling through 0.9 VDD, 1 mV input |
@@ -36,7 +37,18 @@ Every parameter comes from ngspice runs of the corner's netlists (altshift_boots
 
 The bench stops with a non-zero exit when the model's steps of top differ from the netlist's by more than 0.2 % for any group, when a capacitance comes out negative, or when any ngspice run, measure or parse fails. The netlist's steps come from the same deck with every sense floating, shift closed and open, one bottom at a time. A floating node still reaches its sense through 100 Mohm, which sets its dc level and changes a step by less than 1e-4 at 1 MHz. A coupling down to -1 aF reads as none, because the schematic has none and the solver leaves such values. Transients are noiseless, so the comparator noise is an estimate from .noise and the bench says so.
 
-The mismatch run converts a coherent sine of 4096 points and 1021 cycles, 2 LSB inside each end of the range, in each of 200 draws (numpy default_rng, seed 1). Every unit of the small, large and LSB sides and the bridge has its own draw. Each draw runs its own noisy trim search and then converts with kT/C and comparator noise on every decision. sndr_p5_db is the eleventh lowest SNDR. dnl_max_lsb is the worst |DNL| of that draw from noise-free transition levels (a ramp at LSB/8, then bisection), with the end-point LSB.
+The mismatch run converts a coherent sine of 4096 points and 1021 cycles, 2 LSB inside each end of the range, in each of 200 draws from one numpy default_rng with seed 1 (mismatch_draws in altshift/model.py). Each draw takes its values from the generator in this order:
+
+1. every unit of the small side, the large side and the LSB side, then the bridge;
+2. the comparator's pre-trim offset, which moves every trip point alike, joined and small side;
+3. the kT/C of the trim's top reset and the noise of each of the trim's decisions;
+4. the kT/C and comparator noise of every sample and decision of the record.
+
+Each draw therefore runs its own noisy trim search on its own offset and then converts. sndr_p5_db is the eleventh lowest SNDR. dnl_max_lsb is the worst |DNL| of that draw from noise-free transition levels (a ramp at LSB/8, then bisection) at the draw's trim code, with the end-point LSB. pre_trim_offset_* describe the trip at the reset code (16) over the 200 draws, and residual_offset_* the trip of the joined search in conversion after each draw's trim, centring included.
+
+The offset's sigma is the threshold mismatch of the input pair, as the kit's models apply it. In the continuous models that signoff loads, the nfet_01v8 subcircuit adds sw_mm_vth0_sky130_fd_pr__nfet_01v8 * mismatch_factor * MC_MM_SWITCH * AGAUSS(0, 1, 1) / sqrt(l w mult) to its threshold shift swx_vth, and multiplies swx_vth by a geometry factor, (0.008 * 8 / l + 0.992) (0.035 * 7 / w + 0.965) (0.001 * 56 / (w l) + 0.999) with w and l in um, to give the device's delvto. sw_mm_vth0_sky130_fd_pr__nfet_01v8 is 3.356 mV um, the same value as sky130_fd_pr__nfet_01v8__vth0_slope in the kit's ngspice parameter set, which no model of that set uses for this device. The array deck reads sw_mm_vth0 and mismatch_factor with .csparam, as it reads sw_mm_cmim. It reads the geometry factor from delvto of a copy of the input device, at the size that the corner's netlist gives xin_p and xin_n, inside a subcircuit that sets the device's own threshold shift to 1 V. The offset sigma is the difference of two such devices, sqrt(2) * 3.356 mV * 1.0572 / sqrt(4 um * 2 um) = 1.774 mV at every corner, since the kit gives the mismatch no corner dependence.
+
+The offset bench's 20 Monte-Carlo samples on the transistors (README, Results) give a pre-trim sigma of 3.51, 2.83 and 4.27 mV at tt, ss_cold and ff_hot, about twice the model's. In those samples every device of the comparator mismatches, the regeneration pairs, the kick and neutralisation devices, the integration loads, the tail and the trim varactors as well as the input pair, and the latch's share is referred to the input through the integration gain, which changes with the corner. The model's draw leaves all of that out. It also leaves out any mismatch of the input pair's current factor (the kit varies only the threshold of this device), mismatch of the trim steps, which stay at their nominal values in every draw, and any change of the small-side shift from draw to draw. The residual after the trim depends on the offset mainly through where it falls within a trim step, so the narrower spread of the model changes the residual little while the offset stays inside the trim's reach (about 11 mV either way at tt). The offset bench remains the record of the residual on the transistors (offset_trimmed).
 
 The VREF charge figure converts the centre of code 512 once on the array with every unit at the mean and an ideal comparator, bit-shift against conventional MSB-first switching on the joined array with the same sampling.
 
@@ -100,4 +112,4 @@ With the bridge at 3.20 um, model_dnl (at most 0.5 LSB, a stretch row) was misse
 
 ## Open items
 
-The comparator's random offset is not drawn, because the model runs at the nominal netlist. The trip points are those of the schematic without mismatch, so the residual offset spread comes from noise alone, and the offset bench covers the mismatch samples. The kick is taken as a fixed trip shift of the first decision after the reset. A kick that builds up over the three small-side decisions is not modelled. The .noise estimate starts at 1 kHz, so flicker noise below that acts as offset and is left out. The array parameters come from the extraction of the drawn array, and the model counts the coupling between bottom lines as ground, which holds for the steps of top but not exactly for the VREF charge. doc/notes/model-agreement.md compares the model with the transistors on the eight test inputs. The VREF charge figure above leaves out the small-side trip shift, which sends inputs within about 4 LSB above code 512 along the costlier path (see that note).
+The comparator's offset is drawn from the input pair's threshold mismatch alone (see Parameters), so its spread is about half of the offset bench's. The kick is taken as a fixed trip shift of the first decision after the reset. A kick that builds up over the three small-side decisions is not modelled. The .noise estimate starts at 1 kHz, so flicker noise below that acts as offset and is left out. The array parameters come from the extraction of the drawn array, and the model counts the coupling between bottom lines as ground, which holds for the steps of top but not exactly for the VREF charge. doc/notes/model-agreement.md compares the model with the transistors on the eight test inputs. The VREF charge figure above leaves out the small-side trip shift, which sends inputs within about 4 LSB above code 512 along the costlier path (see that note).

@@ -1,0 +1,73 @@
+# Long records
+
+Three records are too long for CI and are made by make targets: the model's linearity and spectrum over the mismatch record, and a sweep of the whole converter on transistors against the model. Each target fails when any of its runs fails, and none of them gates a sign-off row.
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make linearity` | the model bench at tt, ss_cold and ff_hot, then benches/linearity.py at each | build/records/linearity_CORNER.json |
+| `make spectrum` | the same model runs, then benches/spectrum.py at each | build/records/spectrum_CORNER.json |
+| `make sweep` | the model bench and four transistor chunks at tt and ss_cold, then `benches/sweep.py collect` at each | build/records/sweep_CORNER.json |
+
+The model runs are `signoff sim signoff/altshift.toml model --corner CORNER --out build/records/model_CORNER -j 1`, shared by all three targets, and run again only when a cell, the model code or the sign-off configuration changes. Make runs at most two simulations at a time (RECORD_JOBS). Every record holds the command line of its script (run), the model run that gave its parameters (model_run) and the commit of the checkout (commit, marked +changes when tracked files differed from it).
+
+## Model parameters
+
+The model bench writes every parameter of the model at its corner to model_parameters.json in its run folder (build/records/model_CORNER/spec/model/CORNER): every unit of every group, the bridge, the top, topl, lnode and bottom-plate parasitics, the strays, the comparator's trip at code 0, trim steps, saturation, small-side shift, centring and noise, the unit, bridge and offset sigmas, vref, vcm and the temperature. The scripts rebuild the model from that file, so a record needs no ngspice run of its own and uses exactly the block parameters of the model bench at that corner.
+
+The scripts then repeat the bench's mismatch record (mismatch_record in altshift/model.py): the same 200 draws from default_rng with seed 1, in the draw order given in the converter model's notes (Parameters), and the same ranking. The 5th-percentile draw is the one at rank 10 of 200 from the lowest SNDR, the draw whose SNDR the bench prints as sndr_p5_db.
+
+## Linearity
+
+Transition levels are noise-free (a ramp at LSB/8 from 8 LSB below 0 V to 8 LSB above VREF, then 24 bisection steps on each transition), with every draw at its own trim code from its noisy trim search. DNL of codes 1 to 1022 uses the end-point LSB, (T1023 - T1) / 1022. INL of code k is the end-point deviation of its upper transition, the running sum of the DNL, so it is zero at code 1022. The spread over the draws takes the worst |DNL| and the worst |INL| of each draw and gives their median, their 95th percentile (linear between ranks, numpy's default) and their largest value.
+
+| Key | Contents |
+|---|---|
+| corner, run, model_run, commit | as above |
+| draw | index of the 5th-percentile draw in draw order |
+| codes | 1 to 1022 |
+| dnl, inl | of that draw, one per code (LSB) |
+| dnl_max_lsb, inl_max_lsb | worst \|DNL\| and \|INL\| of that draw |
+| dnl_max_draws, inl_max_draws | the same for each of the 200 draws, in draw order |
+| levels_v | the draw's 1023 transition levels (V) |
+
+## Spectrum
+
+The spectrum is the 4096-point record of the 5th-percentile draw, with kT/C and comparator noise on every decision as in the model bench, 1021 cycles of a sine 2 LSB inside each end of the range (-0.03 dBFS). The record is coherent and is not windowed. Mid-scale (511.5) is subtracted before the transform, so bin 0 holds the record's offset from mid-scale, and each bin is given in dB relative to a full-scale sine of 512 codes amplitude (a floor of -300 dB stands in for an exact zero). SNDR is the signal bin against every other bin but DC, SFDR the signal bin against the largest other bin but DC, and ENOB is (SNDR - 1.76) / 6.02 at the record's own amplitude.
+
+| Key | Contents |
+|---|---|
+| corner, run, model_run, commit, draw | as for linearity |
+| points, cycles | 4096, 1021 |
+| power_dbfs | bins 0 to 2048 (dBFS) |
+| sndr_db, sfdr_db, enob | of that draw |
+| sndr_draws_db | SNDR of each of the 200 draws, in draw order |
+
+## Sweep
+
+The sweep converts 32 inputs on transistors at tt and ss_cold, on the extracted array (the altshift_cdac layout key of the sign-off configuration) with the schematics of the other cells, as the conversion and agreement benches do. The inputs are code centres. Codes 0 and 1023 are always in, and one code is drawn in each of 30 equal strata of codes 1 to 1022, all from default_rng with seed 1, after which the 32 codes are shuffled by the same generator (sweep_codes in altshift/records.py). Chunk k converts entries 8k - 7 to 8k, so every chunk reaches across the range.
+
+| Chunk | Codes, in the order converted |
+|---|---|
+| 1 | 741 616 232 846 486 138 902 17 |
+| 2 | 52 779 947 272 282 472 999 803 |
+| 3 | 0 711 175 390 864 525 598 567 |
+| 4 | 959 94 648 135 1023 318 371 419 |
+
+Each chunk is one transient of the conversion bench's circuit with the start-up trim, read from benches/conv.sp as the agreement bench reads it, with its vinput PWL replaced by the chunk's eight levels. Each level moves at the times of the conversion bench's own moves, 1 ns ramps just after each sampling instant. The codes are read at the falling edges of done and the trim code at the first one, with the agreement bench's readings (altshift/agree.py), and any ngspice error, short listing or bit between the rails stops the chunk with a non-zero exit. The chunks are the benches sweep1 to sweep4 of benches/sweep.toml, which includes the sign-off configuration and is kept out of signoff/ because CI runs every configuration there. Each runs as `signoff sim benches/sweep.toml sweepN --corner CORNER --out build/records/sweepN_CORNER -j 1` in its own folder, and takes about 9 minutes of one core.
+
+The model side converts the same 32 levels on the nominal array with noise off, after its own noise-free trim search, with the parameters of the model run at that corner. These are the parameters that block_parameters gives the agreement bench, because both benches call it on the same netlists.
+
+| Key | Contents |
+|---|---|
+| corner, run, model_run, commit | as above, with transistor_runs listing the four chunk commands |
+| inputs_v | the 32 levels, in sweep order (V) |
+| codes_transistor, codes_model, codes_ideal | codes of each level |
+| trim_transistor, trim_model | trim code of each chunk and of the model |
+
+## Results
+
+RESULTS
+
+## Failures met
+
+FAILURES
