@@ -48,7 +48,7 @@ Each draw therefore runs its own noisy trim search on its own offset and then co
 
 The offset's sigma is the threshold mismatch of the input pair, as the kit's models apply it. In the continuous models that signoff loads, the nfet_01v8 subcircuit adds sw_mm_vth0_sky130_fd_pr__nfet_01v8 * mismatch_factor * MC_MM_SWITCH * AGAUSS(0, 1, 1) / sqrt(l w mult) to its threshold shift swx_vth, and multiplies swx_vth by a geometry factor, (0.008 * 8 / l + 0.992) (0.035 * 7 / w + 0.965) (0.001 * 56 / (w l) + 0.999) with w and l in um, to give the device's delvto. sw_mm_vth0_sky130_fd_pr__nfet_01v8 is 3.356 mV um, the same value as sky130_fd_pr__nfet_01v8__vth0_slope in the kit's ngspice parameter set, which no model of that set uses for this device. The array deck reads sw_mm_vth0 and mismatch_factor with .csparam, as it reads sw_mm_cmim. It reads the geometry factor from delvto of a copy of the input device, at the size that the corner's netlist gives xin_p and xin_n, inside a subcircuit that sets the device's own threshold shift to 1 V. The offset sigma is the difference of two such devices, sqrt(2) * 3.356 mV * 1.0572 / sqrt(4 um * 2 um) = 1.774 mV at every corner, since the kit gives the mismatch no corner dependence.
 
-The offset bench's 20 Monte-Carlo samples on the transistors (README, Results) give a pre-trim sigma of 3.51, 2.83 and 4.27 mV at tt, ss_cold and ff_hot, about twice the model's. In those samples every device of the comparator mismatches, the regeneration pairs, the kick and neutralisation devices, the integration loads, the tail and the trim varactors as well as the input pair, and the latch's share is referred to the input through the integration gain, which changes with the corner. The model's draw leaves all of that out. It also leaves out any mismatch of the input pair's current factor (the kit varies only the threshold of this device), mismatch of the trim steps, which stay at their nominal values in every draw, and any change of the small-side shift from draw to draw. The residual after the trim depends on the offset mainly through where it falls within a trim step, so the narrower spread of the model changes the residual little while the offset stays inside the trim's reach (about 11 mV either way at tt). The offset bench remains the record of the residual on the transistors (offset_trimmed).
+The offset bench's 20 Monte-Carlo samples on the transistors (altshift README, Results) give a pre-trim sigma of 3.51, 2.83 and 4.27 mV at tt, ss_cold and ff_hot, about twice the model's. In those samples every device of the comparator mismatches, the regeneration pairs, the kick and neutralisation devices, the integration loads, the tail and the trim varactors as well as the input pair, and the latch's share is referred to the input through the integration gain, which changes with the corner. The model's draw leaves all of that out. It also leaves out any mismatch of the input pair's current factor (the kit varies only the threshold of this device), mismatch of the trim steps, which stay at their nominal values in every draw, and any change of the small-side shift from draw to draw. The residual after the trim depends on the offset mainly through where it falls within a trim step, so the narrower spread of the model changes the residual little while the offset stays inside the trim's reach (11.4 mV up and 14.1 mV down from code 16 in the model's trips at tt). The offset bench remains the record of the residual on the transistors (offset_trimmed).
 
 The VREF charge figure converts the centre of code 512 once on the array with every unit at the mean and an ideal comparator, bit-shift against conventional MSB-first switching on the joined array with the same sampling.
 
@@ -82,6 +82,24 @@ Runs of `signoff run signoff/altshift.toml` (the model bench at tt, ss_cold and 
 | transients | 92 | 91 | 93 |
 | ngspice CPU (s) | 119 | 113 | 128 |
 
+The sndr, dnl and residual rows above come from draws without the comparator's offset. The runs of `signoff sim signoff/altshift.toml model --corner CORNER --out build/records/model_CORNER -j 1` with the model code of commit 656bfae (made by `make sweep` at tt and ss_cold and by `make linearity` at ff_hot, see Long records) draw it in every draw and give the figures below. Their block parameters read as in the table above.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| offset sigma of the input pair, model (mV) | 1.774 | 1.774 | 1.774 |
+| pre-trim sigma of the offset bench's 20 samples (mV) | 3.51 | 2.83 | 4.27 |
+| pre-trim offset of the 200 draws, mean (mV) | 0.80 | 1.25 | 0.90 |
+| pre-trim offset, sigma (mV) | 1.845 | 1.845 | 1.845 |
+| pre-trim offset, worst (mV) | 5.47 | 5.92 | 5.57 |
+| residual offset mean (mV) | -0.05 | -0.08 | -0.08 |
+| residual offset sigma (mV) | 0.262 | 0.221 | 0.357 |
+| residual offset worst (mV) | 0.70 | 0.61 | 0.91 |
+| sndr_p5_db | 59.47 | 60.08 | 58.54 |
+| sndr_median_db | 59.92 | 60.53 | 58.92 |
+| dnl_max_lsb | 0.432 | 0.329 | 0.713 |
+
+The pre-trim sigma is the same at every corner, because the draws take the same normal numbers in the same places and the kit's threshold mismatch does not change with the corner. Its mean is the nominal trip at code 16 (pre_offset_mv). model_sndr holds at every corner. model_dnl (stretch) holds at tt and ss_cold and is missed at ff_hot with 0.713 LSB, against 0.629 LSB before the offset was drawn. The 5th-percentile draw at ff_hot is now another draw, and its worst DNL sits at code 511, where B32 meets the rest of the array and where the nominal array has its own worst DNL (Long records, Results).
+
 At tt the extraction gives these group capacitances per unit (fF), each to its own node.
 
 | s1 | s2 | s4 | sx | b8 | b16 | b32 | l1 | l2 | l4 | l8 | ld |
@@ -92,7 +110,7 @@ The largest strays at tt are b_b32 to lnode (0.57 fF), top to topl (0.46 fF), b_
 
 The same code still reads the schematic of altshift_cdac: the array deck alone on cells/altshift_cdac.spice with the tt header (a script run, not a bench) gives every stray and bottom-plate parasitic as zero and the steps within 0.008 %.
 
-The small-side shift is small_offset_mv minus pre_offset_mv. Nearly all of the CPU time goes into the trip bisections, and the model itself takes about 5 s. The estimated comparator noise is above the 0.25 mV budget at ff_hot, and it is the largest error term after quantisation at every corner (an ideal 10-bit quantiser gives 61.96 dB). The residual offset stays below 1.5 mV in all 200 trim searches at every corner.
+The small-side shift is small_offset_mv minus pre_offset_mv. Nearly all of the CPU time goes into the trip bisections, and the model itself takes about 5 s. The estimated comparator noise is above the 0.25 mV budget at ff_hot, and it is the largest error term after quantisation at every corner (an ideal 10-bit quantiser gives 61.96 dB). With the offset drawn, the residual stays below 1.5 mV in all 200 draws at every corner (worst 0.91 mV at ff_hot).
 
 With the bridge at 3.20 um, model_dnl (at most 0.5 LSB, a stretch row) was missed on the extracted array at all three corners, while model_sndr held. The cause is in the nominal array, not in the draws. Every LSB bottom line also couples straight to top and topl (b_l8 0.27 fF, b_l4 0.11 fF), which adds 1.6 % to 2.6 % to its bridged weight, so the joined LSB side (l1 to l8) is 1.85 % heavier than 15/16 of s1 at tt (1.38 % at ss_cold, 2.40 % at ff_hot). The nominal array with an ideal comparator then gives a DNL of -0.64 LSB at code 511 at tt (-0.51 at ss_cold, -0.78 at ff_hot), B32 being 0.32 LSB light against the rest. Without those line couplings the same array gives 0.29 LSB. These figures come from the model on the parameters read by the tt, ss_cold and ff_hot runs above, with the bridge varied by hand, not from a bench. In the model the nominal DNL at tt is smallest (0.19 LSB) with the bridge about 0.75 fF below the extracted 23.25 fF. The bridge is sized in cells/altshift_cdac.spice and layout/altshift_cdac.tcl, which have not been changed for this. The bridge was then resized to 3.11 um with these couplings counted (doc/notes/cdac-array.md, Bridge), which gave 0.45, 0.37 and 0.56 LSB, and with the final trim unit and centring 0.46, 0.45 and 0.63 LSB (Results). What remains at ff_hot comes from the couplings differing between the groups, which no bridge size removes, and stays listed in signoff/pending (model_dnl_stretch).
 

@@ -66,8 +66,40 @@ The model side converts the same 32 levels on the nominal array with noise off, 
 
 ## Results
 
-RESULTS
+The model runs were made with the model code of commit 656bfae, tt and ss_cold by `make sweep` and ff_hot by `make linearity`. Their offset and SNDR figures are in the converter model's notes (Results). The linearity and spectrum records were written by `make linearity` and `make spectrum` at commit 14bb35c, whose code is that of 656bfae. Figures are from the model, on the block parameters of the extracted array and the schematic comparator and bootstrap at each corner.
+
+| Linearity | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 5th-percentile draw, index and trim code | 75, 15 | 73, 14 | 23, 14 |
+| dnl_max_lsb of that draw (code) | 0.432 (511) | 0.329 (127) | 0.713 (511) |
+| inl_max_lsb of that draw (code) | 0.299 (479) | 0.377 (399) | 0.357 (511) |
+| worst \|DNL\| over the draws, median, 95th percentile, largest | 0.284, 0.593, 0.754 | 0.241, 0.469, 0.626 | 0.411, 0.742, 0.906 |
+| worst \|INL\| over the draws, median, 95th percentile, largest | 0.220, 0.357, 0.434 | 0.229, 0.363, 0.438 | 0.251, 0.383, 0.463 |
+| draws whose worst \|DNL\| is above 0.5 LSB | 20 | 7 | 69 |
+
+| Spectrum | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_db | 59.47 | 60.08 | 58.54 |
+| sfdr_db | 72.69 | 75.11 | 70.45 |
+| enob | 9.59 | 9.69 | 9.43 |
+| signal (dBFS) | -0.033 | -0.033 | -0.032 |
+| SNDR over the draws, lowest, median, highest (dB) | 59.16, 59.92, 60.24 | 59.87, 60.53, 60.88 | 58.28, 58.92, 59.27 |
+
+The largest spur is the third harmonic (bin 1033) at every corner. The worst DNL at tt and ff_hot is at code 511, the step where B32 takes over from the rest of the array. The nominal array, with its own noise-free trim and no draw, already has its worst DNL there, -0.28, -0.16 and -0.42 LSB at tt, ss_cold and ff_hot (the model on the parameters of the three model runs, from a script and not a target), and the capacitor draws add to it. model_dnl, a stretch row of 0.5 LSB on the 5th-percentile draw, is missed at ff_hot. The model_dnl_stretch entry of signoff/pending still quotes 0.63 LSB from the last sign-off run, made before the offset was drawn.
+
+The sweep's chunks ran with the code of commit 656bfae (`make sweep`). Its records name debbb62 with uncommitted changes, because that commit added tests only and the changed files were notes when the records were collected.
+
+| Sweep | tt | ss_cold |
+|---|---|---|
+| worst code difference, model against transistors (LSB) | 0 | 0 |
+| worst code error on transistors against the code centres (LSB) | 0 | 0 |
+| worst code error of the model (LSB) | 0 | 0 |
+| trim code of the transistors in chunks 1 to 4 | 15, 15, 15, 15 | 15, 15, 15, 15 |
+| trim code of the model | 15 | 14 |
+| ngspice CPU of chunks 1 to 4 (s) | 555, 559, 498, 442 | 400, 427, 470, 458 |
+
+Both ends convert right on transistors at both corners, code 0 as the first conversion after the trim (chunk 3) and code 1023 as the fifth (chunk 4). At ss_cold the model's trim search stops one code below the transistors' (14 against 15), as on the agreement bench, and the codes still agree. ff_hot was not swept.
 
 ## Failures met
 
-FAILURES
+No run of the three targets failed, and no code of the sweep differed. The one figure not met is model_dnl at ff_hot (0.713 LSB against the stretch limit of 0.5 LSB), whose cause is given in the converter model's notes (Results) and which stays listed in signoff/pending.
