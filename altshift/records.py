@@ -102,6 +102,8 @@ def spice_number(text):
     if not match:
         raise MeasurementError(f"not a number: {text!r}")
     suffix = match.group(2).lower()
+    if suffix.startswith("meg"):
+        return float(match.group(1)) * 1e6
     if suffix and suffix[0] not in _SCALE:
         raise MeasurementError(f"unknown scale in {text!r}")
     return float(match.group(1)) * (_SCALE[suffix[0]] if suffix else 1.0)

@@ -22,6 +22,7 @@ USAGE = "usage: sweep.py chunk N (under signoff sim) | sweep.py collect CORNER"
 
 
 def chunk_run(chunk):
+    codes = chunk_codes(chunk)
     corner = corner_from_environment()
     workdir, header, netlist = corner.workdir, corner.header, corner.netlist
     missing = missing_cells(netlist.read_text(), AGREE_CELLS)
@@ -30,7 +31,6 @@ def chunk_run(chunk):
     if not (ROOT / "build/cosim/altshift_cosim.so").exists():
         raise MeasurementError("the sequencer library is missing, run make cosim")
 
-    codes = chunk_codes(chunk)
     levels = centres(codes, corner.vref)
     circuit = with_inputs(conversion_circuit(ROOT), levels,
                           f"sweep chunk {chunk}: centres of codes {' '.join(map(str, codes))}")

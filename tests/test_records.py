@@ -50,7 +50,8 @@ def test_centres_of_the_end_codes():
 
 
 @pytest.mark.parametrize("text, value", [("1781.25n", 1781.25e-9), ("0.4", 0.4), ("2u", 2e-6),
-                                         ("-3e-3", -3e-3), ("10p", 10e-12)])
+                                         ("-3e-3", -3e-3), ("10p", 10e-12),
+                                         ("5meg", 5e6), ("5m", 5e-3), ("2k", 2e3)])
 def test_spice_numbers(text, value):
     assert records.spice_number(text) == pytest.approx(value)
 
