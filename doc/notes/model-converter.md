@@ -46,9 +46,9 @@ The mismatch run converts a coherent sine of 4096 points and 1021 cycles, 2 LSB 
 
 Each draw therefore runs its own noisy trim search on its own offset and then converts. sndr_p5_db is the eleventh lowest SNDR. dnl_max_lsb is the worst |DNL| of that draw from noise-free transition levels (a ramp at LSB/8, then bisection) at the draw's trim code, with the end-point LSB. pre_trim_offset_* describe the trip at the reset code (16) over the 200 draws, and residual_offset_* the trip of the joined search in conversion after each draw's trim, centring included.
 
-The offset's sigma is the threshold mismatch of the input pair, as the kit's models apply it. In the continuous models that signoff loads, the nfet_01v8 subcircuit adds sw_mm_vth0_sky130_fd_pr__nfet_01v8 * mismatch_factor * MC_MM_SWITCH * AGAUSS(0, 1, 1) / sqrt(l w mult) to its threshold shift swx_vth, and multiplies swx_vth by a geometry factor, (0.008 * 8 / l + 0.992) (0.035 * 7 / w + 0.965) (0.001 * 56 / (w l) + 0.999) with w and l in um, to give the device's delvto. sw_mm_vth0_sky130_fd_pr__nfet_01v8 is 3.356 mV um, the same value as sky130_fd_pr__nfet_01v8__vth0_slope in the kit's ngspice parameter set, which no model of that set uses for this device. The array deck reads sw_mm_vth0 and mismatch_factor with .csparam, as it reads sw_mm_cmim. It reads the geometry factor from delvto of a copy of the input device, at the size that the corner's netlist gives xin_p and xin_n, inside a subcircuit that sets the device's own threshold shift to 1 V. The offset sigma is the difference of two such devices, sqrt(2) * 3.356 mV * 1.0572 / sqrt(4 um * 2 um) = 1.774 mV at every corner, since the kit gives the mismatch no corner dependence.
+The offset's sigma is the threshold mismatch of the input pair, as the kit's models apply it. In the continuous models that signoff loads, the nfet_01v8 subcircuit adds sw_mm_vth0_sky130_fd_pr__nfet_01v8 * mismatch_factor * MC_MM_SWITCH * AGAUSS(0, 1, 1) / sqrt(l w mult) to its threshold shift swx_vth, and multiplies swx_vth by a geometry factor, (0.008 * 8 / l + 0.992) (0.035 * 7 / w + 0.965) (0.001 * 56 / (w l) + 0.999) with w and l in um, to give the device's delvto. sw_mm_vth0_sky130_fd_pr__nfet_01v8 is 3.356 mV um, the same value as sky130_fd_pr__nfet_01v8__vth0_slope in the kit's ngspice parameter set, which no model of that set uses for this device. The array deck reads sw_mm_vth0 and mismatch_factor with .csparam, as it reads sw_mm_cmim. It reads the geometry factor from delvto of a copy of the input device, at the size that the corner's netlist gives xin_p and xin_n, inside a subcircuit that sets the device's own threshold shift to 1 V. The offset is the difference of two such devices, so its sigma is sqrt(2) * 3.356 mV * 1.0572 / sqrt(4 um * 2 um) = 1.774 mV, the same at every corner because the kit gives the mismatch no corner dependence.
 
-The offset bench's 20 Monte-Carlo samples on the transistors (altshift README, Results) give a pre-trim sigma of 3.51, 2.83 and 4.27 mV at tt, ss_cold and ff_hot, about twice the model's. In those samples every device of the comparator mismatches, the regeneration pairs, the kick and neutralisation devices, the integration loads, the tail and the trim varactors as well as the input pair, and the latch's share is referred to the input through the integration gain, which changes with the corner. The model's draw leaves all of that out. It also leaves out any mismatch of the input pair's current factor (the kit varies only the threshold of this device), mismatch of the trim steps, which stay at their nominal values in every draw, and any change of the small-side shift from draw to draw. The residual after the trim depends on the offset mainly through where it falls within a trim step, so the narrower spread of the model changes the residual little while the offset stays inside the trim's reach (11.4 mV up and 14.1 mV down from code 16 in the model's trips at tt). The offset bench remains the record of the residual on the transistors (offset_trimmed).
+The offset bench's 20 Monte-Carlo samples on the transistors (altshift README, Results) give a pre-trim sigma of 3.51, 2.83 and 4.27 mV at tt, ss_cold and ff_hot, about twice the model's. In those samples every device of the comparator mismatches: the regeneration pairs, the kick and neutralisation devices, the integration loads, the tail and the trim varactors as well as the input pair. Their share of the input-referred offset changes from corner to corner, and the model's draw leaves all of it out. It also leaves out any mismatch of the input pair's current factor (the kit varies only the threshold of this device), mismatch of the trim steps, which stay at their nominal values in every draw, and any change of the small-side shift from draw to draw. The residual after the trim depends on the offset mainly through where it falls within a trim step, so the narrower spread of the model changes the residual little while the offset stays inside the trim's reach (11.4 mV up and 14.1 mV down from code 16 in the model's trips at tt). The offset bench remains the record of the residual on the transistors (offset_trimmed).
 
 The VREF charge figure converts the centre of code 512 once on the array with every unit at the mean and an ideal comparator, bit-shift against conventional MSB-first switching on the joined array with the same sampling.
 
