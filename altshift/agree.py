@@ -8,11 +8,9 @@ import numpy as np
 from altshift.model import TRIM_BITS
 from altshift.offset import MeasurementError, check_errors, logic_level
 
-CENTRES = (3, 131, 250, 509, 515, 700, 893, 1020)
+CENTRES = (3, 250, 509, 511, 512, 515, 700, 1020)
 
 PERIOD = 62.5e-9
-TIME_STEP = 0.1e-9
-STOP_TIME = 9.6e-6
 
 # frames are cut a quarter period ahead of their first rising edge, while the clock is low and
 # the latch has settled, so that neither end splits the charge of a switching edge
@@ -26,6 +24,29 @@ TRIM_NODES = tuple(f"v(xadc.t{bit})" for bit in range(TRIM_BITS))
 DONE_NODE = "v(done)"
 REFERENCE_CURRENT = "i(vreference)"
 VECTORS = (DONE_NODE,) + CODE_NODES + TRIM_NODES + (REFERENCE_CURRENT,)
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE time with its scale suffix, 9.6u, 0.1n or 10ns."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?", text.strip().lower())
+    if not match:
+        raise MeasurementError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def conversion_timing(root):
+    """Time step and stop time of the conversion bench's one tran line."""
+    text = (root / "benches/conv.sp").read_text()
+    found = re.findall(r"^\s*tran\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise MeasurementError(f"the conversion bench holds {len(found)} tran lines, not one")
+    step, stop = (spice_number(field) for field in found[0])
+    if not 0 < step < stop:
+        raise MeasurementError(f"the conversion bench's tran line has step {step:g} s and stop {stop:g} s")
+    return step, stop
 
 
 def conversion_circuit(root):
@@ -74,19 +95,19 @@ def deck(header, netlist, root):
     ]) + "\n"
 
 
-def transient(spice, listing):
+def transient(spice, listing, step, stop):
     """Run the transient and write the saved vectors to listing, one time column."""
     if listing.exists():
         listing.unlink()
     check_errors(spice.command("save " + " ".join(VECTORS)))
-    check_errors(spice.command(f"tran {TIME_STEP:g} {STOP_TIME:g}"))
+    check_errors(spice.command(f"tran {step:g} {stop:g}"))
     check_errors(spice.command(f"set wr_singlescale\nset wr_vecnames\nwrdata {listing.name} "
                                + " ".join(VECTORS)))
     if not listing.exists():
         raise MeasurementError("ngspice wrote no listing of the transient")
 
 
-def parse_listing(text, names=VECTORS, stop=STOP_TIME):
+def parse_listing(text, stop, names=VECTORS):
     """Columns of an ngspice wrdata listing with one time column and a header of names."""
     lines = [line for line in text.splitlines() if line.strip()]
     if not lines:
@@ -200,9 +221,11 @@ def worst_difference(first, second):
     return float(difference[index]), index
 
 
-def nearest(values, target):
-    """Index of the value nearest target, the first one on a tie."""
+def either_side(values, target):
+    """Indices of the nearest value below target and the nearest one above it."""
     values = np.asarray(values, dtype=float)
-    if values.size == 0:
-        raise MeasurementError("no values")
-    return int(np.argmin(np.abs(values - target)))
+    below = np.nonzero(values < target)[0]
+    above = np.nonzero(values > target)[0]
+    if not below.size or not above.size:
+        raise MeasurementError(f"no value on each side of {target:g}")
+    return int(below[np.argmax(values[below])]), int(above[np.argmin(values[above])])

@@ -10,15 +10,17 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from altshift.agree import (AGREE_CELLS, CENTRES, DONE_NODE, REFERENCE_CURRENT, conversion_circuit,
-                            crossings, deck, frame_charge, frame_window, input_levels, nearest,
-                            parse_listing, read_codes, read_trim, transient, worst_difference)
+                            conversion_timing, crossings, deck, either_side, frame_charge, frame_window,
+                            input_levels, parse_listing, read_codes, read_trim, transient, worst_difference)
 from altshift.model import Converter
 from altshift.offset import MeasurementError, Ngspice
 from altshift.spice import (block_parameters, corner_from_environment, missing_cells, print_figures,
                             run_bench)
 
-# the two inputs beside mid-scale, 509 and 515
-MID_FRAMES = (3, 4)
+# the row's figure stays on input 509, and the two code centres either side of VREF/2 are
+# printed beside it
+RATIO_CENTRE = 509
+MID_CENTRES = (509, 511, 512, 515)
 
 
 def main():
@@ -37,24 +39,27 @@ def main():
 
     # whole converter on transistors
     levels = input_levels(conversion_circuit(ROOT))
+    step, stop = conversion_timing(ROOT)
+    mid_frames = [CENTRES.index(centre) for centre in MID_CENTRES]
+    below, above = either_side(levels, vref / 2)
+    if (CENTRES[below], CENTRES[above]) != (511, 512):
+        raise MeasurementError(f"inputs {CENTRES[below]} and {CENTRES[above]} lie either side of VREF/2,"
+                               " not 511 and 512")
     deck_path = workdir / "conv.sp"
     deck_path.write_text(deck(header, netlist, ROOT))
     listing = workdir / "conv.txt"
     spice = Ngspice(deck_path, workdir, workdir / "conv.log")
     try:
-        transient(spice, listing)
+        transient(spice, listing, step, stop)
     finally:
         spice.close()
-    columns = parse_listing(listing.read_text())
+    columns = parse_listing(listing.read_text(), stop)
     transistor_codes = read_codes(columns, supply)
     transistor_trim = read_trim(columns, supply)
-    frame = nearest(levels, vref / 2)
-    if frame not in MID_FRAMES:
-        raise MeasurementError(f"input {CENTRES[frame]} is not beside mid-scale")
     rises = crossings(columns["time"], columns[DONE_NODE], supply / 2, rising=True)
-    windows = {k: frame_window(rises, k) for k in MID_FRAMES}
+    windows = {k: frame_window(rises, k) for k in mid_frames}
     transistor_charges = {k: frame_charge(columns["time"], columns[REFERENCE_CURRENT], *windows[k])
-                          for k in MID_FRAMES}
+                          for k in mid_frames}
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # model on the nominal array, noise off
@@ -68,11 +73,11 @@ def main():
           " come from the Python model with parameters from block simulations of the corner's netlists;"
           " transistor figures (code_transistor_*, trim_transistor, vref_charge_transistor_*) come from"
           " one transient of the whole converter on the corner's netlists")
-    for k in MID_FRAMES:
+    for k in mid_frames:
         print(f"frame of input {CENTRES[k]} ({levels[k]:.6f} V):"
               f" {windows[k][0] * 1e9:.2f} to {windows[k][1] * 1e9:.2f} ns")
-    print(f"vref_charge_ratio is taken on input {CENTRES[frame]}, the one nearest VREF/2;"
-          f" worst code difference at input {CENTRES[worst]}")
+    print(f"vref_charge_ratio is taken on input {RATIO_CENTRE}; inputs {CENTRES[below]} and {CENTRES[above]}"
+          f" lie either side of VREF/2; worst code difference at input {CENTRES[worst]}")
     figures = {}
     for centre, model_code, transistor_code in zip(CENTRES, model_codes, transistor_codes):
         figures[f"code_model_{centre}"] = int(model_code)
@@ -82,12 +87,14 @@ def main():
         "trim_model": model_trim,
         "trim_transistor": transistor_trim,
     })
-    for k in MID_FRAMES:
+    ratios = {k: transistor_charges[k] / float(conventional_charges[k]) for k in mid_frames}
+    for k in mid_frames:
         figures[f"vref_charge_transistor_{CENTRES[k]}_fc"] = transistor_charges[k] * 1e15
         figures[f"vref_charge_model_{CENTRES[k]}_fc"] = float(model_charges[k]) * 1e15
         figures[f"vref_charge_conventional_{CENTRES[k]}_fc"] = float(conventional_charges[k]) * 1e15
+        figures[f"vref_charge_ratio_{CENTRES[k]}"] = ratios[k]
     figures.update({
-        "vref_charge_ratio": transistor_charges[frame] / float(conventional_charges[frame]),
+        "vref_charge_ratio": ratios[CENTRES.index(RATIO_CENTRE)],
         "ngspice_cpu_s": children.ru_utime + children.ru_stime,
         "python_cpu_s": time.process_time() - start,
     })

@@ -21,10 +21,11 @@ rclock clk_source clk 100
 vreset rst_source 0 pwl(0 {vdd} 5n {vdd} 5.5n 0 200n 0 200.5n {vdd})
 rreset rst_source rst_n 100
 
-* input through 1 kohm, centres of codes 3 131 250 509 515 700 893 1020, each moved after its sampling instant
-vinput vin_source 0 pwl(0n 0.004102 1781.25n 0.004102 1782.25n 0.154102 2781.25n 0.154102 2782.25n 0.293555
-+ 3781.25n 0.293555 3782.25n 0.597070 4781.25n 0.597070 4782.25n 0.604102 5781.25n 0.604102 5782.25n 0.820898
-+ 6781.25n 0.820898 6782.25n 1.047070 7781.25n 1.047070 7782.25n 1.195898)
+* input through 1 kohm, centres of codes 3 250 509 511 512 515 700 1020, each moved after its sampling instant
+vinput vin_source 0 pwl(0n 0.004102 1781.25n 0.004102 1782.25n 0.293555
++ 2781.25n 0.293555 2782.25n 0.597070 3781.25n 0.597070 3782.25n 0.599414
++ 4781.25n 0.599414 4782.25n 0.600586 5781.25n 0.600586 5782.25n 0.604102
++ 6781.25n 0.604102 6782.25n 0.820898 7781.25n 0.820898 7782.25n 1.195898)
 rinput vin_source vin 1k
 
 xadc vdd 0 vref vcm vin clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done cal_done
@@ -50,12 +51,12 @@ let word = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*
 + + 256*(v(code8) gt half) + 512*(v(code9) gt half)
 let ideal = vector(8)
 let ideal[0] = 3
-let ideal[1] = 131
-let ideal[2] = 250
-let ideal[3] = 509
-let ideal[4] = 515
-let ideal[5] = 700
-let ideal[6] = 893
+let ideal[1] = 250
+let ideal[2] = 509
+let ideal[3] = 511
+let ideal[4] = 512
+let ideal[5] = 515
+let ideal[6] = 700
 let ideal[7] = 1020
 let codes = vector(8)
 let err_lsb = 0
@@ -71,14 +72,14 @@ repeat 8
   let k = k + 1
 end
 let code_3 = codes[0]
-let code_131 = codes[1]
-let code_250 = codes[2]
-let code_509 = codes[3]
-let code_515 = codes[4]
-let code_700 = codes[5]
-let code_893 = codes[6]
+let code_250 = codes[1]
+let code_509 = codes[2]
+let code_511 = codes[3]
+let code_512 = codes[4]
+let code_515 = codes[5]
+let code_700 = codes[6]
 let code_1020 = codes[7]
-print code_3 code_131 code_250 code_509 code_515 code_700 code_893 code_1020
+print code_3 code_250 code_509 code_511 code_512 code_515 code_700 code_1020
 print err_lsb
 
 * eight whole frames after the trim, at 1 MS/s

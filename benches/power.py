@@ -5,7 +5,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from altshift.agree import conversion_circuit
+from altshift.agree import CENTRES, conversion_circuit
 from altshift.offset import MeasurementError, Ngspice, check_errors, missing_cells, parse_value
 from altshift.power import split_supplies
 from altshift.spice import corner_from_environment, print_figures, run_bench
@@ -99,7 +99,8 @@ def main():
         figures[f"reset_{block}_uw"] = supply * reset[block] * 1e6
     figures["reset_total_uw"] = supply * reset_supply * 1e6
     print(f"power over {FRAMES} frames from one period after cal_done ({start * 1e9:.1f} to {stop * 1e9:.1f} ns),"
-          f" inputs 3, 131, 250 and 509 of the conversion bench; reset_* is the vdd power with rst_n low"
+          f" inputs {', '.join(str(centre) for centre in CENTRES[:FRAMES])} of the conversion bench;"
+          f" reset_* is the vdd power with rst_n low"
           f" ({RESET_WINDOW[0] * 1e9:.0f} to {RESET_WINDOW[1] * 1e9:.0f} ns), clock running")
     print_figures(figures)
 

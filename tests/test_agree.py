@@ -83,7 +83,7 @@ def test_deck_is_the_conversion_circuit_on_the_corner():
 # listing
 
 def test_listing_columns_by_name():
-    columns = agree.parse_listing(listing([(0, 0.0, 1.8, -1e-3), (1e-6, 1.8, 0.0, -2e-3)]), NAMES, 1e-6)
+    columns = agree.parse_listing(listing([(0, 0.0, 1.8, -1e-3), (1e-6, 1.8, 0.0, -2e-3)]), 1e-6, NAMES)
     assert columns["time"].tolist() == [0, 1e-6]
     assert columns["v(code0)"].tolist() == [1.8, 0.0]
     assert columns["i(vreference)"].tolist() == [-1e-3, -2e-3]
@@ -102,7 +102,7 @@ def test_listing_columns_by_name():
 ])
 def test_listing_refuses_missing_short_or_garbled_text(text):
     with pytest.raises(MeasurementError):
-        agree.parse_listing(text, NAMES, 1e-6)
+        agree.parse_listing(text, 1e-6, NAMES)
 
 
 # edges and codes
@@ -189,7 +189,66 @@ def test_worst_difference_refuses_unequal_lists(model, transistor):
         agree.worst_difference(model, transistor)
 
 
-def test_nearest_input_in_either_order():
-    assert agree.nearest([0.59707, 0.604102], 0.6) == 0
-    assert agree.nearest([0.604102, 0.59707], 0.6) == 1
-    assert agree.nearest(agree.input_levels(agree.conversion_circuit(ROOT)), 0.6) == agree.CENTRES.index(509)
+@pytest.mark.parametrize("values, expected", [
+    ([0.59707, 0.599414, 0.600586, 0.604102], (1, 2)),
+    ([0.604102, 0.600586, 0.599414, 0.59707], (2, 1)),
+    ([0.1, 0.7, 0.5, 0.9], (2, 1)),
+])
+def test_either_side_in_either_order(values, expected):
+    assert agree.either_side(values, 0.6) == expected
+
+
+@pytest.mark.parametrize("values", [[0.5, 0.59], [0.61, 0.7], [0.6], []])
+def test_either_side_refuses_a_missing_side(values):
+    with pytest.raises(MeasurementError):
+        agree.either_side(values, 0.6)
+
+
+def test_conversion_inputs_straddle_half_reference():
+    below, above = agree.either_side(agree.input_levels(agree.conversion_circuit(ROOT)), 0.6)
+    assert (agree.CENTRES[below], agree.CENTRES[above]) == (511, 512)
+
+
+# conversion timing
+
+@pytest.mark.parametrize("text, expected", [
+    ("9.6u", 9.6e-6), ("0.1n", 1e-10), ("2.5meg", 2.5e6), ("3m", 3e-3), ("1e-9", 1e-9), ("10ns", 1e-8),
+])
+def test_spice_number_scales(text, expected):
+    assert agree.spice_number(text) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", ["", "u", "9.6x", "1..2n"])
+def test_spice_number_refuses_garbled_text(text):
+    with pytest.raises(MeasurementError):
+        agree.spice_number(text)
+
+
+def test_conversion_timing_is_the_benchs_tran_line():
+    step, stop = agree.conversion_timing(ROOT)
+    tran = [line.split() for line in (ROOT / "benches/conv.sp").read_text().splitlines()
+            if line.strip().startswith("tran ")]
+    assert len(tran) == 1
+    assert (step, stop) == pytest.approx((agree.spice_number(tran[0][1]), agree.spice_number(tran[0][2])))
+
+
+def conversion_bench(tmp_path, control):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/conv.sp").write_text("title\nvinput a 0 1\n.control\n" + control + ".endc\n.end\n")
+    return tmp_path
+
+
+def test_conversion_timing_reads_a_changed_stop(tmp_path):
+    root = conversion_bench(tmp_path, "save v(a)\ntran 0.2n 12.5u\nmeas tran x avg v(a)\n")
+    assert agree.conversion_timing(root) == pytest.approx((0.2e-9, 12.5e-6))
+
+
+@pytest.mark.parametrize("control", [
+    "save v(a)\n",
+    "tran 0.1n 9.6u\ntran 0.1n 9.7u\n",
+    "tran 0.1n 9.6x\n",
+    "tran 9.6u 0.1n\n",
+])
+def test_conversion_timing_refuses_a_missing_double_or_garbled_tran(tmp_path, control):
+    with pytest.raises(MeasurementError):
+        agree.conversion_timing(conversion_bench(tmp_path, control))
