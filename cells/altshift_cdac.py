@@ -81,12 +81,12 @@ def main():
 
     out("")
     out("* shift switch and its dummy")
-    out("* The dummy's gate swings only VDD, so it forms its channel with VDD - VCM of drive and")
-    out("* at half width fell short of the charge that the switch leaves on top by 2 to 2.6 LSB.")
-    out("* At 0.87 um it nulls the step at tt, and leaves -0.5 LSB at ss_cold and +1.4 LSB at")
-    out("* ff_hot (array bench on the extracted array), which the redundancy covers.")
+    out("* At half width with both ends on top, the dummy takes back the half of the channel charge")
+    out("* that the switch leaves on top. Its gate swings only VDD, so it forms its channel with")
+    out("* VDD - VCM of drive and falls short by about 2 to 3 small-side LSB (array bench, tt,")
+    out("* ss_cold and ff_hot), which the redundancy covers.")
     out(nfet("xmshift", "top", "g_shift", "topl", "vss", 0.84, 0.15))
-    out(nfet("xmdummy", "top", "dummy_gate", "top", "vss", 0.87, 0.15))
+    out(nfet("xmdummy", "top", "dummy_gate", "top", "vss", 0.42, 0.15))
 
     out("")
     out("* dummy gate inverter")

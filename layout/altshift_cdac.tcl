@@ -281,7 +281,7 @@ set devices {
     xminvn  nfet 0.42  -9.5 1 shift_clamped vss dummy_gate
     xmclamp nfet 0.42  -7.2 -1 vdd g_shift shift_clamped
     xmrst   nfet 1.0   -4.9 1 g_rst vcm top
-    xmdummy nfet 0.87  -2.6 -1 dummy_gate top top
+    xmdummy nfet 0.42  -2.6 -1 dummy_gate top top
     xmshift nfet 0.84   1.5 1 g_shift top topl
 }
 array set rails {

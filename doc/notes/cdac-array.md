@@ -35,6 +35,16 @@ g_shift reaches about VCM + VDD (2.4 V at ss_cold in the array testbench, up to 
 
 The dummy gate swings only 0 to VDD while the top plate sits at VCM, so the dummy forms its channel with VDD - VCM of drive, where the switch loses a channel formed with VDD. The half-size dummy therefore takes back less than the switch leaves on top, and the small side keeps a step of -2.0 to -2.8 LSB (results below). That is well inside the 40 LSB small-side budget and the 64 LSB of redundancy. In a plain ff, 125 C, 2.0 V run of the testbench at code 509, with 30 fF in place of the comparator, the step was -5.9 LSB without a dummy, -2.4 LSB with the half-size dummy and +1.0 LSB with a full-width one, so a dummy near 0.72 um would null it at that corner.
 
+A wider dummy was tried to bring the small side's trip nearer the joined one, and set back to 0.42 um. Its drive of VDD - VCM is 0.7 V at ss_cold and 1.1 V at ff_hot, so the step grows by about 5.5 LSB per um of dummy width at tt, 3.4 at ss_cold and 8.7 at ff_hot, and no one width nulls it at all three corners. `signoff run signoff/altshift_cdac.toml` on each layout (SIGNOFF PASS, zero DRC errors, LVS match of 88 devices) gave these steps (shift_step_lsb):
+
+| xmdummy width (um) | tt | ss_cold | ff_hot | array_codes, worst (LSB) |
+|---|---|---|---|---|
+| 0.42 | -2.44 | -2.04 | -2.56 | 1.26 |
+| 0.72 | -0.80 | -1.02 | +0.05 | 1.27 |
+| 0.87 | +0.02 | -0.50 | +1.36 | 1.27 |
+
+At 0.87 um the model bench put the small side's trip 6.20 mV below the joined one at tt, against 4.18 mV with the half-size dummy, because the step raises the small side's trip and partly offsets the latch kick. Input 515 then took the costlier switching path at ss_cold too, and the model's DNL at tt rose from 0.46 to 0.57 LSB (doc/notes/model-agreement.md, Shift dummy). The 0.87 um layout added 1.2 fF to top_ground_ff.
+
 ## Bridge
 
 The LSB side must weigh exactly one unit at top, which needs CB + C(lnode, top and topl) = (16 Cu + Cp_lsb)/15. Before the layout, Cp_lsb was estimated at 4.24 fF: the lnode wire (3.70 fF), the drain junction and gate overlap of xmlrst (0.30 fF) and the bridge bottom plate (0.24 fF), which is on lnode so that its parasitic is part of the compensated node. This gave CB = 21.45 fF. With the kit's carea = ca (w + dw)(l + dw), ca = 2 fF/um2 and dw = 0.15 um, w = 3 um gave l = 3.255 um, which was drawn first.
@@ -137,7 +147,7 @@ While lnode holds charge it stays between -0.03 V and 1.04 V at every corner. Th
 | shift_settle_mv read 0.13 mV at tt | trapezoidal integration rang from point to point on the 1 ns step | `.options method=gear`, which gives 0.0004 mV and runs faster |
 | eight copies in one transient took 200 s of CPU and 2.6 GB | the matrix of about 2300 transistors | one lane, the inputs run in turn with alterparam and reset |
 | lsb_small_mv differed by 17 % between codes 1020 and 893 at tt | the comparator's input capacitance depends on the top-plate level, and the S1 step of code 1020 ends 124 LSB below vcm | the S1 step of code 893, which ends 2.5 LSB from vcm |
-| the shift step stayed at -2 to -3 LSB | the dummy gate swings VDD, not VCM + VDD (see Devices) | kept, inside the redundancy, with the measured alternatives listed above |
+| the shift step stayed at -2 to -3 LSB | the dummy gate swings VDD, not VCM + VDD (see Devices) | kept, inside the redundancy. A dummy of 0.87 um nulled the step at tt but moved the small side's trip 2.0 mV further from the joined one, so the half-size dummy stays (Devices) |
 
 ## Layout
 

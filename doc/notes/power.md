@@ -1,6 +1,6 @@
 # Power by block
 
-benches/power.py runs the circuit of benches/conv.sp (start-up trim, then the inputs 3, 131, 250 and 509) with every block of altshift_core on its own vdd net, each fed from vdd through a 0 V probe. It reads the cells from altshift_core itself and refuses an instance that draws from vdd without belonging to a block, and it exits non-zero unless the probes carry the supply current within 0.5 %. Power is averaged over four frames from one period after cal_done, as the conversion bench averages over eight. The reset figures average the vdd power between 100 and 195 ns, while rst_n is low and the clock runs, so the comparator does not evaluate and no bottom plate switches.
+benches/power.py runs the circuit of benches/conv.sp (start-up trim, then its first four inputs, 3, 250, 509 and 511) with every block of altshift_core on its own vdd net, each fed from vdd through a 0 V probe. It reads the cells from altshift_core itself and refuses an instance that draws from vdd without belonging to a block, and it exits non-zero unless the probes carry the supply current within 0.5 %. Power is averaged over four frames from one period after cal_done, as the conversion bench averages over eight. The figures below were made with the former inputs, whose first four were 3, 131, 250 and 509, and have not been rerun with the present ones. The reset figures average the vdd power between 100 and 195 ns, while rst_n is low and the clock runs, so the comparator does not evaluate and no bottom plate switches.
 
 | Figure | Meaning |
 |---|---|
