@@ -17,8 +17,8 @@ from altshift.offset import MeasurementError, Ngspice
 from altshift.spice import (block_parameters, corner_from_environment, missing_cells, print_figures,
                             run_bench)
 
-# the row's figure stays on input 509, and the two code centres either side of VREF/2 are
-# printed beside it
+# the row's figure is the frame of input 509, and the code centres either side of VREF/2
+# are printed beside it
 RATIO_CENTRE = 509
 MID_CENTRES = (509, 511, 512, 515)
 

@@ -23,7 +23,7 @@ The capacitor array is drawn (layout/altshift_cdac.tcl), and every transistor be
 |---|---|---|---|---|---|---|
 | worst code error on the eight inputs (LSB) | 2 at tt, 3 at every corner | 0 | 0 | 0 | extracted | `conv` |
 | cal_done after reset release (cycles) | 40 | 20 | 20 | 20 | extracted | `conv` |
-| power at 1 MS/s (uW) | 25 at tt and 1.8 V | 13.90 | 10.82 | 34.64 | extracted | `conv` |
+| power at 1 MS/s (uW) | 25 at tt and 1.8 V | 14.41 | 11.38 | 35.10 | extracted | `conv` |
 | code error after a supply ramp from discharged boost capacitors (LSB) | 3 | | 0 | | extracted | `startup` |
 | worst residue error of the eight inputs at the end of the frame (LSB) | 3 | 1.22 | 1.16 | 1.26 | extracted | `array` |
 | beta, MSB side and LSB side | | 0.367, 0.504 | 0.313, 0.430 | 0.433, 0.595 | extracted | `array` |
@@ -40,11 +40,12 @@ The capacitor array is drawn (layout/altshift_cdac.tcl), and every transistor be
 | SNDR of the 5th-percentile mismatch draw (dB) | 55 | 59.59 | 60.17 | 58.59 | model | `model` |
 | worst DNL of that draw (LSB) | 0.5 (stretch, missed at ff_hot) | 0.46 | 0.45 | 0.63 | model | `model` |
 | model against transistors, worst code difference on the eight inputs (LSB) | 2 | 0 | 0 | 0 | extracted and model | `agree` |
-| VREF charge at input 509 over the conventional model's (stretch, missed) | 1 | 1.780 | 1.768 | 1.793 | extracted and model | `agree` |
+| VREF charge at input 509 over the conventional model's (stretch, missed) | 1 | 1.780 | 1.768 | 1.794 | extracted and model | `agree` |
+| the same at inputs 511 and 512, either side of VREF/2 | | 1.789, 1.256 | 1.780, 1.247 | 1.801, 1.266 | extracted and model | `agree` |
 | power of the comparator, drivers, bootstrap and VREF over four frames (uW) | | 9.91, 1.18, 0.64, 2.52 | | 23.70, 5.71, 1.68, 2.30 | extracted | `power` |
 | the same as shares of the total (%) | | 69, 8, 4, 18 | | 68, 16, 5, 7 | extracted | `power` |
 
-The conv and agree rows come from `signoff sim signoff/altshift.toml conv` and `agree --corner CORNER` on the final design. Every other converter row comes from `signoff run signoff/altshift.toml` on the same design before the conversion bench's transient was lengthened by one clock period for the longer calibration, which changes no circuit. The array rows come from `signoff run signoff/altshift_cdac.toml`, whose one row, array_codes, is the residue error. The per-block power comes from `signoff sim signoff/altshift.toml power --corner CORNER` over the first four frames of the conversion bench on the final design (doc/notes/power.md). The array hold and the shift dummy's inverter take the remaining 0.6 % at tt and 4.7 % at ff_hot.
+The conv and agree rows come from `signoff sim signoff/altshift.toml conv` and `agree --corner CORNER` on the final design, with the conversion bench's inputs at the centres of codes 3, 250, 509, 511, 512, 515, 700 and 1020. Every other converter row comes from `signoff run signoff/altshift.toml` on the same design before the conversion bench's transient was lengthened by one clock period for the longer calibration, which changes no circuit. The array rows come from `signoff run signoff/altshift_cdac.toml`, whose one row, array_codes, is the residue error. The per-block power comes from `signoff sim signoff/altshift.toml power --corner CORNER` over the first four frames of the conversion bench on the final design (doc/notes/power.md), with the former inputs, whose first four were 3, 131, 250 and 509. The array hold and the shift dummy's inverter take the remaining 0.6 % at tt and 4.7 % at ff_hot.
 
 The power row is a limit at the typical corner only; the figures at the other two corners are printed for reference. At ff_hot the converter draws about 35 uW, and 14 uW of that is drawn with rst_n low, where nothing switches (schematic array, doc/notes/power.md). It is subthreshold leakage at 125 C and 2.0 V: the comparator's two bit-4 trim drivers leak about 1.3 uA each through their 6.72 um PMOS devices (5.2 uW), and the twelve bottom-plate drivers leak 4.4 uW together. The rest grows with the supply and with the faster devices.
 

@@ -68,7 +68,7 @@ Runs of `signoff sim signoff/altshift.toml agree --corner CORNER --out build/run
 
 model_agree holds at every corner, and vref_charge is missed at every corner. Inputs 509 and 511 lie in the codes 448 to 511 and cost 1.77 to 1.80 times the conventional charge. Inputs 512 and 515 take the cheaper path only where the small side decides them as 512 or above. At tt and ff_hot the small side's trip lies far enough below the joined one that it decides both below 512, and the joined search corrects the code at 1.25 to 1.27 times the conventional charge. At ss_cold input 515 takes the cheaper path (0.67), and input 512 does not. The model takes the same paths as the transistors at every input and corner. The VREF charge is about 1.5 times that of the schematic, because the extracted bottom lines carry about 0.4 of the array's capacitance in their own parasitics and coupling, and the transistors draw 5 % to 11 % more than the model's bit-shift switching on the same frame.
 
-The model bench at tt on the same design (`signoff sim signoff/altshift.toml model --corner tt --out build/run_model_tt_before -j 1`) puts the small side's trip 4.18 mV below the joined one (small_offset_mv -3.64 less pre_offset_mv 0.54). `signoff sim signoff/altshift.toml conv --corner tt --out build/run_conv_tt_before -j 1` reads every input right (err_lsb 0) with cal_done after 20 cycles and 14.41 uW. With the former inputs 131 and 893 in place of 511 and 512, the final design gave 13.90 uW at tt and the same ratio at input 509.
+The model bench at tt on the same design (`signoff sim signoff/altshift.toml model --corner tt --out build/run_model_tt_before -j 1`) puts the small side's trip 4.18 mV below the joined one (small_offset_mv -3.64 less pre_offset_mv 0.54). `signoff sim signoff/altshift.toml conv --corner tt --out build/run_conv_tt_before -j 1` reads every input right (err_lsb 0) with cal_done after 20 cycles and 14.41 uW, and the same bench at ss_cold and ff_hot (`--out build/run_conv_CORNER`) reads every input right with cal_done after 20 cycles and 11.38 and 35.10 uW. With the former inputs 131 and 893 in place of 511 and 512, the final design gave 13.90 uW at tt and the same ratio at input 509.
 
 A first tt run on the extraction, before the array hold and the centring varactor, read the transistor codes one low at six inputs (code_diff_lsb 1, trim code 14 on the transistors and 15 in the model) with a ratio of 1.783 at input 509.
 
