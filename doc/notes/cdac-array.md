@@ -43,7 +43,7 @@ A wider dummy was tried to bring the small side's trip nearer the joined one, an
 | 0.72 | -0.80 | -1.02 | +0.05 | 1.27 |
 | 0.87 | +0.02 | -0.50 | +1.36 | 1.27 |
 
-At 0.87 um the model bench put the small side's trip 6.20 mV below the joined one at tt, against 4.18 mV with the half-size dummy, because the step raises the small side's trip and partly offsets the latch kick. Input 515 then took the costlier switching path at ss_cold too, and the model's DNL at tt rose from 0.46 to 0.57 LSB (doc/notes/model-agreement.md, Shift dummy). The 0.87 um layout added 1.2 fF to top_ground_ff.
+At 0.87 um the model bench put the small side's trip 6.20 mV below the joined one at tt, against 4.18 mV with the half-size dummy, because the step raises the small side's trip and partly offsets the latch kick. Input 515 then took the costlier switching path at ss_cold too, and the model's DNL at tt rose from 0.46 to 0.57 LSB (doc/notes/model-agreement.md, Shift dummy). The 0.87 um layout added 1.2 fF to top_ground_ff. Without any dummy (a copy of the project, not kept) the array bench at tt gave a step of -5.37 LSB, and the small side's trip came to 1.76 mV below the joined one.
 
 ## Bridge
 

@@ -91,6 +91,8 @@ The shift switch's half-size dummy leaves a step of -2.0 to -2.6 LSB on top as t
 
 The wider dummy moved the small side's trip 2.0 mV further below the joined one, not nearer. The charge that the switch leaves on top raises the small side's trip and so works against the latch kick, the larger part of the shift, and a smaller step leaves more of the kick. At ss_cold input 515 then took the costlier path as well, and tt and ff_hot did not change. The model's DNL at tt rose from 0.46 to 0.57 LSB, over the 0.5 LSB of the stretch row model_dnl, which it met before. The trim bench holds the comparator alone, so it gave the same figures. Because the change moved the trip away from the joined one and lost model_dnl at tt, the dummy was set back to 0.42 um.
 
+The other direction was measured on a copy of the project with xmdummy left out of cells/altshift_cdac.py and layout/altshift_cdac.tcl, which was not kept. There the array bench at tt (`signoff sim signoff/altshift_cdac.toml array --corner tt`) gave a shift step of -5.37 LSB and array_codes 1.22 LSB, and the model bench at tt put the small side's trip 1.76 mV below the joined one, with a DNL of 0.48 LSB. The agree bench read every code right at tt and ff_hot (code_diff_lsb 0), and input 515 took the cheaper path on the transistors at both corners (ratio 0.687 at tt and 0.703 at ff_hot). The model still sent input 515 the costlier way at ff_hot. Inputs 509, 511 and 512 kept their ratios (1.780, 1.789 and 1.256 at tt, 1.794, 1.801 and 1.266 at ff_hot). ss_cold, the conversion, offset and start-up benches were not run without the dummy, and the array keeps the half-size dummy.
+
 ## Failures met
 
 | Case | Cause | Fix |
