@@ -20,7 +20,7 @@ The transistor side is the circuit of benches/conv.sp, which altshift/agree.py r
 
 A frame runs from the rising edge that starts it to the one that starts the next, and done rises at the first of these edges. The charge window is moved a quarter period ahead of both edges, where the clock is low and the latch has settled, so that no switching edge is split between two frames. On the first tt listing the frame charge moved by less than 0.3 % for leads from 0 to three quarters of a period.
 
-The eight inputs are both ends of the range (3 and 1020), the quarter points (250 and 700) and a cluster at mid-scale (509, 511, 512 and 515). Input 509 (0.597070 V) lies in the codes 448 to 511, where bit-shift switching costs more than conventional switching, and its ratio stays the row's figure. Inputs 511 and 512 are the code centres either side of VREF/2 (0.599414 and 0.600586 V), and the bench stops unless they are the two inputs nearest VREF/2 from below and above. Input 515 lies 3.5 LSB above the threshold of code 512, so it takes the costlier path only while the small side's trip lies more than about 3.5 LSB below the joined one. The cluster replaced inputs 131 and 893, which tested no other path than 250 and 700.
+The eight inputs are both ends of the range (3 and 1020), the quarter points (250 and 700) and a cluster at mid-scale (509, 511, 512 and 515). Input 509 (0.597070 V) lies in the codes 448 to 511, where bit-shift switching costs more than conventional switching, and its ratio is the row's figure. Inputs 511 and 512 are the code centres either side of VREF/2 (0.599414 and 0.600586 V), and the bench stops unless they are the two inputs nearest VREF/2 from below and above. Input 515 lies 3.5 LSB above the threshold of code 512, so it takes the costlier path only while the small side's trip lies more than about 3.5 LSB below the joined one. The cluster replaced inputs 131 and 893, which tested no other path than 250 and 700.
 
 The bench exits non-zero on any ngspice error, a missing vector, a garbled or short listing, a transient that stops early, a count of done edges other than eight, or a code or trim bit between the rails. tests/test_agree.py covers these readings without ngspice.
 
