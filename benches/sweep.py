@@ -9,8 +9,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from altshift.agree import (AGREE_CELLS, conversion_circuit, parse_listing, read_codes, read_trim, transient,
-                            worst_difference)
+from altshift.agree import (AGREE_CELLS, conversion_circuit, conversion_timing, parse_listing, read_codes,
+                            read_trim, transient, worst_difference)
 from altshift.offset import MeasurementError, Ngspice
 from altshift.records import (CHUNK, CHUNK_FILE, RECORDS, SWEEP_INPUTS, chunk_codes, chunk_command, commit,
                               centres, load_parameters, model_command, run_folder, sweep_codes,
@@ -44,12 +44,13 @@ def chunk_run(chunk):
     ]) + "\n")
 
     listing = workdir / "sweep.txt"
+    step, stop = conversion_timing(ROOT)
     spice = Ngspice(deck_path, workdir, workdir / "sweep.log")
     try:
-        transient(spice, listing)
+        transient(spice, listing, step, stop)
     finally:
         spice.close()
-    columns = parse_listing(listing.read_text())
+    columns = parse_listing(listing.read_text(), stop)
     transistor = read_codes(columns, corner.supply, CHUNK)
     trim = read_trim(columns, corner.supply)
     error, _ = worst_difference(transistor, codes)
