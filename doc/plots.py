@@ -117,6 +117,14 @@ def read_offsets(corner):
     return pre, post
 
 
+def runs(records):
+    """One run line for the three corners, e.g. python3 benches/linearity.py tt, ss_cold, ff_hot."""
+    commands = {records[corner]["run"].rsplit(" ", 1)[0] for corner in CORNERS}
+    if len(commands) != 1:
+        raise ValueError("the corners' records come from different commands")
+    return commands.pop() + " " + ", ".join(CORNERS)
+
+
 def footnote(figure, text):
     figure.text(0.01, 0.01, text, fontsize=6, color="grey", ha="left", va="bottom")
 
@@ -154,7 +162,7 @@ def transfer(linearity):
     for axes in (whole, middle):
         axes.grid(alpha=0.3)
     middle.legend(fontsize=7)
-    footnote(figure, "model, " + linearity["tt"]["run"])
+    footnote(figure, "model, " + runs(linearity))
     save(figure, "transfer.png")
 
 
@@ -175,7 +183,7 @@ def dnl_inl(linearity):
     for axes in (upper, lower):
         axes.grid(alpha=0.3)
         axes.legend(fontsize=6, loc="upper right", ncol=3)
-    footnote(figure, "model, " + linearity["tt"]["run"])
+    footnote(figure, "model, " + runs(linearity))
     save(figure, "dnl_inl.png")
 
 
@@ -216,7 +224,7 @@ def sndr_histogram(spectra):
     axes.set_ylabel(f"draws of {DRAWS}")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    footnote(figure, "model, " + spectra["tt"]["run"])
+    footnote(figure, "model, " + runs(spectra))
     save(figure, "sndr_histogram.png")
 
 

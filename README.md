@@ -37,15 +37,19 @@ The capacitor array is drawn (layout/altshift_cdac.tcl), and every transistor be
 | pre-trim offset, sigma of 20 samples (mV) | 8 | 3.51 | 2.83 | 4.27 | extracted | `offset` |
 | offset after the start-up trim in conversion, worst of 20 samples (mV) | 1.5 | 0.44 | 0.39 | 0.51 | extracted | `offset` |
 | pre-trim offset over the reach, mean +/- 3 sigma | +/-1 | 0.85 | 0.94 | 0.83 | extracted | `offset` |
-| SNDR of the 5th-percentile mismatch draw (dB) | 55 | 59.59 | 60.17 | 58.59 | model | `model` |
-| worst DNL of that draw (LSB) | 0.5 (stretch, missed at ff_hot) | 0.46 | 0.45 | 0.63 | model | `model` |
+| SNDR of the 5th-percentile mismatch draw (dB) | 55 | 59.47 | 60.08 | 58.54 | model | `model` |
+| worst DNL of that draw (LSB) | 0.5 (stretch, missed at ff_hot) | 0.43 | 0.33 | 0.71 | model | `model` |
+| residual offset of the 200 draws after their trim searches, worst (mV) | | 0.70 | 0.61 | 0.91 | model | `model` |
+| SFDR and ENOB of the 5th-percentile draw (dB, bit) | | 72.69, 9.59 | 75.11, 9.69 | 70.45, 9.43 | model | `make spectrum` |
+| worst INL of that draw (LSB) | | 0.30 | 0.38 | 0.36 | model | `make linearity` |
+| model against transistors on 32 inputs, worst code difference (LSB) | | 0 | 0 | | extracted and model | `make sweep` |
 | model against transistors, worst code difference on the eight inputs (LSB) | 2 | 0 | 0 | 0 | extracted and model | `agree` |
 | VREF charge at input 509 over the conventional model's (stretch, missed) | 1 | 1.780 | 1.768 | 1.794 | extracted and model | `agree` |
 | the same at inputs 511 and 512, either side of VREF/2 | | 1.789, 1.256 | 1.780, 1.247 | 1.801, 1.266 | extracted and model | `agree` |
-| power of the comparator, drivers, bootstrap and VREF over four frames (uW) | | 9.91, 1.18, 0.64, 2.52 | | 23.70, 5.71, 1.68, 2.30 | extracted | `power` |
-| the same as shares of the total (%) | | 69, 8, 4, 18 | | 68, 16, 5, 7 | extracted | `power` |
+| power of the comparator, drivers, bootstrap and VREF over four frames (uW) | | 9.84, 1.25, 0.64, 3.13 | | 23.72, 5.72, 1.68, 2.85 | extracted | `power` |
+| the same as shares of the total (%) | | 66, 8, 4, 21 | | 67, 16, 5, 8 | extracted | `power` |
 
-The conv and agree rows come from `signoff sim signoff/altshift.toml conv` and `agree --corner CORNER` on the final design, with the conversion bench's inputs at the centres of codes 3, 250, 509, 511, 512, 515, 700 and 1020. Every other converter row comes from `signoff run signoff/altshift.toml` on the same design before the conversion bench's transient was lengthened by one clock period for the longer calibration, which changes no circuit. The array rows come from `signoff run signoff/altshift_cdac.toml`, whose one row, array_codes, is the residue error. The per-block power comes from `signoff sim signoff/altshift.toml power --corner CORNER` over the first four frames of the conversion bench on the final design (doc/notes/power.md), with the former inputs, whose first four were 3, 131, 250 and 509. The array hold and the shift dummy's inverter take the remaining 0.6 % at tt and 4.7 % at ff_hot.
+The converter rows come from `signoff run signoff/altshift.toml` at commit b018f4e, with the conversion bench's inputs at the centres of codes 3, 250, 509, 511, 512, 515, 700 and 1020. The rows marked with a make target come from that target on a clean clone (doc/notes/model-records.md): linearity and spectrum at commit b018f4e, and the sweep at commit 1456b2c, whose change touches only the sweep's script. The array rows come from `signoff run signoff/altshift_cdac.toml`, whose one row, array_codes, is the residue error. The per-block power comes from `signoff sim signoff/altshift.toml power --corner CORNER` at commit 1456b2c, over the first four frames of the conversion bench (inputs 3, 250, 509 and 511, doc/notes/power.md). The array hold and the shift dummy's inverter take the remaining 0.6 % at tt and 4.6 % at ff_hot.
 
 The power row is a limit at the typical corner only; the figures at the other two corners are printed for reference. At ff_hot the converter draws about 35 uW, and 14 uW of that is drawn with rst_n low, where nothing switches (schematic array, doc/notes/power.md). It is subthreshold leakage at 125 C and 2.0 V: the comparator's two bit-4 trim drivers leak about 1.3 uA each through their 6.72 um PMOS devices (5.2 uW), and the twelve bottom-plate drivers leak 4.4 uW together. The rest grows with the supply and with the faster devices.
 
@@ -63,7 +67,7 @@ make layout
 make test
 ```
 
-Outside CI, `make crossings` runs the block benches at the five crossings of the operating ranges (doc/notes/corner-crossings.md), and `make layout-png` renders the array's layout to doc/img/altshift_cdac.png. The datasheet gives the pins, the timing, every figure with its source and run, and the power with the figure of merit. `make plots` makes every record and run that its plots are drawn from (the model's linearity and spectrum records, the trim and offset benches at the three corners) and redraws them, and `make sequencer-power` estimates the sequencer's power from the routed netlist.
+Outside CI, `make crossings` runs the block benches at the five crossings of the operating ranges (doc/notes/corner-crossings.md). `make linearity` and `make spectrum` write the model's DNL, INL and 4096-point spectrum at the three corners, and `make sweep` converts 32 fixed-seed inputs on the transistors at tt and ss_cold against the model (doc/notes/model-records.md). `make layout-png` renders the array's layout to doc/img/altshift_cdac.png. The datasheet gives the pins, the timing, every figure with its source and run, and the power with the figure of merit. `make plots` makes every record and run that its plots are drawn from (the model's linearity and spectrum records, the trim and offset benches at the three corners) and redraws them, and `make sequencer-power` estimates the sequencer's power from the routed netlist.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, as well as ngspice 45, Verilator, Icarus Verilog, Magic, netgen, KLayout, the OpenROAD flow scripts and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/altshift.toml` and `signoff run signoff/altshift_cdac.toml` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, with its reason.
 

@@ -10,8 +10,8 @@ Every figure in this datasheet names its source and its run. Extracted means a t
 
 | Pin | Direction | Description | Load |
 |---|---|---|---|
-| vdd, vss | supply | 1.6 to 2.0 V, analog core and sequencer | 6.52 uA for the analog blocks at tt and 1.8 V (conv), about 91 uA for the sequencer (estimate, see Power) |
-| vref | input | 1.2 V, top of the input range | 1.80 uA at 1 MS/s on average over the eight test inputs at tt (conv), and 3.55, 3.93 and 3.21 pC in the frame of input 509 at tt, ss_cold and ff_hot (agree) |
+| vdd, vss | supply | 1.6 to 2.0 V, analog core and sequencer | 6.53 uA for the analog blocks at tt and 1.8 V (conv), about 91 uA for the sequencer (estimate, see Power) |
+| vref | input | 1.2 V, top of the input range | 2.22 uA at 1 MS/s on average over the eight test inputs at tt (conv), and 3.55, 3.93 and 3.21 pC in the frame of input 509 at tt, ss_cold and ff_hot (agree) |
 | vcm | input | 0.9 V, top-plate reset level and comparator reference | the top-plate reset in every frame and one comparator input, current not measured by any bench |
 | vin | input | 0 to VREF | the MSB-side bottom plates through seven boosted switches, 1.84, 2.08 and 1.64 pF at tt, ss_cold and ff_hot (64 units of the model's mean unit times 1 + beta_msb of the array bench, switch junctions not counted) |
 | clk | input | 16 MHz, 16 cycles a conversion | the routed sequencer's clock port, 21 to 22 fF at tt (7 to 8 fF of clkbuf_16 input and 14 fF of wire, from the flow's parasitics), and the comparator's clock inverter (0.42 and 0.84 um wide, L 0.15 um) |
@@ -112,42 +112,49 @@ The plot and the table come from the runs offset_tt, offset_ss_cold and offset_f
 | worst code error on the eight inputs (LSB) | 2 at tt, 3 at every corner | 0 | 0 | 0 | extracted | conv |
 | cal_done after the release of rst_n (cycles) | 40 | 20 | 20 | 20 | extracted | conv |
 | code error after a supply ramp from discharged boost capacitors (LSB) | 3 | | 0 | | extracted | signoff |
-| power at 1 MS/s without the sequencer (uW) | 25 at tt and 1.8 V | 13.90 | 10.82 | 34.64 | extracted | conv |
+| power at 1 MS/s without the sequencer (uW) | 25 at tt and 1.8 V | 14.41 | 11.38 | 35.10 | extracted | conv |
 | pre-trim offset, sigma of 20 samples (mV) | 8 | 3.51 | 2.83 | 4.27 | extracted | offset_CORNER |
 | offset after the trim in conversion, worst of 20 samples (mV) | 1.5 | 0.44 | 0.39 | 0.51 | extracted | offset_CORNER |
 | pre-trim offset over the trim reach, mean plus 3 sigma | 1 | 0.85 | 0.94 | 0.83 | extracted | offset_CORNER |
 | largest trim step (mV) | 1.5 | 0.91 | 0.70 | 1.18 | schematic | trim_CORNER |
 | comparator noise (uV rms), estimate from .noise | | 212 | 165 | 280 | schematic | signoff |
-| SNDR of the 5th-percentile mismatch draw (dB) | 55 | 59.59 | 60.17 | 58.59 | model | signoff |
-| median SNDR of the 200 draws (dB) | | 59.91 | 60.50 | 58.89 | model | signoff |
-| ENOB of the 5th-percentile draw, (SNDR - 1.76) / 6.02 (bit) | | 9.61 | 9.70 | 9.44 | model | signoff |
-| worst DNL of that draw (LSB) | 0.5 (stretch) | 0.46 | 0.45 | 0.63 | model | signoff |
-| worst INL of the linearity record (LSB) | | not recorded | not recorded | not recorded | model | linearity |
-| SFDR of the 5th-percentile draw (dB) | | not recorded | not recorded | not recorded | model | spectrum |
-| residual offset of 200 noisy trim searches, mean, sigma and worst (mV) | | 0.04, 0.206, 0.74 | -0.03, 0.078, 0.66 | 0.05, 0.102, 0.96 | model | signoff |
+| SNDR of the 5th-percentile mismatch draw (dB) | 55 | 59.47 | 60.08 | 58.54 | model | signoff |
+| median SNDR of the 200 draws (dB) | | 59.92 | 60.53 | 58.92 | model | signoff |
+| ENOB of the 5th-percentile draw, (SNDR - 1.76) / 6.02 (bit) | | 9.59 | 9.69 | 9.43 | model | spectrum |
+| SFDR of the 5th-percentile draw (dB) | | 72.69 | 75.11 | 70.45 | model | spectrum |
+| worst DNL of that draw (LSB) | 0.5 (stretch) | 0.43 | 0.33 | 0.71 | model | signoff |
+| worst INL of that draw (LSB) | | 0.30 | 0.38 | 0.36 | model | linearity |
+| worst DNL of the 200 draws, median and 95th percentile (LSB) | | 0.28, 0.59 | 0.24, 0.47 | 0.41, 0.74 | model | linearity |
+| worst INL of the 200 draws, median and 95th percentile (LSB) | | 0.22, 0.36 | 0.23, 0.36 | 0.25, 0.38 | model | linearity |
+| pre-trim offset of the 200 draws, sigma and worst (mV), input pair only | | 1.85, 5.47 | 1.85, 5.92 | 1.85, 5.57 | model | signoff |
+| residual offset after 200 noisy trim searches, mean, sigma and worst (mV) | | -0.05, 0.262, 0.70 | -0.08, 0.221, 0.61 | -0.08, 0.357, 0.91 | model | signoff |
 | model against transistors, worst code difference on the eight inputs (LSB) | 2 | 0 | 0 | 0 | extracted and model | agree |
-| VREF charge at input 509 over the conventional model's | below 1 (stretch) | 1.780 | 1.768 | 1.793 | extracted and model | agree |
+| VREF charge at input 509 over the conventional model's | below 1 (stretch) | 1.780 | 1.768 | 1.794 | extracted and model | agree |
+| the same at inputs 511 and 512, either side of VREF/2 | | 1.789, 1.256 | 1.780, 1.247 | 1.801, 1.266 | extracted and model | agree |
+| the same at input 515 | | 1.257 | 0.674 | 1.273 | extracted and model | agree |
+| model against transistors on 32 inputs, worst code difference (LSB) | | 0 | 0 | | extracted and model | sweep |
 | worst residue error of the eight inputs at the end of the frame (LSB) | 3 | 1.22 | 1.16 | 1.26 | extracted | array |
 
 The specification's limits are locked in signoff/altshift.limits.toml and signoff/altshift_cdac.limits.toml. The power limit holds at the typical corner only, and the other two corners are printed for reference. The comparator noise is an estimate, because ngspice's devices are silent in a transient. The model holds the comparator at the start of evaluation, runs `.noise`, and weights the input-referred density by the integration window. The model carries that noise, kT/C noise, the capacitor mismatch of 200 fixed-seed draws and the measured trim steps into its figures.
 
 | Run | Command | Design |
 |---|---|---|
-| conv | `signoff sim signoff/altshift.toml conv --corner CORNER` | final |
-| agree | `signoff sim signoff/altshift.toml agree --corner CORNER` | final |
-| power | `signoff sim signoff/altshift.toml power --corner CORNER` | final |
-| signoff | `signoff run signoff/altshift.toml` (the model, startup and noise rows) | final, before the conversion bench's transient was lengthened by one clock period, which changes no circuit |
+| conv | `signoff sim signoff/altshift.toml conv --corner CORNER`, the conversion bench within signoff | final, commit b018f4e |
+| agree | `signoff sim signoff/altshift.toml agree --corner CORNER`, the agreement bench within signoff | final, commit b018f4e |
+| power | `signoff sim signoff/altshift.toml power --corner CORNER --out build/run_power_CORNER -j 1` at tt and ff_hot | final, commit 1456b2c |
+| signoff | `signoff run signoff/altshift.toml` (the model, startup and noise rows) | final, commit b018f4e |
 | array | `signoff run signoff/altshift_cdac.toml` | final |
 | trim_CORNER | `signoff sim signoff/altshift.toml trim --corner CORNER --out build/run_trim_CORNER -j 1` (`make plots`) | final |
 | offset_CORNER | `signoff sim signoff/altshift.toml offset --corner CORNER --samples 20 --out build/run_offset_CORNER -j 2` (`make plots`) | final |
-| linearity, spectrum | the model's records in build/records (`make linearity`, `make spectrum`) | not run yet |
+| linearity, spectrum | `make linearity` and `make spectrum`, the model's records in build/records, from the model bench's parameters at each corner | final, a clean clone at commit b018f4e |
+| sweep | `make sweep`, 32 fixed-seed inputs on transistors at tt and ss_cold against the model (design note Long records) | final, a clean clone at commit 1456b2c |
 | sequencer | `make sequencer-power`, described in the design note Power by block, section Sequencer | final |
 
 The final design is the extracted array with the bridge at 3.11 um, the trim unit at 0.33 um, the centring varactor, the array hold and the 1.5-cycle calibration reset, with ngspice-45.
 
 ## Linearity and noise
 
-The model converts a coherent sine of 4096 points and 1021 cycles in each of 200 capacitor-mismatch draws (seed 1), each draw with its own noisy trim search, kT/C noise and comparator noise on every decision. The 5th-percentile draw is the one with the eleventh lowest SNDR. DNL and INL come from noise-free transition levels with the end-point LSB. The linearity record of a corner holds the transition levels, DNL and INL of one draw and the worst DNL and INL of every draw, and the spectrum record holds the spectrum of the 5th-percentile draw and the SNDR of every draw. The four plots below are drawn from these records (build/records/linearity_CORNER.json and spectrum_CORNER.json), and the run that wrote each record is printed under its plot. These records have not been written for this revision, so the four plots are not drawn yet, and the INL and SFDR rows of the results read not recorded.
+The model converts a coherent sine of 4096 points and 1021 cycles in each of 200 capacitor-mismatch draws (seed 1), each draw with its own noisy trim search, kT/C noise and comparator noise on every decision. The 5th-percentile draw is the one with the eleventh lowest SNDR. DNL and INL come from noise-free transition levels with the end-point LSB. The linearity record of a corner holds the transition levels, DNL and INL of one draw and the worst DNL and INL of every draw, and the spectrum record holds the spectrum of the 5th-percentile draw and the SNDR of every draw. The four plots below are drawn from these records (build/records/linearity_CORNER.json and spectrum_CORNER.json), and the run that wrote each record is printed under its plot. The model's comparator offset in each draw comes from the input pair's threshold mismatch alone (1.77 mV sigma), about half of the offset bench's sigma, because the latch and the other devices of the comparator are not drawn.
 
 ![Transfer, and the transition levels near mid-scale](img/transfer.png)
 
@@ -157,7 +164,9 @@ The model converts a coherent sine of 4096 points and 1021 cycles in each of 200
 
 ![SNDR of the 200 mismatch draws at the three corners](img/sndr_histogram.png)
 
-The LSB bottom lines couple straight into top and topl by amounts that differ from group to group (1.6 % to 2.6 % of a group's weight). No bridge size removes that, and it is what leaves the worst DNL at ff_hot above the 0.5 LSB stretch row (design note Converter model, Results).
+The largest spur is the third harmonic at every corner. The worst DNL at tt and ff_hot lies at code 511, where B32 takes over from the rest of the array, and the nominal array without any draw already has its worst DNL there (-0.28, -0.16 and -0.42 LSB at tt, ss_cold and ff_hot). The LSB bottom lines couple straight into top and topl by amounts that differ from group to group (1.6 % to 2.6 % of a group's weight). No bridge size removes that, and it is what leaves the worst DNL at ff_hot (0.71 LSB) above the 0.5 LSB stretch row (design notes Converter model and Long records).
+
+The sweep converted 32 fixed-seed inputs, codes 0 and 1023 among them, on the transistors with the extracted array at tt and ss_cold, and every code equalled both the model's and the ideal code.
 
 ## Capacitor array
 
@@ -185,29 +194,29 @@ The bridge is 3 x 3.11 um, sized from the extraction so that the LSB side, with 
 
 ## Power
 
-The analog figures come from the power bench, which runs the circuit of the conversion bench with every block on its own supply probe and averages over the first four frames (inputs 3, 131, 250 and 509). The conversion bench averages over all eight inputs, which gives the total of 13.90 uW at tt. The sequencer runs in d_cosim in every transistor bench, so its power is estimated separately on the routed netlist with the typical library and the activity of a timed gate-level run of one trim and 256 conversions of a full-scale sine (design note Power by block, section Sequencer).
+The analog figures come from the power bench, which runs the circuit of the conversion bench with every block on its own supply probe and averages over the first four frames (inputs 3, 250, 509 and 511). The conversion bench averages over all eight inputs, which gives the total of 14.41 uW at tt. The sequencer runs in d_cosim in every transistor bench, so its power is estimated separately on the routed netlist with the typical library and the activity of a timed gate-level run of one trim and 256 conversions of a full-scale sine (design note Power by block, section Sequencer).
 
 | Part at tt, 1.8 V, 1 MS/s | Power (uW) | Source | Run |
 |---|---|---|---|
-| comparator | 9.91 | extracted | power |
-| bottom-plate drivers | 1.18 | extracted | power |
-| VREF | 2.52 | extracted | power |
+| comparator | 9.84 | extracted | power |
+| bottom-plate drivers | 1.25 | extracted | power |
+| VREF | 3.13 | extracted | power |
 | bootstrap | 0.64 | extracted | power |
 | array hold and shift dummy driver | 0.09 | extracted | power |
-| analog total over four frames | 14.34 | extracted | power |
-| analog total over eight frames | 13.90 | extracted | conv |
+| analog total over four frames | 14.95 | extracted | power |
+| analog total over eight frames | 14.41 | extracted | signoff |
 | sequencer, simulated activity | 163.2 | routed netlist, tt library | sequencer |
 | sequencer, OpenSTA default activity | 348.6 | routed netlist, tt library | sequencer |
-| total, analog over eight frames and sequencer | 177.1 | | |
+| total, analog over eight frames and sequencer | 177.6 | | |
 
-At ff_hot the analog blocks draw 35.0 uW over four frames, 14.8 uW of it with rst_n low, where only the comparator's clock gate switches (power). Most of that is subthreshold leakage at 125 C and 2.0 V in the comparator's trim drivers and the bottom-plate drivers. With rst_n low at tt the analog blocks draw 0.24 uW. The sequencer's power with rst_n low has not been estimated. Its clock tree and flip-flops, two thirds of its power in conversion, are clocked whenever clk runs, so the clock should be stopped while the converter is held in reset.
+At ff_hot the analog blocks draw 35.6 uW over four frames, 14.8 uW of it with rst_n low, where only the comparator's clock gate switches (power). Most of that is subthreshold leakage at 125 C and 2.0 V in the comparator's trim drivers and the bottom-plate drivers. With rst_n low at tt the analog blocks draw 0.24 uW. The sequencer's power with rst_n low has not been estimated. Its clock tree and flip-flops, two thirds of its power in conversion, are clocked whenever clk runs, so the clock should be stopped while the converter is held in reset.
 
-The Walden figure of merit is FoM = P / (2^ENOB fs), with fs = 1 MS/s and ENOB = (59.59 - 1.76) / 6.02 = 9.61 bit from the model's sndr_p5_db at tt (signoff), because the spectrum record of the 5th-percentile draw has not been written yet.
+The Walden figure of merit is FoM = P / (2^ENOB fs), with fs = 1 MS/s and ENOB = 9.586 bit, the model's ENOB of the 5th-percentile draw at tt (spectrum, (59.47 - 1.76) / 6.02). The analog power is the conversion bench's at tt on the extracted array (signoff), and the sequencer's is the estimate above.
 
-| Power taken | P (uW) | FoM (fJ per conversion step) |
-|---|---|---|
-| analog blocks (conv) | 13.90 | 17.8 |
-| analog blocks and the sequencer's estimate | 177.1 | 227 |
+| Power taken | P (uW) | Source | FoM (fJ per conversion step) |
+|---|---|---|---|
+| analog blocks | 14.41 | extracted, signoff | 18.7 |
+| analog blocks and the sequencer's estimate | 177.6 | extracted and routed netlist, signoff and sequencer | 231 |
 
 ## Known limitations
 
@@ -217,8 +226,8 @@ The items that are not met are listed in signoff/pending, which CI prints.
 
 | Item | State and reason |
 |---|---|
-| VREF charge (stretch row vref_charge) | Missed at every corner. The frame of input 509 takes 1.780, 1.768 and 1.793 times the conventional model's VREF charge (agree). Bit-shift switching costs more than conventional switching for codes 448 to 511, and the small side's trip, 4.5 mV below the joined one, sends input 515 the same way. No change to the switching or the small-side trip has been tried yet |
-| model DNL (stretch row model_dnl) | 0.63 LSB at ff_hot against 0.5 (0.46 and 0.45 at tt and ss_cold, signoff). Two bridge resizes brought it from 0.98 to 0.56 LSB, before the trim unit and the centring changed the comparator's trip points, and the rest comes from the LSB lines' direct coupling into the top plates, which differs from group to group |
+| VREF charge (stretch row vref_charge) | Missed at every corner. The frame of input 509 takes 1.780, 1.768 and 1.794 times the conventional model's VREF charge, and the frames either side of VREF/2 take 1.789, 1.780 and 1.801 (input 511) and 1.256, 1.247 and 1.266 (input 512) times (agree). Bit-shift switching costs more than conventional switching for codes 448 to 511. The small side's trip, 4.2 mV below the joined one at tt, sends inputs just above mid-scale the same way, except input 515 at ss_cold (0.674). A wider shift dummy (0.87 um) nulled the shift step at tt but moved that trip further down and raised the model DNL, so the half-size dummy stays (design note Model against transistors). A trip nearer the joined one would help only inputs above mid-scale |
+| model DNL (stretch row model_dnl) | 0.71 LSB at ff_hot against 0.5 (0.43 and 0.33 at tt and ss_cold, signoff), at code 511. Two bridge resizes brought it from 0.98 to 0.56 LSB, before the trim unit and the centring changed the comparator's trip points and the model drew the comparator's offset, which changed the 5th-percentile draw. The rest comes from the LSB lines' direct coupling into the top plates, which differs from group to group |
 | bootstrap oxide margin | The boosted gates exceed VDD across the oxide for under a nanosecond after a rising control edge, by 91.5, 79.4 and 100.5 mV at tt, ss_cold and ff_hot and 107.4 mV at the crossing ff_cold. Three recorded attempts left 42 to 64 mV, and the steady state is within VDD |
 | comparator noise budget | 280 uV rms at ff_hot against a 250 uV budget (212 and 165 uV at tt and ss_cold). The model carries it, and the SNDR and trimmed-offset rows are met at ff_hot |
 | trim step budget | 1.18 mV at ff_hot against a budget of 1.0 mV. The specification's limit of 1.5 mV is met. The 0.33 um trim unit, which the trim reach at ss_cold on the drawn array needs, raised the ff_hot step from 1.02 mV |

@@ -66,7 +66,7 @@ The model side converts the same 32 levels on the nominal array with noise off, 
 
 ## Results
 
-The model runs were made with the model code of commit 656bfae, tt and ss_cold by `make sweep` and ff_hot by `make linearity`. Their offset and SNDR figures are in the converter model's notes (Results). The linearity and spectrum records were written by `make linearity` and `make spectrum` at commit 14bb35c, whose code is that of 656bfae. Figures are from the model, on the block parameters of the extracted array and the schematic comparator and bootstrap at each corner.
+The records below were made on a clean clone: `make sweep` (which also makes the model runs at tt and ss_cold), then `make linearity` (the model run at ff_hot) and `make spectrum`, at commit b018f4e, and `make sweep` again at commit 1456b2c after the failure listed below. The same targets had given the same figures at commit 14bb35c, before the conversion bench's inputs changed. The model runs' offset and SNDR figures are in the converter model's notes (Results), and `signoff run signoff/altshift.toml` at b018f4e gives the same sndr_p5_db and dnl_max_lsb. Figures are from the model, on the block parameters of the extracted array and the schematic comparator and bootstrap at each corner.
 
 | Linearity | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -85,9 +85,9 @@ The model runs were made with the model code of commit 656bfae, tt and ss_cold b
 | signal (dBFS) | -0.033 | -0.033 | -0.032 |
 | SNDR over the draws, lowest, median, highest (dB) | 59.16, 59.92, 60.24 | 59.87, 60.53, 60.88 | 58.28, 58.92, 59.27 |
 
-The largest spur is the third harmonic (bin 1033) at every corner. The worst DNL at tt and ff_hot is at code 511, the step where B32 takes over from the rest of the array. The nominal array, with its own noise-free trim and no draw, already has its worst DNL there, -0.28, -0.16 and -0.42 LSB at tt, ss_cold and ff_hot (the model on the parameters of the three model runs, from a script and not a target), and the capacitor draws add to it. model_dnl, a stretch row of 0.5 LSB on the 5th-percentile draw, is missed at ff_hot. The model_dnl_stretch entry of signoff/pending still quotes 0.63 LSB from the last sign-off run, made before the offset was drawn.
+The largest spur is the third harmonic (bin 1033) at every corner. The worst DNL at tt and ff_hot is at code 511, the step where B32 takes over from the rest of the array. The nominal array, with its own noise-free trim and no draw, already has its worst DNL there, -0.28, -0.16 and -0.42 LSB at tt, ss_cold and ff_hot (the model on the parameters of the three model runs, from a script and not a target), and the capacitor draws add to it. model_dnl, a stretch row of 0.5 LSB on the 5th-percentile draw, is missed at ff_hot and stays listed in signoff/pending.
 
-The sweep's chunks ran with the code of commit 656bfae (`make sweep`). Its records name debbb62 with uncommitted changes, because that commit added tests only and the changed files were notes when the records were collected.
+The sweep's records name commit 1456b2c, and the chunks took 365 to 384 s of ngspice CPU each at tt and 460 to 481 s at ss_cold. An earlier `make sweep` at commit 656bfae, with the former conversion inputs, gave the same codes.
 
 | Sweep | tt | ss_cold |
 |---|---|---|
@@ -96,10 +96,13 @@ The sweep's chunks ran with the code of commit 656bfae (`make sweep`). Its recor
 | worst code error of the model (LSB) | 0 | 0 |
 | trim code of the transistors in chunks 1 to 4 | 15, 15, 15, 15 | 15, 15, 15, 15 |
 | trim code of the model | 15 | 14 |
-| ngspice CPU of chunks 1 to 4 (s) | 555, 559, 498, 442 | 400, 427, 470, 458 |
 
 Both ends convert right on transistors at both corners, code 0 as the first conversion after the trim (chunk 3) and code 1023 as the fifth (chunk 4). At ss_cold the model's trim search stops one code below the transistors' (14 against 15), as on the agreement bench, and the codes still agree. ff_hot was not swept.
 
 ## Failures met
 
-No run of the three targets failed, and no code of the sweep differed. The one figure not met is model_dnl at ff_hot (0.713 LSB against the stretch limit of 0.5 LSB), whose cause is given in the converter model's notes (Results) and which stays listed in signoff/pending.
+| Case | Cause | Fix |
+|---|---|---|
+| on the first clean clone after the conversion bench took its new inputs, every sweep chunk stopped with "transient() missing 2 required positional arguments" | the agreement bench's transient had begun to take the time step and stop time from benches/conv.sp's tran line, and the sweep still called it without them | the sweep reads them from conv.sp as the agreement bench does (commit 1456b2c) |
+
+No other run of the three targets failed, and no code of the sweep differed. The one figure not met is model_dnl at ff_hot (0.713 LSB against the stretch limit of 0.5 LSB), whose cause is given in the converter model's notes (Results) and which stays listed in signoff/pending.

@@ -58,6 +58,20 @@ With the extracted array, the trim unit at 0.33 um and the 1.5-cycle calibration
 
 The VREF power grows on the drawn array, which agrees with the larger bottom-plate parasitics of the extraction (beta of 0.31 to 0.60, doc/notes/cdac-array.md); the runs did not separate the causes. The reset-window figures above were not rerun.
 
+With the conversion bench's present inputs, whose first four frames are 3, 250, 509 and 511, `signoff sim signoff/altshift.toml power --corner tt --out build/run_power_tt -j 1` and the same at ff_hot (commit 1456b2c) give:
+
+| Block | tt (uW) | tt share | ff_hot (uW) | ff_hot share | ff_hot with rst_n low (uW) |
+|---|---|---|---|---|---|
+| comparator | 9.84 | 65.8 % | 23.72 | 66.6 % | 8.99 |
+| drivers | 1.25 | 8.4 % | 5.72 | 16.1 % | 4.15 |
+| VREF | 3.13 | 20.9 % | 2.85 | 8.0 % | |
+| bootstrap | 0.64 | 4.3 % | 1.68 | 4.7 % | 0.55 |
+| hold | 0.05 | 0.3 % | 0.97 | 2.7 % | 0.00 |
+| array (shift dummy driver) | 0.04 | 0.3 % | 0.66 | 1.9 % | 1.08 |
+| total | 14.95 | | 35.60 | | 14.77 |
+
+The VREF share grows because inputs 509 and 511 take the costlier bit-shift path (doc/notes/model-agreement.md). With rst_n low the converter draws 0.24 uW at tt.
+
 ## Sequencer
 
 The analog figures above leave out the sequencer, which runs in d_cosim. Its power is estimated on the routed netlist of the stock OpenROAD flow (flow/config.mk, the settings of benches/flow.py) with the typical library, sky130_fd_sc_hd__tt_025C_1v80 (25 C, 1.8 V), and the flow's parasitics (6_final.spef). `make sequencer-power` runs these steps and stops at the first that fails:
