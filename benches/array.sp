@@ -155,13 +155,12 @@ vq_vcm q_vcm 0 {vcm}
 xq q_top q_vcm q_s1 q_s2 q_s4 q_sx q_b8 q_b16 q_b32 q_l1 q_l2 q_l4 q_l8 q_ld 0 0 0 vdd 0 altshift_cdac
 
 * bare kit devices of the unit and bridge sizes, stepped with the first line
-* bridge_l is the drawn bridge length and must follow cells/altshift_cdac.py
-.param bridge_l=3.11
+.include $ROOT/cells/altshift_cdac.param
 vr_top r_top 0 0
 vr_unit r_unit 0 pwl(0 0 {qon(1)} 0 {qon(1)+qramp} {vref})
 vr_bridge r_bridge 0 pwl(0 0 {qon(1)} 0 {qon(1)+qramp} {vref})
 xr_unit r_top r_unit sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xr_bridge r_top r_bridge sky130_fd_pr__cap_mim_m3_1 w=3 l={bridge_l}
+xr_bridge r_top r_bridge sky130_fd_pr__cap_mim_m3_1 w={bridge_w} l={bridge_l}
 
 .control
 set num_threads=1

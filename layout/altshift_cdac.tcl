@@ -2,7 +2,6 @@ set pitch_x 6.0
 set pitch_y 4.54
 set pitch_bridge 4.8
 set gap_centre 7.0
-set bridge_l 3.11
 
 # placement map, north row first, columns west to east
 set map {
@@ -98,7 +97,14 @@ load altshift_cdac
 snap internal
 
 set unit [generate sky130_fd_pr__cap_mim_m3_1 w 3 l 3]
-set bridge [generate sky130_fd_pr__cap_mim_m3_1 w 3 l $bridge_l]
+# bridge size from the array's generator
+set param [open ../../cells/altshift_cdac.param]
+set sizes [read $param]
+close $param
+if {![regexp {bridge_w=([0-9.]+) bridge_l=([0-9.]+)} $sizes -> bridge_w bridge_l]} {
+    error "cells/altshift_cdac.param holds no bridge size"
+}
+set bridge [generate sky130_fd_pr__cap_mim_m3_1 w $bridge_w l $bridge_l]
 
 # sites: active 1..9, dummies on 0 and 10
 for {set r 0} {$r <= 10} {incr r} {

@@ -55,7 +55,7 @@ The model on that extraction (`signoff sim signoff/altshift.toml model`) still f
 
 CB + C(lnode, top and topl) = (Cu - D)(C_lnode - CB) / (C_lsb - Cu + D)
 
-with C_lnode every capacitance on lnode and C_lsb the LSB units' coupling to it. It reduces to (16 Cu + Cp_lsb)/15 for D = 0 and C_lsb = 16 Cu. The array bench at l = 3.20 um put the bridge 0.55 fF over this target, so it was resized a second time, to l = 3.11 um (20.54 fF), a multiple of 0.01 um that the generator draws exactly. BRIDGE_L in cells/altshift_cdac.py, bridge_l in layout/altshift_cdac.tcl and bridge_l in benches/array.sp hold the same length. DRC and LVS were rerun after each resize (`signoff run signoff/altshift_cdac.toml`, zero errors and a match). The bridge error is now -0.05, -0.19 and +0.03 fF at tt, ss_cold and ff_hot, and the model's DNL 0.45, 0.37 and 0.56 LSB (doc/notes/model-converter.md).
+with C_lnode every capacitance on lnode and C_lsb the LSB units' coupling to it. It reduces to (16 Cu + Cp_lsb)/15 for D = 0 and C_lsb = 16 Cu. The array bench at l = 3.20 um put the bridge 0.55 fF over this target, so it was resized a second time, to l = 3.11 um (20.54 fF), a multiple of 0.01 um that the generator draws exactly. The length is set once, as BRIDGE_L in cells/altshift_cdac.py, which writes it with the width to cells/altshift_cdac.param. layout/altshift_cdac.tcl and benches/array.sp read that file, and `make layout` fails when it holds no bridge size. DRC and LVS were rerun after each resize (`signoff run signoff/altshift_cdac.toml`, zero errors and a match). The bridge error is now -0.05, -0.19 and +0.03 fF at tt, ss_cold and ff_hot, and the model's DNL 0.45, 0.37 and 0.56 LSB (doc/notes/model-converter.md).
 
 A quick deck (array alone, ideal bottom-plate sources through 100 ohm, tt, 30 fF on top, with the former estimated loads) stepped S1, L8 and L1 by vref on the joined array. S1 moved top 1.9989 times as far as L8, and L8 8.0005 times as far as L1, so the LSB side was 0.06 % heavy, or 0.01 LSB over its 16 LSB.
 
