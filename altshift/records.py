@@ -6,6 +6,7 @@ import subprocess
 
 import numpy as np
 
+from altshift.agree import spice_number
 from altshift.model import CODES, ModelParameters
 from altshift.offset import MeasurementError
 
@@ -17,9 +18,6 @@ SWEEP_SEED = 1
 SWEEP_INPUTS = 32
 CHUNK = 8
 SWEEP_STRATA = SWEEP_INPUTS - 2
-
-_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-
 
 def model_command(corner):
     return f"signoff sim signoff/altshift.toml model --corner {corner} --out {RECORDS}/model_{corner} -j 1"
@@ -95,18 +93,6 @@ def chunk_codes(chunk, seed=SWEEP_SEED):
 
 def centres(codes, vref):
     return [(code + 0.5) * vref / CODES for code in codes]
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
-    if not match:
-        raise MeasurementError(f"not a number: {text!r}")
-    suffix = match.group(2).lower()
-    if suffix.startswith("meg"):
-        return float(match.group(1)) * 1e6
-    if suffix and suffix[0] not in _SCALE:
-        raise MeasurementError(f"unknown scale in {text!r}")
-    return float(match.group(1)) * (_SCALE[suffix[0]] if suffix else 1.0)
 
 
 def input_statement(circuit):

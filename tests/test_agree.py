@@ -213,12 +213,13 @@ def test_conversion_inputs_straddle_half_reference():
 
 @pytest.mark.parametrize("text, expected", [
     ("9.6u", 9.6e-6), ("0.1n", 1e-10), ("2.5meg", 2.5e6), ("3m", 3e-3), ("1e-9", 1e-9), ("10ns", 1e-8),
+    ("1781.25n", 1781.25e-9), ("0.4", 0.4), ("-3e-3", -3e-3), ("10p", 10e-12), ("2k", 2e3),
 ])
 def test_spice_number_scales(text, expected):
     assert agree.spice_number(text) == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("text", ["", "u", "9.6x", "1..2n"])
+@pytest.mark.parametrize("text", ["", "u", "9.6x", "1..2n", "1.2.3", "1e"])
 def test_spice_number_refuses_garbled_text(text):
     with pytest.raises(MeasurementError):
         agree.spice_number(text)

@@ -49,19 +49,6 @@ def test_centres_of_the_end_codes():
     assert high == pytest.approx(1.2 - 0.5 * 1.2 / 1024)
 
 
-@pytest.mark.parametrize("text, value", [("1781.25n", 1781.25e-9), ("0.4", 0.4), ("2u", 2e-6),
-                                         ("-3e-3", -3e-3), ("10p", 10e-12),
-                                         ("5meg", 5e6), ("5m", 5e-3), ("2k", 2e3)])
-def test_spice_numbers(text, value):
-    assert records.spice_number(text) == pytest.approx(value)
-
-
-@pytest.mark.parametrize("text", ["", "n", "1.2.3", "4x", "1e"])
-def test_spice_numbers_refuse_garbled_text(text):
-    with pytest.raises(MeasurementError):
-        records.spice_number(text)
-
-
 def test_input_moves_of_the_pwl():
     moves = records.input_moves(CIRCUIT)
     assert np.allclose(moves, [(1781.25e-9, 1782.25e-9), (2781.25e-9, 2782.25e-9), (3781.25e-9, 3782.25e-9)],
