@@ -63,21 +63,23 @@ def conversion_circuit(root):
     return circuit
 
 
-def input_levels(circuit):
-    """Levels of the vinput PWL in the order that they are applied."""
+def input_points(circuit):
+    """Time and level of every point of the vinput PWL."""
     joined = re.sub(r"\n\+", " ", circuit)
-    match = re.search(r"^vinput\s+\S+\s+\S+\s+pwl\(([^)]*)\)", joined, re.MULTILINE | re.IGNORECASE)
+    match = re.search(r"^vinput\s+\S+\s+\S+\s+pwl\s*\(([^)]*)\)", joined, re.MULTILINE | re.IGNORECASE)
     if not match:
         raise MeasurementError("the conversion circuit has no vinput pwl")
     fields = match.group(1).split()
     if len(fields) % 2:
         raise MeasurementError("the vinput pwl has an odd number of fields")
-    try:
-        values = [float(v) for v in fields[1::2]]
-    except ValueError as error:
-        raise MeasurementError(f"garbled vinput pwl: {error}") from error
-    levels = [values[0]]
-    for value in values[1:]:
+    return [(spice_number(time), spice_number(level)) for time, level in zip(fields[::2], fields[1::2])]
+
+
+def input_levels(circuit):
+    """Levels of the vinput PWL in the order that they are applied."""
+    points = input_points(circuit)
+    levels = [points[0][1]]
+    for _, value in points[1:]:
         if value != levels[-1]:
             levels.append(value)
     if len(levels) != len(CENTRES):

@@ -6,7 +6,7 @@ import subprocess
 
 import numpy as np
 
-from altshift.agree import spice_number
+from altshift.agree import input_points
 from altshift.model import CODES, ModelParameters
 from altshift.offset import MeasurementError
 
@@ -109,15 +109,9 @@ def input_statement(circuit):
 
 def input_moves(circuit):
     """Start and end time of every move of the vinput PWL, in order."""
-    lines, start, end = input_statement(circuit)
-    text = " ".join(line.lstrip("+") for line in lines[start:end])
-    match = re.search(r"pwl\s*\(([^)]*)\)", text, re.IGNORECASE)
-    if not match:
-        raise MeasurementError("the vinput statement has no pwl")
-    fields = match.group(1).split()
-    if len(fields) % 2:
-        raise MeasurementError("the vinput pwl has an odd number of fields")
-    points = [(spice_number(t), spice_number(v)) for t, v in zip(fields[::2], fields[1::2])]
+    # exactly one vinput statement
+    input_statement(circuit)
+    points = input_points(circuit)
     moves = [(t0, t1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
     if any(not t0 < t1 for t0, t1 in moves):
         raise MeasurementError("the vinput pwl steps without a ramp")
