@@ -6,7 +6,8 @@ import re
 import numpy as np
 
 from altshift.model import TRIM_BITS
-from altshift.offset import MeasurementError, check_errors, logic_level
+from altshift.offset import MeasurementError, Ngspice, check_errors, logic_level
+from altshift.spice import missing_cells
 
 CENTRES = (3, 250, 509, 511, 512, 515, 700, 1020)
 
@@ -87,14 +88,8 @@ def input_levels(circuit):
     return levels
 
 
-def deck(header, netlist, root):
-    return "\n".join([
-        "* altshift whole converter for the model comparison",
-        f".include {header}",
-        f".include {netlist}",
-        conversion_circuit(root),
-        ".end",
-    ]) + "\n"
+def deck(header, netlist, title, circuit):
+    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", circuit, ".end"]) + "\n"
 
 
 def transient(spice, listing, step, stop):
@@ -107,6 +102,30 @@ def transient(spice, listing, step, stop):
                                + " ".join(VECTORS)))
     if not listing.exists():
         raise MeasurementError("ngspice wrote no listing of the transient")
+
+
+def run_conversion(root, corner, name, title, circuit):
+    """Columns of one transient of a conversion circuit on the corner's netlists.
+
+    The transient takes the conversion bench's time step and stop time, and the deck, its log and
+    its listing are NAME.sp, NAME.log and NAME.txt in the run folder.
+    """
+    missing = missing_cells(corner.netlist.read_text(), AGREE_CELLS)
+    if missing:
+        raise MeasurementError("the bench's netlist lacks " + ", ".join(missing))
+    if not (root / "build/cosim/altshift_cosim.so").exists():
+        raise MeasurementError("the sequencer library is missing, run make cosim")
+
+    step, stop = conversion_timing(root)
+    deck_path = corner.workdir / f"{name}.sp"
+    deck_path.write_text(deck(corner.header, corner.netlist, title, circuit))
+    listing = corner.workdir / f"{name}.txt"
+    spice = Ngspice(deck_path, corner.workdir, corner.workdir / f"{name}.log")
+    try:
+        transient(spice, listing, step, stop)
+    finally:
+        spice.close()
+    return parse_listing(listing.read_text(), stop)
 
 
 def parse_listing(text, stop, names=VECTORS):

@@ -9,13 +9,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from altshift.agree import (AGREE_CELLS, CENTRES, DONE_NODE, REFERENCE_CURRENT, conversion_circuit,
-                            conversion_timing, crossings, deck, either_side, frame_charge, frame_window,
-                            input_levels, parse_listing, read_codes, read_trim, transient, worst_difference)
+from altshift.agree import (CENTRES, DONE_NODE, REFERENCE_CURRENT, conversion_circuit, crossings, either_side,
+                            frame_charge, frame_window, input_levels, read_codes, read_trim, run_conversion,
+                            worst_difference)
 from altshift.model import Converter
-from altshift.offset import MeasurementError, Ngspice
-from altshift.spice import (block_parameters, corner_from_environment, missing_cells, print_figures,
-                            run_bench)
+from altshift.offset import MeasurementError
+from altshift.spice import block_parameters, corner_from_environment, print_figures, run_bench
 
 # the row's figure is the frame of input 509, and the code centres either side of VREF/2
 # are printed beside it
@@ -29,31 +28,17 @@ def main():
     supply, celsius, vref, common = corner.supply, corner.celsius, corner.vref, corner.common
     start = time.process_time()
 
-    missing = missing_cells(netlist.read_text(), AGREE_CELLS)
-    if missing:
-        raise MeasurementError("the bench's netlist lacks " + ", ".join(missing))
-    if not (ROOT / "build/cosim/altshift_cosim.so").exists():
-        raise MeasurementError("the sequencer library is missing, run make cosim")
-
     parameters = block_parameters(workdir, header, netlist, supply, common)
 
     # whole converter on transistors
-    levels = input_levels(conversion_circuit(ROOT))
-    step, stop = conversion_timing(ROOT)
+    circuit = conversion_circuit(ROOT)
+    levels = input_levels(circuit)
     mid_frames = [CENTRES.index(centre) for centre in MID_CENTRES]
     below, above = either_side(levels, vref / 2)
     if (CENTRES[below], CENTRES[above]) != (511, 512):
         raise MeasurementError(f"inputs {CENTRES[below]} and {CENTRES[above]} lie either side of VREF/2,"
                                " not 511 and 512")
-    deck_path = workdir / "conv.sp"
-    deck_path.write_text(deck(header, netlist, ROOT))
-    listing = workdir / "conv.txt"
-    spice = Ngspice(deck_path, workdir, workdir / "conv.log")
-    try:
-        transient(spice, listing, step, stop)
-    finally:
-        spice.close()
-    columns = parse_listing(listing.read_text(), stop)
+    columns = run_conversion(ROOT, corner, "conv", "altshift whole converter for the model comparison", circuit)
     transistor_codes = read_codes(columns, supply)
     transistor_trim = read_trim(columns, supply)
     rises = crossings(columns["time"], columns[DONE_NODE], supply / 2, rising=True)

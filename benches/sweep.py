@@ -9,13 +9,12 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from altshift.agree import (AGREE_CELLS, conversion_circuit, conversion_timing, parse_listing, read_codes,
-                            read_trim, transient, worst_difference)
-from altshift.offset import MeasurementError, Ngspice
+from altshift.agree import conversion_circuit, read_codes, read_trim, run_conversion, worst_difference
+from altshift.offset import MeasurementError
 from altshift.records import (CHUNK, CHUNK_FILE, RECORDS, SWEEP_INPUTS, chunk_codes, chunk_command, commit,
                               centres, load_parameters, model_command, run_folder, sweep_codes,
                               with_inputs, write_record)
-from altshift.spice import corner_from_environment, missing_cells, print_figures, run_bench
+from altshift.spice import corner_from_environment, print_figures, run_bench
 
 CHUNKS = SWEEP_INPUTS // CHUNK
 USAGE = "usage: sweep.py chunk N (under signoff sim) | sweep.py collect CORNER"
@@ -24,40 +23,17 @@ USAGE = "usage: sweep.py chunk N (under signoff sim) | sweep.py collect CORNER"
 def chunk_run(chunk):
     codes = chunk_codes(chunk)
     corner = corner_from_environment()
-    workdir, header, netlist = corner.workdir, corner.header, corner.netlist
-    missing = missing_cells(netlist.read_text(), AGREE_CELLS)
-    if missing:
-        raise MeasurementError("the bench's netlist lacks " + ", ".join(missing))
-    if not (ROOT / "build/cosim/altshift_cosim.so").exists():
-        raise MeasurementError("the sequencer library is missing, run make cosim")
-
     levels = centres(codes, corner.vref)
     circuit = with_inputs(conversion_circuit(ROOT), levels,
                           f"sweep chunk {chunk}: centres of codes {' '.join(map(str, codes))}")
-    deck_path = workdir / "sweep.sp"
-    deck_path.write_text("\n".join([
-        f"* altshift whole converter, sweep chunk {chunk}",
-        f".include {header}",
-        f".include {netlist}",
-        circuit,
-        ".end",
-    ]) + "\n")
-
-    listing = workdir / "sweep.txt"
-    step, stop = conversion_timing(ROOT)
-    spice = Ngspice(deck_path, workdir, workdir / "sweep.log")
-    try:
-        transient(spice, listing, step, stop)
-    finally:
-        spice.close()
-    columns = parse_listing(listing.read_text(), stop)
+    columns = run_conversion(ROOT, corner, "sweep", f"altshift whole converter, sweep chunk {chunk}", circuit)
     transistor = read_codes(columns, corner.supply, CHUNK)
     trim = read_trim(columns, corner.supply)
     error, _ = worst_difference(transistor, codes)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    write_record(workdir / CHUNK_FILE, {"chunk": chunk, "inputs_v": levels, "codes_ideal": codes,
-                                        "codes_transistor": transistor, "trim_transistor": trim})
+    write_record(corner.workdir / CHUNK_FILE, {"chunk": chunk, "inputs_v": levels, "codes_ideal": codes,
+                                               "codes_transistor": transistor, "trim_transistor": trim})
     print("transistor figures from one transient of the whole converter on the corner's netlists;"
           " code_ideal_N is the code whose centre input N is")
     figures = {}

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from altshift import agree
 from altshift.offset import MeasurementError
+from altshift.spice import Corner
 
 SUPPLY = 1.8
 NAMES = ("v(done)", "v(code0)", "i(vreference)")
@@ -71,13 +72,23 @@ def test_input_levels_refuse_a_wrong_count_or_garbled_wave():
 
 
 def test_deck_is_the_conversion_circuit_on_the_corner():
-    text = agree.deck(Path("/run/header.spice"), Path("/run/cells.spice"), ROOT)
+    text = agree.deck(Path("/run/header.spice"), Path("/run/cells.spice"), "converter",
+                      agree.conversion_circuit(ROOT))
     assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
     assert f".include {ROOT / 'cells/altshift.spice'}" in text
     assert ".options method=gear" in text
     assert str(ROOT / "build/cosim/altshift_cosim.so") in text
     assert "$ROOT" not in text and ".control" not in text
     assert text.rstrip().endswith(".end") and text.count(".end\n") == 1
+
+
+def test_conversion_run_refuses_a_netlist_without_the_converter_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt altshift_cdac top\n.ends altshift_cdac\n")
+    corner = Corner(tmp_path, tmp_path / "header.spice", netlist, 1.8, 27.0, 1.2, 0.9)
+    with pytest.raises(MeasurementError, match="lacks"):
+        agree.run_conversion(ROOT, corner, "conv", "converter", agree.conversion_circuit(ROOT))
+    assert not (tmp_path / "conv.sp").exists()
 
 
 # listing
