@@ -7,7 +7,7 @@ import subprocess
 import numpy as np
 
 from altshift.agree import input_points
-from altshift.model import CODES, ModelParameters
+from altshift.model import CODES, ModelParameters, mismatch_record
 from altshift.offset import MeasurementError
 
 RECORDS = "build/records"
@@ -41,6 +41,17 @@ def load_parameters(root, corner):
         return ModelParameters.loads(path.read_text())
     except ValueError as error:
         raise MeasurementError(f"{path}: {error}") from error
+
+
+def corner_record(root, arguments, script):
+    """The corner named on the command line, its model parameters, and the draws of its mismatch
+    record with the index of the 5th-percentile draw."""
+    if len(arguments) != 2:
+        raise ValueError(f"usage: {script} CORNER")
+    corner = arguments[1]
+    parameters = load_parameters(root, corner)
+    draws, index = mismatch_record(parameters)
+    return corner, parameters, draws, index
 
 
 def commit(root):

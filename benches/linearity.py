@@ -7,17 +7,13 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from altshift.model import CODES, dnl, inl, mismatch_record, ramp_levels, worst_magnitude
-from altshift.records import RECORDS, commit, load_parameters, model_command, spread, write_record
+from altshift.model import CODES, dnl, inl, ramp_levels, worst_magnitude
+from altshift.records import RECORDS, commit, corner_record, model_command, spread, write_record
 from altshift.spice import print_figures, run_bench
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise ValueError("usage: linearity.py CORNER")
-    corner = sys.argv[1]
-    parameters = load_parameters(ROOT, corner)
-    draws, index = mismatch_record(parameters)
+    corner, parameters, draws, index = corner_record(ROOT, sys.argv, "linearity.py")
 
     # noise-free transitions of every draw, each after its own noisy trim
     levels, dnl_max, inl_max = [], [], []

@@ -5,17 +5,13 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from altshift.model import CYCLES, POINTS, enob, mismatch_record, power_dbfs, sfdr_db
-from altshift.records import RECORDS, commit, load_parameters, model_command, spread, write_record
+from altshift.model import CYCLES, POINTS, enob, power_dbfs, sfdr_db
+from altshift.records import RECORDS, commit, corner_record, model_command, spread, write_record
 from altshift.spice import print_figures, run_bench
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise ValueError("usage: spectrum.py CORNER")
-    corner = sys.argv[1]
-    parameters = load_parameters(ROOT, corner)
-    draws, index = mismatch_record(parameters)
+    corner, _, draws, index = corner_record(ROOT, sys.argv, "spectrum.py")
     ranked = draws[index]
     power = power_dbfs(ranked.codes)
     sfdr = sfdr_db(ranked.codes, CYCLES)

@@ -116,3 +116,10 @@ def test_garbled_model_parameters_fail(tmp_path):
     (folder / records.PARAMETERS_FILE).write_text('{"array": ')
     with pytest.raises(MeasurementError):
         records.load_parameters(tmp_path, "tt")
+
+
+def test_record_scripts_take_one_corner(tmp_path):
+    with pytest.raises(ValueError, match="usage"):
+        records.corner_record(tmp_path, ["linearity.py"], "linearity.py")
+    with pytest.raises(MeasurementError):
+        records.corner_record(tmp_path, ["linearity.py", "tt"], "linearity.py")
