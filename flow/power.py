@@ -31,7 +31,7 @@ def run(command, cwd, env=None):
 
 
 def openroad(folder, results, **settings):
-    env = dict(os.environ, FLOW_RESULTS=str(results), TYPICAL_LIB=str(TYPICAL_LIB),
+    env = dict(os.environ, FLOW_RESULTS=str(results), CORNER_LIB=str(TYPICAL_LIB),
                **{name: str(value) for name, value in settings.items()})
     return run(["openroad", "-no_init", "-exit", "-threads", "1", str(ROOT / "flow/power.tcl")], folder, env)
 

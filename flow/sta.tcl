@@ -1,10 +1,4 @@
-set results $::env(FLOW_RESULTS)
-
-read_db $results/6_final.odb
-read_liberty $::env(CORNER_LIB)
-read_sdc $results/6_final.sdc
-read_spef $results/6_final.spef
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] routed.tcl]
 
 # on-chip variation
 set_timing_derate -early 0.95

@@ -77,7 +77,7 @@ The VREF share grows because inputs 509 and 511 take the costlier bit-shift path
 The analog figures above leave out the sequencer, which runs in d_cosim. Its power is estimated on the routed netlist of the stock OpenROAD flow (flow/config.mk, the settings of benches/flow.py) with the typical library, sky130_fd_sc_hd__tt_025C_1v80 (25 C, 1.8 V), and the flow's parasitics (6_final.spef). `make sequencer-power` runs these steps and stops at the first that fails:
 
 1. The flow, in build/sequencer_power/flow on FLOW_CORES cores (2 unless set).
-2. flow/power.tcl writes the netlist's delays at tt as SDF and reports the power with OpenSTA's default activity.
+2. flow/power.tcl loads the routed design as the timing run does (flow/routed.tcl), writes the netlist's delays at tt as SDF and reports the power with OpenSTA's default activity.
 3. flow/tb_power.sv runs the routed netlist in Icarus with those delays and the kit's cell models, and writes a VCD of every net. It is the workload of the converter: one start-up trim against a 2.3 mV offset with a 0.8 mV step, then 256 frames of a coherent full-scale sine (61 cycles) at 16 MHz, with a behavioural comparator and a small-side error of -2.5 LSB. It checks the trim code and every code, and a single error stops the target.
 4. flow/power.tcl reads the VCD (read_vcd, every pin annotated) and reports the power over the whole run, 257 us, of which the reset and the trim are 1.4 us.
 5. The same bench without delays (the kit's functional models) gives the power without glitches.
