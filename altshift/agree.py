@@ -6,8 +6,7 @@ import re
 import numpy as np
 
 from altshift.model import TRIM_BITS
-from altshift.offset import MeasurementError, Ngspice, check_errors, logic_level
-from altshift.spice import missing_cells
+from altshift.offset import MeasurementError, Ngspice, check_errors, logic_level, missing_cells
 
 CENTRES = (3, 250, 509, 511, 512, 515, 700, 1020)
 
