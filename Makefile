@@ -16,7 +16,7 @@ $(COSIM): $(RTL)
 	test -f $(BUILD)/cosim/.so
 	mv $(BUILD)/cosim/.so $@
 
-convert: $(COSIM)
+convert: $(COSIM) layout
 	signoff sim signoff/altshift.toml conv --corner tt --out $(BUILD)/convert -j 1
 
 rtl-test:
@@ -25,11 +25,12 @@ rtl-test:
 	vvp -n $(BUILD)/rtl/tb_sequencer | tee $(BUILD)/rtl/tb_sequencer.log
 	grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/rtl/tb_sequencer.log
 
-# both sign-offs run even when the first fails, and either failure fails the target
+# every sign-off runs even when one fails, and any failure fails the target
 test: $(COSIM) layout
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	signoff run signoff/altshift_cdac.toml || status=1; \
+	signoff run signoff/altshift_comparator.toml || status=1; \
 	signoff run signoff/altshift.toml || status=1; \
 	exit $$status
 
@@ -40,7 +41,7 @@ test: $(COSIM) layout
 CORNERS := tt ss_cold ff_hot
 OFFSET_JOBS ?= 2
 PLOT_RUNS := $(foreach corner,$(CORNERS),$(BUILD)/run_trim_$(corner).log $(BUILD)/run_offset_$(corner).log)
-PLOT_INPUTS := $(COSIM) $(wildcard cells/*.spice) layout/altshift_cdac.tcl signoff/altshift.toml signoff/altshift.limits.toml
+PLOT_INPUTS := $(COSIM) $(wildcard cells/*.spice) $(wildcard layout/*.tcl) signoff/altshift.toml signoff/altshift.limits.toml
 
 plots: linearity spectrum layout-png $(PLOT_RUNS)
 	$(PYTHON) doc/plots.py
@@ -69,15 +70,19 @@ $(SEQUENCER_FINAL): rtl/altshift_sequencer.sv flow/config.mk flow/constraint.sdc
 	  make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk > make.log 2>&1 || (tail -20 make.log; exit 1)
 	test -f $@
 
-# capacitor array: magic draws it from the kit's generators, klayout renders it
+# drawn cells: magic draws each from the kit's generators into build/layout/CELL.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := altshift_cdac altshift_comparator
 layout:
 	mkdir -p $(BUILD)/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/altshift_cdac.tcl > $(BUILD)/layout/magic.log 2>&1 || (tail -20 $(BUILD)/layout/magic.log; exit 1)
-	test -s $(BUILD)/layout/altshift_cdac.gds
+	for cell in $(LAYOUT_CELLS); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl > $(BUILD)/layout/$$cell.log 2>&1 \
+	    || { tail -20 $(BUILD)/layout/$$cell.log; exit 1; }; \
+	  test -s $(BUILD)/layout/$$cell.gds || { echo "magic wrote no $$cell.gds"; exit 1; }; \
+	done
 
 layout-png: layout
-	$(PYTHON_EXE) doc/img/altshift_cdac_png.py
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) doc/img/layout_png.py $$cell || exit 1; done
 
 # every block bench once at each crossing of the ranges, two runs at a time, outside CI
 # signoff empties a run folder when it starts, so its printout goes next to the folder and is

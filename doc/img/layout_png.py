@@ -1,15 +1,17 @@
-"""Renders build/layout/altshift_cdac.gds to doc/img/altshift_cdac.png (make layout-png)."""
+"""Renders build/layout/CELL.gds to doc/img/CELL.png (make layout-png)."""
+
+import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/layout/altshift_cdac.gds"
-PNG = "doc/img/altshift_cdac.png"
 WIDTH = 1400
 
 # layer/datatype, colour, stipple (0 solid, 1 hollow, 5 hatched)
 LAYERS = [
+    ("nwell", "64/20", 0xe0e0a0, 1),
     ("diff", "65/20", 0x00a000, 0),
+    ("tap", "65/44", 0x60c060, 0),
     ("poly", "66/20", 0xd00000, 0),
     ("li1", "67/20", 0xa060ff, 1),
     ("met1", "68/20", 0x2060ff, 5),
@@ -20,10 +22,11 @@ LAYERS = [
     ("met5", "72/20", 0xc03030, 5),
 ]
 
+cell = sys.argv[1]
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.load_layout(GDS)
+view.load_layout(f"build/layout/{cell}.gds")
 view.max_hier()
 view.clear_layers()
 for name, source, colour, stipple in LAYERS:
@@ -37,4 +40,4 @@ for name, source, colour, stipple in LAYERS:
 
 box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
 view.zoom_box(box)
-view.save_image(PNG, WIDTH, round(WIDTH * box.height() / box.width()))
+view.save_image(f"doc/img/{cell}.png", WIDTH, round(WIDTH * box.height() / box.width()))

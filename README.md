@@ -59,13 +59,14 @@ The sequencer's logic bench, its Icarus reset test and its OpenROAD flow (worst 
 
 ## Use
 
-`make` builds the sequencer's Verilator library for d_cosim and converts the eight test inputs at the typical corner, printing each code. `make layout` draws the capacitor array in Magic and writes build/layout/altshift_cdac.gds, which the sign-off extracts. `make test` runs the tests and both sign-offs, the array's and the converter's.
+`make` builds what the conversion needs, the sequencer's Verilator library for d_cosim and the GDS of every drawn cell, and converts the eight test inputs at the typical corner, printing each code. `make test` runs the tests and every sign-off: the array's, the comparator's and the converter's.
 
 ```
 make
-make layout
 make test
 ```
+
+`make layout` alone draws the capacitor array and the comparator in Magic and writes build/layout/altshift_cdac.gds and build/layout/altshift_comparator.gds, which the sign-offs extract.
 
 Outside CI, `make crossings` runs the block benches at the five crossings of the operating ranges (doc/notes/corner-crossings.md). `make linearity` and `make spectrum` write the model's DNL, INL and 4096-point spectrum at the three corners, and `make sweep` converts 32 fixed-seed inputs on the transistors at tt and ss_cold against the model (doc/notes/model-records.md). `make layout-png` renders the array's layout to doc/img/altshift_cdac.png. The datasheet gives the pins, the timing, every figure with its source and run, and the power with the figure of merit. `make plots` makes every record and run that its plots are drawn from (the model's linearity and spectrum records, the trim and offset benches at the three corners) and redraws them, and `make sequencer-power` estimates the sequencer's power from the routed netlist.
 
