@@ -184,6 +184,24 @@ def missing_cells(netlist_text, cells=NEEDED_CELLS):
     return [cell for cell in cells if cell not in defined]
 
 
+def with_schematics(netlist_text, cells, folder):
+    """The netlist with each named cell appended from folder/CELL.spice.
+
+    A configuration that signs off one drawn cell lists that cell alone, so its benches take
+    the others from their schematics. A named cell that the netlist already holds is refused.
+    """
+    present = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.IGNORECASE | re.MULTILINE))
+    texts = [netlist_text.rstrip("\n")]
+    for cell in cells:
+        if cell.lower() in {name.lower() for name in present}:
+            raise MeasurementError(f"{cell} is in the bench's netlist already")
+        path = folder / f"{cell}.spice"
+        if not path.is_file():
+            raise MeasurementError(f"there is no schematic {path}")
+        texts += [f"* {cell}, schematic", path.read_text().rstrip("\n")]
+    return "\n".join(texts) + "\n"
+
+
 def format_figures(figures):
     return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
 

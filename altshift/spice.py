@@ -64,27 +64,44 @@ class Pair:
     multiplier: float = 1.0
 
 
+PAIR_SIDES = {"p": ("inp", "int_p"), "n": ("inn", "int_n")}
+
+
 def input_pair(netlist_text):
-    """Device model and size of the comparator's input pair, xin_p and xin_n alike."""
+    """Device model, finger size and finger count of the comparator's input pair.
+
+    The pair is found by its connections, gate on inp (inn) and channel between int_p (int_n)
+    and tail, so a drawn comparator's fingers count as well as the schematic's single devices.
+    """
     body = subckt_text(netlist_text, "altshift_comparator")
+    device = re.compile(r"^\s*x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)((?:\s+\w+\s*=\s*\S+)*)\s*$",
+                        re.IGNORECASE | re.MULTILINE)
     found = {}
-    for name in ("xin_p", "xin_n"):
-        match = re.search(rf"^\s*{name}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)((?:\s+\w+\s*=\s*\S+)*)\s*$",
-                          body, re.IGNORECASE | re.MULTILINE)
-        if not match:
-            raise MeasurementError(f"the comparator has no device {name}")
-        sizes = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", match.group(2))}
-        try:
-            pair = Pair(match.group(1).lower(), float(sizes["w"]), float(sizes["l"]),
-                        float(sizes.get("mult", 1)))
-        except (KeyError, ValueError) as error:
-            raise MeasurementError(f"{name} has no readable w and l: {match.group(0).strip()}") from error
-        if "m" in sizes or "nf" in sizes:
-            raise MeasurementError(f"{name} is folded or repeated, which the offset draw does not cover")
-        found[name] = pair
-    if found["xin_p"] != found["xin_n"]:
-        raise MeasurementError("xin_p and xin_n differ")
-    return found["xin_p"]
+    for side, (gate, node) in PAIR_SIDES.items():
+        fingers = []
+        for match in device.finditer(body):
+            drain, gate_net, source = (net.lower() for net in match.group(1, 2, 3))
+            if gate_net != gate or {drain, source} != {node, "tail"}:
+                continue
+            sizes = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", match.group(5))}
+            if "m" in sizes or "nf" in sizes:
+                raise MeasurementError(f"the {gate} device is folded or repeated, which the offset draw "
+                                       f"does not cover: {match.group(0).strip()}")
+            try:
+                fingers.append(Pair(match.group(4).lower(), float(sizes["w"]), float(sizes["l"]),
+                                    float(sizes.get("mult", 1))))
+            except (KeyError, ValueError) as error:
+                raise MeasurementError(f"the {gate} device has no readable w and l: "
+                                       f"{match.group(0).strip()}") from error
+        if not fingers:
+            raise MeasurementError(f"the comparator has no input device on {gate}")
+        if any(finger != fingers[0] for finger in fingers):
+            raise MeasurementError(f"the fingers on {gate} differ")
+        first = fingers[0]
+        found[side] = Pair(first.model, first.width, first.length, first.multiplier * len(fingers))
+    if found["p"] != found["n"]:
+        raise MeasurementError("the inp and inn devices differ")
+    return found["p"]
 
 
 def probe_lines(pair):

@@ -1,19 +1,31 @@
 #!/usr/bin/env python3
+import argparse
 import pathlib
 import sys
 import time
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from altshift.offset import (Ngspice, OffsetBench, MeasurementError, deck, format_figures,
-                             missing_cells)
+                             missing_cells, with_schematics)
 from altshift.spice import corner_from_environment, run_bench
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--schematic", nargs="+", default=[], metavar="CELL",
+                        help="cells taken from cells/CELL.spice, where the configuration lists one drawn cell")
+    options = parser.parse_args()
+
     corner = corner_from_environment()
     workdir, header, netlist = corner.workdir, corner.header, corner.netlist
     supply, common = corner.supply, corner.common
+
+    if options.schematic:
+        text = with_schematics(netlist.read_text(), options.schematic, ROOT / "cells")
+        netlist = workdir / "cells_with_schematics.spice"
+        netlist.write_text(text)
 
     missing = missing_cells(netlist.read_text())
     if missing:

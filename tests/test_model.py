@@ -215,9 +215,29 @@ def test_input_pair_is_read_from_the_comparator():
     assert "xdevice d g 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 mult=1" in deck
 
 
+def test_input_pair_counts_the_fingers_of_a_drawn_pair():
+    netlist = (ROOT / "cells/altshift_comparator.spice").read_text()
+    drawn = netlist.replace(
+        "xin_p int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "X7 tail inp int_p vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=2\n"
+        "X19 int_p inp tail vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=2\n"
+        "X20 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=2")
+    drawn = drawn.replace(
+        "xin_n int_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "X8 int_n inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=2\nX9 int_n inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=2")
+    assert spice.input_pair(drawn) == spice.Pair("sky130_fd_pr__nfet_01v8", 2.0, 2.0, 2.0)
+    # one finger fewer on inn
+    with pytest.raises(MeasurementError):
+        spice.input_pair(drawn.replace("X9 int_n inn tail", "X9 int_n inn eval"))
+    # fingers of unequal width
+    with pytest.raises(MeasurementError):
+        spice.input_pair(drawn.replace("X19 int_p inp tail vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2",
+                                       "X19 int_p inp tail vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=3"))
+
+
 @pytest.mark.parametrize("old, new", [
     ("xin_n int_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=2", "xin_n int_n inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=1"),
-    ("xin_p int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2", "xin_q int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2"),
+    ("xin_p int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2", "xin_p int_q inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2"),
     ("xin_p int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2", "xin_p int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4"),
     ("xin_p int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2", "xin_p int_p inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2"),
 ])

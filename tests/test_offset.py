@@ -210,3 +210,21 @@ def test_timeline_reads_before_rising_edges():
             assert 0 < read - evaluation < 0.5 * offset.PERIOD
             assert ((read + offset.READ_MARGIN) / offset.PERIOD) % 1 == pytest.approx(0, abs=1e-9)
     assert offset.evaluations(1, False)[0] > offset.SHIFT_FALL
+
+
+def test_with_schematics_appends_the_named_cells(tmp_path):
+    (tmp_path / "altshift_cdac.spice").write_text(".subckt altshift_cdac top\n.ends\n")
+    (tmp_path / "altshift_centre.spice").write_text(".subckt altshift_centre top hiz vss\n.ends\n")
+    drawn = "* altshift_comparator, extracted by Magic\n.subckt altshift_comparator inp inn\n.ends\n"
+    text = offset.with_schematics(drawn, ["altshift_cdac", "altshift_centre"], tmp_path)
+    assert text.startswith(drawn)
+    assert offset.missing_cells(text) == ["altshift_bootstrap"]
+
+
+def test_with_schematics_refuses_a_cell_held_twice_or_missing(tmp_path):
+    (tmp_path / "altshift_comparator.spice").write_text(".subckt altshift_comparator inp inn\n.ends\n")
+    drawn = ".SUBCKT altshift_comparator inp inn\n.ends\n"
+    with pytest.raises(offset.MeasurementError):
+        offset.with_schematics(drawn, ["altshift_comparator"], tmp_path)
+    with pytest.raises(offset.MeasurementError):
+        offset.with_schematics(drawn, ["altshift_bootstrap"], tmp_path)
