@@ -128,3 +128,43 @@ The layout section of the plan was reviewed by reading and hand calculation, wit
      - Keeping small-side lines away from the large-side plates cannot be met with point-symmetric pairs, and is not needed.
      - Rule dropped. Only the bottom-to-top coupling budget of L3 stays.
      - Rows ``array_codes`` (``signoff/altshift_cdac.toml``) and ``conv_corners`` (``signoff/altshift.toml``) on the extracted array.
+
+Review of the work beyond the specification
+-------------------------------------------
+
+The plan's section on the work beyond the specification was reviewed by reading, against the sequencer's RTL and constraints, the limits, the pending list, the datasheet and the design notes, with one look-up of a flip-flop's clock energy in the kit's Liberty. X3 is answered by the drawn comparator. The parts that answer X1, X2, X4 and X5 (the 2 MS/s mode, the logic's power, the bootstrap's and driver's own configurations, and recalibration on request) are not built yet, and each is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - serious
+     - At 32 MHz the half cycle is 15.6 ns, and at ss_cold and 1.6 V the comparator needs 14.7 ns to resolve 0.12 mV before the SR latch and the decision path, so late decisions leave the old dout and the trim repeats stale votes. The calibration reset and the driver budget are short as well, and a conversion row at 32 MHz would not see it, because its inputs sit at least 0.59 mV from a threshold and d_cosim has no setup time.
+     - The comparator resolves 0.1 mV at ss_cold with room for the decision path, the flow is constrained at 31.25 ns, the drivers settle within 13 ns, and the calibration reset and each trim vote take two clocks, or the mode is specified from 1.8 V.
+     - Not built yet: the 2 MS/s mode's rows, conv at 32 MHz at the three corners and a 32 MHz trim equal to the 16 MHz one within a code.
+   * - X2
+     - serious
+     - A 15 uW logic budget is below what clocking alone costs. A dfxtp_1 takes about 46 fJ a clock, and with ideal gating about 22 flip-flops still clock in every cycle, 16 uW before the clock tree and the data path.
+     - Budget of 45 uW at tt for the logic, a figure of merit with the logic of about 80 fJ/step, by clock gating, fewer flip-flops, a quiet data path and small clock buffers.
+     - Not built yet: the logic's power row of the flow bench, from a gate-level run of the routed netlist with the conversion bench's activity. Today's estimate is 163.2 uW (``make sequencer-power``).
+   * - X3
+     - serious
+     - trim_cover is 0.94 at ss_cold over an 8.9 mV reach, so 1 mV of offset from the layout fails a locked row that passes on the schematic, and each femtofarad on int_p or int_n costs about 1 % of step and reach. A trim-step row on the drawn comparator cannot fail from the layout.
+     - The comparator's locked row is trim_cover on the drawn comparator. Project rows hold its code-16 trip within 0.3 mV of the schematic's and its reach at ss_cold within 2.5 %. int_p, int_n, reg_p and reg_n are wired mirrored with equal lengths.
+     - ``signoff run signoff/altshift_comparator.toml``: rows ``comparator_trim_cover`` (offset bench, 20 samples a corner), ``comparator_trip_match`` and ``comparator_reach_match`` (``benches/trim_match.py``), with DRC and LVS of the drawn cell, and a layout fault that these rows catch.
+   * - X4
+     - serious
+     - The proposed bootstrap and driver rows cannot fail on a realistic layout (track_err_mv 0.0002 to 0.065 mV and err31_mv 0.0002 mV against 3.52 mV) and miss the real risks, boost lost to gate wiring and driver settling at 2 MS/s.
+     - The rows derived from the specification stay locked, and project rows carry boost_v of at least 1.20 V at ss_cold, oxide_max_v within 20 mV of the schematic's and settle_ns of at most 13 ns at ss_cold.
+     - Not built yet: the bootstrap's and the driver's configurations, which come with their layouts.
+   * - X5
+     - serious
+     - A recalibration does not fit in a frame, because the trim takes 19 cycles and a frame's code leaves on the first edge of the next frame. ngspice holds one temperature per analysis and restarts the sequencer at trim code 16, so a -40 C code cannot be carried into a 125 C run, and the corners give no temperature slope.
+     - recal waits for the frame's done, runs the 19-cycle trim and resumes on a frame boundary. The proof forces the trim bench's -40 C code at 125 C and then converts at 125 C with recal asserted in the middle of a frame. The slope is taken at fixed process and supply.
+     - Not built yet: an RTL bench with recal in every cycle of a frame and during reset, and the 125 C recalibration run.
