@@ -124,10 +124,4 @@ xout_n1 q_b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xout_p1 q_b q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xout_n2 dout q_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xout_p2 dout q_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-
-* estimated wire loads
-cw_ip int_p vss 1f
-cw_in int_n vss 1f
-cw_rp reg_p vss 0.5f
-cw_rn reg_n vss 0.5f
 .ends
