@@ -45,3 +45,11 @@ With reltol = 1e-4 the offset bench's trip points at ff_hot scattered by about 0
 ## Trim reach short at ss_cold on the drawn array
 
 Once every bench simulated the extracted array, `signoff run signoff/altshift.toml` failed trim_cover at ss_cold with 1.03 (mean plus 3 sigma of the 20 samples' pre-trim offset over the reach on its side, at most 1). The 20 samples at ss_cold had a mean pre-trim offset of +0.93 mV and a sigma of 2.83 mV against a downward reach of 9.5 mV. With the schematic array the same 20 seeds had given a sigma of 2.66 mV and a trim_cover of 0.94, so the margin was small to begin with. The runs did not separate whether the extracted array draws other samples from the same seeds or loads the comparator differently. The trim unit was lengthened from 0.3 to 0.33 um, which widens the reach and the step by about 10 %. trim_cover is then 0.94 and the largest step at ff_hot 1.18 mV, within the 1.5 mV limit but further above the 1.0 mV budget (signoff/pending).
+
+## Trip shift of the first drawn comparator
+
+The first layout of the comparator moved the trip point at code 16 by +1.11, +0.92 and +0.54 mV at tt, ss_cold and ff_hot against its schematic (`signoff sim signoff/altshift_comparator.toml trim_match`). The two halves were drawn as mirror images, but in the channel between the regeneration devices and the precharge row the reg_p track lay one pitch nearer the eval and pre_b tracks than reg_n. eval, which rises at the start of every evaluation, coupled 0.83 fF into reg_p and 0.67 fF into reg_n, and about 8 mV of trip follows each femtofarad of such a difference on a regeneration node (single elements of the extracted netlist edited at tt). Moving the output buffer away, the first suspect, left the shift at +1.10 mV. vss shields on both sides of the reg pair now give eval and pre_b equal couplings (0.48 fF each on the final cell). The integration nodes cross the axis in the channel below the quad, where the upper track always took 0.5 to 0.7 fF more, so int_p and int_n swap tracks near the axis and each runs its own side on the lower track. The tail riser sits on the axis. The final cell trips within 0.04 mV of its schematic at every corner.
+
+## Reach taken by the drawn integration nodes
+
+The first layout put 20.4 fF on each integration node, and the trim reach fell by 17 to 19 % against the schematic, which would have failed trim_cover at ss_cold. The second layout brought the wiring from about 13 to about 7.5 fF, but 8 to 10 fF of each node belongs to the generated devices themselves (the poly heads and contacts of 31 trim fingers, the load, the pair's drains and the devices on the node), and the reach still fell by 15 to 17 %. Each femtofarad costs about 1 % of reach and step, so the 2.5 % that the project row comparator_reach_match allows is less than the devices alone take. The integration load was reduced from 4/2 um to 2.6/2 um, which gives the node its former capacitance. The drawn comparator now reaches 9.16 mV up and 10.80 mV down at ss_cold, against 8.99 and 10.56 mV for the schematic with the 4/2 um load. The schematic with the 2.6/2 um load, simulated without its layout, reaches 21 % further and steps 1.48 mV at ff_hot. comparator_reach_match stays in signoff/pending.
