@@ -20,7 +20,7 @@ The bootstrap and driver benches do not contain the capacitor array. The trim, s
 
 ## Results
 
-ngspice-45, runs of `make crossings` in build/crossings/BENCH_CROSSING. The bootstrap and driver rows come from the first `make crossings`, with the same bootstrap and driver cells. The trim, start-up and array rows come from `make crossings BENCHES="trim startup array"` on the final design.
+ngspice-45, runs of `make crossings` in build/crossings/BENCH_CROSSING. The bootstrap and driver rows come from the first `make crossings`, with the same bootstrap and driver cells. The start-up and array rows come from `make crossings BENCHES="trim startup array"` on the design before the comparator was drawn, with the comparator's schematic. The trim rows come from `make crossings BENCHES=trim` on the drawn comparator with its 2.6/2 um integration load (commit b31b8f6); the start-up and array runs have not been repeated on it.
 
 | Bench | Crossing | Figures | Rows | Run folder |
 |---|---|---|---|---|
@@ -34,11 +34,11 @@ ngspice-45, runs of `make crossings` in build/crossings/BENCH_CROSSING. The boot
 | driver | ff_cold | tau_ns 0.581, settle_ns 5.33, err31_mv 0.00021, overlap_fc 4.4e-08, energy_fj 64.6, qref_rise_fc 336, qref_fall_fc -5.04, idle_na 0.0369 | no row | build/crossings/driver_ff_cold |
 | driver | ss_cold_low_rc | tau_ns 0.766, settle_ns 7.68, err31_mv 0.00021, overlap_fc 1.4e-10, energy_fj 39.1, qref_rise_fc 333, qref_fall_fc -3.21, idle_na 0.0192 | no row | build/crossings/driver_ss_cold_low_rc |
 | driver | ff_hot_high_rc | tau_ns 1.02, settle_ns 8.79, err31_mv 6.4e-05, overlap_fc 0.0009, energy_fj 95.4, qref_rise_fc 471, qref_fall_fc -5.15, idle_na 78.7 | no row | build/crossings/driver_ff_hot_high_rc |
-| trim | ss_hot | step_mv 0.87, reach_up_mv 11.1, reach_down_mv 13.2, step_min_mv 0.717, trip16_mv 0.302 | trim_step (at most 1.5 mV): met | build/crossings/trim_ss_hot |
-| trim | ff_hot_low | step_mv 1, reach_up_mv 13, reach_down_mv 15.3, step_min_mv 0.827, trip16_mv 0.451 | trim_step (at most 1.5 mV): met | build/crossings/trim_ff_hot_low |
-| trim | ff_cold | step_mv 0.914, reach_up_mv 11.7, reach_down_mv 13.8, step_min_mv 0.739, trip16_mv 0.238 | trim_step (at most 1.5 mV): met | build/crossings/trim_ff_cold |
-| trim | ss_cold_low_rc | step_mv 0.695, reach_up_mv 8.88, reach_down_mv 10.4, step_min_mv 0.564, trip16_mv 0.275 | trim_step (at most 1.5 mV): met | build/crossings/trim_ss_cold_low_rc |
-| trim | ff_hot_high_rc | step_mv 1.18, reach_up_mv 14.5, reach_down_mv 17.2, step_min_mv 0.914, trip16_mv 0.301 | trim_step (at most 1.5 mV): met | build/crossings/trim_ff_hot_high_rc |
+| trim | ss_hot | step_mv 0.892, reach_up_mv 11.5, reach_down_mv 13.6, step_min_mv 0.717, trip16_mv 0.349 | trim_step (at most 1.5 mV): met | build/crossings/trim_ss_hot |
+| trim | ff_hot_low | step_mv 1.05, reach_up_mv 13.6, reach_down_mv 16.0, step_min_mv 0.870, trip16_mv 0.518 | trim_step (at most 1.5 mV): met | build/crossings/trim_ff_hot_low |
+| trim | ff_cold | step_mv 0.958, reach_up_mv 12.4, reach_down_mv 14.6, step_min_mv 0.783, trip16_mv 0.302 | trim_step (at most 1.5 mV): met | build/crossings/trim_ff_cold |
+| trim | ss_cold_low_rc | step_mv 0.717, reach_up_mv 9.16, reach_down_mv 10.8, step_min_mv 0.586, trip16_mv 0.356 | trim_step (at most 1.5 mV): met | build/crossings/trim_ss_cold_low_rc |
+| trim | ff_hot_high_rc | step_mv 1.20, reach_up_mv 15.3, reach_down_mv 18.1, step_min_mv 0.958, trip16_mv 0.356 | trim_step (at most 1.5 mV): met | build/crossings/trim_ff_hot_high_rc |
 | startup | ss_hot | cal_cycles 20, trim_code 15, code_509 509, code_515 515, err_lsb 0 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings/startup_ss_hot |
 | startup | ff_hot_low | cal_cycles 20, trim_code 15, code_509 509, code_515 515, err_lsb 0 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings/startup_ff_hot_low |
 | startup | ff_cold | cal_cycles 20, trim_code 15, code_509 509, code_515 515, err_lsb 0 | startup_conversion (at most 3 LSB): met, startup_cal_time (at most 40 cycles): met | build/crossings/startup_ff_cold |
@@ -63,4 +63,4 @@ The worst case over the crossings is the array bench's code error of 1.57 LSB at
 
 ## Figures without a row
 
-oxide_margin_mv of the bootstrap is negative at every crossing, as at the locked corners. ff_cold is the worst at -107.4 mV, beyond the -100.5 mV of ff_hot, which the pending row bootstrap_overstress lists. The largest trim step of the crossings, 1.18 mV at ff_hot_high_rc, equals that of ff_hot and is listed in trim_step_budget.
+oxide_margin_mv of the bootstrap is negative at every crossing, as at the locked corners. ff_cold is the worst at -107.4 mV, beyond the -100.5 mV of ff_hot, which the pending row bootstrap_overstress lists. The largest trim step of the crossings, 1.20 mV at ff_hot_high_rc, equals that of ff_hot and is listed in trim_step_budget.
