@@ -117,7 +117,7 @@ The layout section of the plan was reviewed by reading and hand calculation, wit
      - serious
      - Top tracks on metal4 beside the generator's bottom-contact strips add up to 0.7 fF on bit 9.
      - top, topl and lnode on metal5 over their own units, metal4 only for the generator's pads and strips and two via landings, columns mirrored so that strips face strips, and vss shields over every facing strip pair.
-     - ``benches/array.sp`` prints coupling_G_ff for every group. S2, S4, SX, B8, B16 and L2 are within 0.3 fF. B32 (-0.50 fF), L4 (-0.41), L8 (-1.05) and LD (+0.62) are over, against references S1 and L1 that couple a little more than an average unit, and stay in ``signoff/pending`` (array_coupling_budget).
+     - ``benches/array.sp`` prints coupling_G_ff for every group. S2, S4, SX, B8, B16 and L2 are within 0.3 fF. B32 (-0.51 fF), L4 (-0.41), L8 (-1.05) and LD (+0.62) are over, against references S1 and L1 that couple a little more than an average unit, and stay in ``signoff/pending`` (array_coupling_budget).
    * - L4
      - moderate
      - Coupling from lnode to top or topl acts as bridge capacitance, and a resize that counted it in Cp_lsb would move the bridge the wrong way.
@@ -157,7 +157,7 @@ The plan's section on the work beyond the specification was reviewed by reading,
      - serious
      - trim_cover is 0.94 at ss_cold over an 8.9 mV reach, so 1 mV of offset from the layout fails a locked row that passes on the schematic, and each femtofarad on int_p or int_n costs about 1 % of step and reach. A trim-step row on the drawn comparator cannot fail from the layout.
      - The comparator's locked row is trim_cover on the drawn comparator. Project rows hold its code-16 trip within 0.3 mV of the schematic's and its reach at ss_cold within 2.5 %. int_p, int_n, reg_p and reg_n are wired mirrored with equal lengths.
-     - ``signoff run signoff/altshift_comparator.toml``: rows ``comparator_trim_cover`` (offset bench, 20 samples a corner), ``comparator_trip_match`` and ``comparator_reach_match`` (``benches/trim_match.py``), with DRC and LVS of the drawn cell, and a layout fault that these rows catch.
+     - ``signoff run signoff/altshift_comparator.toml``: rows ``comparator_trim_cover`` (offset bench, 20 samples a corner), ``comparator_trip_match`` and ``comparator_reach_match`` (``benches/trim_match.py``), with DRC and LVS of the drawn cell. Its layout fault ``balance_bank_at_zero`` (the balance bank's bit 4 tied to vss in the layout's mirror table) is caught by LVS. The converter's fault ``short_integration_load`` (the integration load at L 0.5 um in schematic and layout) fails ``trim_step`` on the drawn comparator in ``signoff run signoff/altshift.toml``.
    * - X4
      - serious
      - The proposed bootstrap and driver rows cannot fail on a realistic layout (track_err_mv 0.0002 to 0.065 mV and err31_mv 0.0002 mV against 3.52 mV) and miss the real risks, boost lost to gate wiring and driver settling at 2 MS/s.

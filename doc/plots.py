@@ -237,7 +237,7 @@ def trim_curve():
     axes.set_ylabel("trip point inp - inn (mV)")
     axes.grid(alpha=0.3)
     axes.legend()
-    footnote(figure, "schematic, trim bench, build/run_trim_CORNER")
+    footnote(figure, "extracted comparator, trim bench, build/run_trim_CORNER")
     save(figure, "trim_curve.png")
 
 
@@ -252,7 +252,7 @@ def offset_samples():
     axes.set_ylim(bottom=0)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
-    footnote(figure, "extracted array, offset bench, build/run_offset_CORNER")
+    footnote(figure, "extracted comparator and array, offset bench, build/run_offset_CORNER")
     save(figure, "offset_samples.png")
 
 

@@ -99,6 +99,23 @@ The sweep's records name commit 1456b2c, and the chunks took 365 to 384 s of ngs
 
 Both ends convert right on transistors at both corners, code 0 as the first conversion after the trim (chunk 3) and code 1023 as the fifth (chunk 4). At ss_cold the model's trim search stops one code below the transistors' (14 against 15), as on the agreement bench, and the codes still agree. ff_hot was not swept.
 
+## Records on the drawn comparator
+
+Once every converter bench simulated the extracted comparator, `make plots` (which makes `make linearity` and `make spectrum` and their model runs) was run on a clone at commit ad68851, whose only change was the footnotes of doc/plots.py; the records name the commit as ad688515b6f6+changes. The model runs give the same sndr_p5_db and dnl_max_lsb as `signoff run signoff/altshift.toml` at that commit on a clean clone. The sweep was not rerun.
+
+| Linearity and spectrum | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 5th-percentile draw, index | 76 | 131 | 76 |
+| dnl_max_lsb of that draw (code) | 0.535 (511) | 0.358 (895) | 0.683 (511) |
+| inl_max_lsb of that draw (code) | 0.364 (463) | 0.323 (431) | 0.383 (471) |
+| worst \|DNL\| over the draws, median, 95th percentile, largest | 0.284, 0.593, 0.754 | 0.241, 0.469, 0.626 | 0.411, 0.742, 0.906 |
+| worst \|INL\| over the draws, median, 95th percentile, largest | 0.220, 0.357, 0.434 | 0.229, 0.363, 0.438 | 0.251, 0.383, 0.463 |
+| draws whose worst \|DNL\| is above 0.5 LSB | 20 | 7 | 69 |
+| sndr_db, sfdr_db, enob | 59.49, 71.77, 9.59 | 60.09, 74.39, 9.69 | 58.57, 71.01, 9.44 |
+| SNDR over the draws, lowest, median, highest (dB) | 59.26, 59.93, 60.24 | 59.81, 60.51, 60.79 | 58.26, 58.99, 59.30 |
+
+The figures over all 200 draws are those of the schematic comparator to the third digit, because the capacitor draws set them. The 5th-percentile draw changed, since the draws' comparator offsets (1.89 mV sigma for the drawn fingers, against 1.77 mV) and the drawn comparator's trim steps and small-side trip move each draw's SNDR a little. Its worst DNL is 0.54 LSB at tt, over the stretch row's 0.5, and 0.68 LSB at ff_hot. The largest spur is the third harmonic (bin 1033) at tt and ff_hot and the eleventh (bin 1057) at ss_cold, 0.15 dB above the third there.
+
 ## Failures met
 
 | Case | Cause | Fix |

@@ -72,6 +72,22 @@ With the conversion bench's present inputs, whose first four frames are 3, 250, 
 
 The VREF share grows because inputs 509 and 511 take the costlier bit-shift path (doc/notes/model-agreement.md). With rst_n low the converter draws 0.24 uW at tt.
 
+## On the drawn comparator
+
+With the extracted comparator beside the extracted array, `signoff sim signoff/altshift.toml power --corner tt,ss_cold,ff_hot --out build/run_power -j 2` on a clean clone at commit ad68851 gives, over the same four frames:
+
+| Block | tt (uW) | tt share | ss_cold (uW) | ss_cold share | ff_hot (uW) | ff_hot share | ff_hot with rst_n low (uW) |
+|---|---|---|---|---|---|---|---|
+| comparator | 12.47 | 70.9 % | 9.35 | 65.6 % | 27.82 | 70.1 % | 9.32 |
+| drivers | 1.25 | 7.1 % | 0.92 | 6.5 % | 5.72 | 14.4 % | 4.15 |
+| VREF | 3.13 | 17.8 % | 3.45 | 24.2 % | 2.85 | 7.2 % | |
+| bootstrap | 0.64 | 3.7 % | 0.48 | 3.3 % | 1.68 | 4.2 % | 0.55 |
+| hold | 0.05 | 0.3 % | 0.03 | 0.2 % | 0.97 | 2.4 % | 0.00 |
+| array (shift dummy driver) | 0.04 | 0.2 % | 0.01 | 0.1 % | 0.66 | 1.7 % | 1.08 |
+| total | 17.59 | | 14.24 | | 39.70 | | 15.10 |
+
+The same bench with the comparator's schematic (the [[cell]] of altshift_comparator taken out of signoff/altshift.toml on a clone at the same commit) gives 8.47, 6.29 and 21.26 uW for the comparator, so the drawn cell's wiring costs 4.0, 3.1 and 6.6 uW, and 0.36 against 0.19 uW at tt with rst_n low. The conversion bench over all eight frames gives 17.03, 13.66 and 39.18 uW (`signoff run signoff/altshift.toml` at the same commit), within the 25 uW limit at tt.
+
 ## Sequencer
 
 The analog figures above leave out the sequencer, which runs in d_cosim. Its power is estimated on the routed netlist of the stock OpenROAD flow (flow/config.mk, the settings of benches/flow.py) with the typical library, sky130_fd_sc_hd__tt_025C_1v80 (25 C, 1.8 V), and the flow's parasitics (6_final.spef). `make sequencer-power` runs these steps and stops at the first that fails:
