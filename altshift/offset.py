@@ -178,9 +178,14 @@ def check_errors(lines):
             raise MeasurementError(f"ngspice: {line.strip()}")
 
 
+def defined_cells(netlist_text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {name.lower() for name in
+            re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.IGNORECASE | re.MULTILINE)}
+
+
 def missing_cells(netlist_text, cells=NEEDED_CELLS):
-    defined = {name.lower() for name in
-               re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.IGNORECASE | re.MULTILINE)}
+    defined = defined_cells(netlist_text)
     return [cell for cell in cells if cell not in defined]
 
 
@@ -190,10 +195,10 @@ def with_schematics(netlist_text, cells, folder):
     A configuration that signs off one drawn cell lists that cell alone, so its benches take
     the others from their schematics. A named cell that the netlist already holds is refused.
     """
-    present = set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, re.IGNORECASE | re.MULTILINE))
+    present = defined_cells(netlist_text)
     texts = [netlist_text.rstrip("\n")]
     for cell in cells:
-        if cell.lower() in {name.lower() for name in present}:
+        if cell.lower() in present:
             raise MeasurementError(f"{cell} is in the bench's netlist already")
         path = folder / f"{cell}.spice"
         if not path.is_file():
