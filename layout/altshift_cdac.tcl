@@ -150,7 +150,7 @@ tag lnode metal5 [cap_x 6] [expr {[row_y 7] + 2.0}]
 proc shield {x y1 y2} {
     track $x $y1 $y2
     foreach r {0 10} {
-        if {[row_y $r] > $y1 && [row_y $r] < $y2} { dot via4 $x [row_y $r] 1.18 }
+        if {[row_y $r] > $y1 && [row_y $r] < $y2} { strap $x [row_y $r] m4 m5 y }
     }
 }
 foreach c {1 8} { shield [expr {[col_x $c] + 3.0}] $south $north }
@@ -213,7 +213,7 @@ foreach x [list -$ring_x $ring_x] {
     rect psubdiffcont [expr {$x - 0.085}] [expr {-$ring_y + 0.5}] [expr {$x + 0.085}] [expr {$ring_y - 0.5}]
 }
 rect m4 [expr {[col_x 10] + 1.5}] -0.3 [expr {$ring_x + 0.3}] 0.3
-stack $ring_x 0 li m4
+strap $ring_x 0 li m4 y
 rect m1 [expr {$ring_x - 0.2}] 0 [expr {$ring_x + 0.2}] 2.0
 tag vss metal1 $ring_x 1.5 19
 
@@ -251,20 +251,22 @@ foreach {name kind w x d gate west east} $devices {
     set gy [expr {$yd + $d * ([gate_dy $kind $w] - 0.1)}]
     set ry [expr {$y0 + $rails($d,$gate)}]
     rect m1 [expr {$x - 0.145}] $gy [expr {$x + 0.145}] [expr {$ry + 0.16 * $d}]
-    stack $x $ry m1 m2
+    if {$gate in {vss vdd}} { strap $x $ry m1 m2 } else { stack $x $ry m1 m2 }
     lappend taps($d,$gate) $x
 
     foreach net [list $west $east] dx {-0.22 0.22} {
         set sx [expr {$x + $dx}]
         if {$net in {top topl}} continue
+        # supply cuts sit on the far side of the strip from the device's other strip
+        set away [expr {$sx + 0.2 * ($dx < 0 ? -1 : 1)}]
         if {$net in {vss vdd}} {
             rect m1 [expr {$sx - 0.115}] $yd [expr {$sx + 0.115}] [expr {$ring - 0.155 * $d}]
-            dot mcon $sx $ring 0.17
+            strap $away $ring li m1
         }
         if {$net eq "vss"} continue
         set ry [expr {$y0 + $rails([expr {-$d}],$net)}]
         rect m1 [expr {$sx - 0.115}] $yd [expr {$sx + 0.115}] [expr {$ry - 0.16 * $d}]
-        stack $sx $ry m1 m2
+        if {$net eq "vdd"} { strap $away $ry m1 m2 } else { stack $sx $ry m1 m2 }
         lappend taps([expr {-$d}],$net) $sx
     }
 }
@@ -301,7 +303,7 @@ rect m1 [expr {$x - 0.145}] [expr {$gy - 0.115}] [expr {$x + 2.6}] [expr {$gy + 
 tag lrst metal1 [expr {$x + 2.4}] $gy 17
 set ring [expr {$yd + [ring_dy 0.42]}]
 rect m1 [expr {$x + 0.105}] $yd [expr {$x + 0.335}] [expr {$ring - 0.155}]
-dot mcon [expr {$x + 0.22}] $ring 0.17
+strap [expr {$x + 0.42}] $ring li m1
 rect m1 [expr {$x - 0.335}] $yd [expr {$x - 0.105}] $lnode_y
 stack [cap_x 4] $lnode_y m1 m5
 rect li [expr {$x + 0.705}] $lrst_y [expr {$x + 0.875}] -$ring_y

@@ -35,7 +35,7 @@ set floor {
     tap  t1 p
     chan cs {{int_p int_n} {set reg_p tail reg_n rst} {sel0 sel1 sel2 sel4 sel3 eval ref3 ref4 ref2 ref1 ref0}}
     row  C nfet normal 2.2 cs cp t1 -
-    chan cp {{inp} {inn} {eval} {pre_b} {shield} {} {reg_p} {reg_n} {} {shield} {t0 t1 t2 t4 t3 vss} {vdd}}
+    chan cp {{inp inn} {} {eval} {} {pre_b} {shield} {} {reg_p} {reg_n} {} {shield} {t0 t1 t2 t4 t3 vss} {vdd}}
     row  P1 pfet flipped 2.0 p1s cp t3 -
     chan p1s {{sel0 sel1 sel2 sel4 sel3 set reg_p eval reg_n rst ref3 ref4 ref2 ref1 ref0}}
     tap  t3 n
@@ -122,6 +122,16 @@ proc device {row name w l nf x strips gates} {
         set net [lindex $strips $i]
         if {[land_tap $row_sdtap($row) $net $sx $yc]} continue
         land $row_sd($row) $net $sx $yc
+        # a supply strap leans towards a strip of its own net, or off the device's end
+        set lean 0
+        if {$i > 0 && [lindex $strips [expr {$i - 1}]] eq $net} {
+            set lean -1
+        } elseif {$i < $nf && [lindex $strips [expr {$i + 1}]] eq $net} {
+            set lean 1
+        } elseif {$i == 0 || $i == $nf} {
+            set lean [expr {$i == 0 ? -1 : 1}]
+        }
+        set ::lean($row_sd($row),$net,$sx) $lean
     }
     set gy [expr {$yc + $side * [gate_dy $kind $w]}]
 
@@ -279,8 +289,8 @@ device L xout_n2 0.84 0.15 1 13.4 {vss dout} q_b
 # risers on metal3: net, x, channels joined. tail runs on the axis and eval beside it,
 # since tail over the gates of the pair kicked inp harder than inn in the trim bench.
 set risers {
-    eval -1.0 {p0g cs cp p1s}
-    eval 1.0 {p0g cs cp p1s}
+    eval -1.0 {cs cp p1s}
+    eval 1.0 {cs cp p1s}
     tail 0 {q1s q2s cs}
     int_p -5.665 {q1s g q2s cs}
     int_n 5.665 {q1s g q2s cs}
@@ -320,12 +330,26 @@ foreach {net x channels} $risers {
     set riser_y($net) [tcl::mathfunc::min {*}$ys]
 }
 
+# eval reaches the precharge row on metal4, one level above the tail riser and the
+# input tracks. on metal3 beside the tail it carried 2.45 fF to a node that swings
+# the other way.
+foreach x {-1.0 1.0} {
+    set ys {}
+    foreach channel {p0g cs} {
+        set yt $track_y($channel,$track_of($channel,eval))
+        lappend ys $yt
+        stack $x $yt m2 m4
+        lappend spans($channel,eval) $x
+    }
+    rect m4 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys 1]
+}
+
 # balance driver gates: vss from the ladder, vdd through a strap from the n-tap
 lappend spans(cp,vss) $edge_x
-stack $edge_x $track_y(cp,$track_of(cp,vss)) m1 m2
+strap $edge_x $track_y(cp,$track_of(cp,vss)) m1 m2
 set vdd_y $track_y(cp,$track_of(cp,vdd))
 lappend spans(cp,vdd) $vdd_strap_x
-stack $vdd_strap_x $vdd_y m1 m2
+strap $vdd_strap_x $vdd_y m1 m2
 rect m1 [expr {$vdd_strap_x - 0.15}] $vdd_y [expr {$vdd_strap_x + 0.15}] $tap_y(t3)
 
 # vss of q1s to the ladders, vdd of the precharge row through two straps to its n-tap,
@@ -333,17 +357,17 @@ rect m1 [expr {$vdd_strap_x - 0.15}] $vdd_y [expr {$vdd_strap_x + 0.15}] $tap_y(
 set vss_y $track_y(q1s,$track_of(q1s,vss))
 foreach x [list -$edge_x $edge_x] {
     lappend spans(q1s,vss) $x
-    stack $x $vss_y m1 m2
+    strap $x $vss_y m1 m2
 }
 set y $track_y(q1s,$track_of(q1s,vdd))
 foreach x {-4.6 4.6} {
     lappend spans(q1s,vdd) $x
-    stack $x $y m1 m2
+    strap $x $y m1 m2
     rect m1 [expr {$x - 0.15}] $tap_y(tw) [expr {$x + 0.15}] $y
 }
 foreach x [list -$vdd_riser_x $vdd_riser_x] {
-    stack $x $tap_y(tw) m1 m3
-    stack $x $tap_y(t3) m1 m3
+    strap $x $tap_y(tw) m1 m3
+    strap $x $tap_y(t3) m1 m3
     rect m3 [expr {$x - 0.15}] $tap_y(tw) [expr {$x + 0.15}] $tap_y(t3)
 }
 
@@ -368,21 +392,30 @@ lappend spans(q2s,int_p_x) $via_b
 lappend spans(q2s,int_n) $jog
 lappend spans(q2s,int_n_x) $jog
 
-# tracks: vias on the contacts, metal2 over the whole span
+# tracks: vias on the contacts, metal2 over the whole span. supply straps are longer,
+# so contacts less than 1 um apart share one and are joined in metal1.
 foreach key [array names contacts] {
     lassign [split $key ,] channel net
     set xs [lsort -real -unique $contacts($key)]
     set yt $track_y($channel,$track_of($channel,$net))
+    set supply [expr {$net in {vss vdd}}]
+    set reach [expr {$supply ? 1.0 : 0.6}]
     set last ""
     set via ""
     foreach x $xs {
-        if {$last ne "" && $x - $last < 0.7} {
+        if {$last ne "" && $x - $last < $reach + 0.1 * !$supply} {
             rect m1 $last [expr {$yt - 0.16}] $x [expr {$yt + 0.16}]
         }
         dot m1 $x $yt 0.32
-        if {$via eq "" || $x - $via >= 0.6} {
-            dot via1 $x $yt 0.26
-            dot m2 $x $yt 0.4
+        if {$via eq "" || $x - $via >= $reach} {
+            if {$supply} {
+                set dx 0.0
+                if {[info exists lean($key,$x)]} { set dx [expr {0.2 * $lean($key,$x)}] }
+                strap [expr {$x + $dx}] $yt m1 m2
+            } else {
+                dot via1 $x $yt 0.26
+                dot m2 $x $yt 0.4
+            }
             set via $x
         }
         set last $x
@@ -408,7 +441,7 @@ foreach key [array names spans] {
 # reg_n unequally, and 0.16 fF of difference from eval moved the trip by 1.3 mV.
 foreach y $shields {
     rect m2 -$edge_x [expr {$y - 0.2}] $edge_x [expr {$y + 0.2}]
-    foreach x [list -$edge_x $edge_x] { stack $x $y m1 m2 }
+    foreach x [list -$edge_x $edge_x] { strap $x $y m1 m2 }
 }
 
 # substrate taps and ladders, one n-tap strip in the well

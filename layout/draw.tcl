@@ -12,16 +12,43 @@ proc dot {layer x y s} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# vias from one metal up to another at x y, metals first
-proc stack {x y from to} {
+# vias from one metal up to another at x y, metals first, with n cuts a level in a
+# row along x or y
+proc stack {x y from to {n 1} {along x}} {
     set metals {li m1 m2 m3 m4 m5}
     set sizes {0.17 0.32 0.4 0.55 0.55 1.6}
     set vias {mcon via1 via2 via3 via4}
-    set cuts {0.17 0.26 0.28 0.32 1.18}
+    # magic's cut rule a via level: border, cut, spacing
+    set rules {{0 0.17 0.19} {0.055 0.15 0.17} {0.04 0.2 0.2} {0.06 0.2 0.2} {0.19 0.8 0.8}}
     set i [lsearch $metals $from]
     set j [lsearch $metals $to]
-    for {set k $i} {$k <= $j} {incr k} { dot [lindex $metals $k] $x $y [lindex $sizes $k] }
-    for {set k $i} {$k < $j} {incr k} { dot [lindex $vias $k] $x $y [lindex $cuts $k] }
+    for {set k $i} {$k < $j} {incr k} {
+        lassign [lindex $rules $k] border cut space
+        set width($k) [expr {2 * $border + $cut}]
+        set length($k) [expr {2 * $border + $n * $cut + ($n - 1) * $space}]
+    }
+    for {set k $i} {$k <= $j} {incr k} {
+        set size [lindex $sizes $k]
+        set long $size
+        foreach v [list [expr {$k - 1}] $k] {
+            if {![info exists length($v)]} continue
+            set long [expr {max($long, $length($v) + max(0, $size - $width($v)))}]
+        }
+        bar [lindex $metals $k] $x $y $long $size $along
+    }
+    for {set k $i} {$k < $j} {incr k} {
+        bar [lindex $vias $k] $x $y $length($k) $width($k) $along
+    }
+}
+
+# supply straps and risers take two cuts at every via level
+proc strap {x y from to {along x}} { stack $x $y $from $to 2 $along }
+
+# rectangle centred on x y, long along x or y
+proc bar {layer x y long across along} {
+    if {$along eq "y"} { lassign [list $long $across] across long }
+    rect $layer [expr {$x - $long / 2.0}] [expr {$y - $across / 2.0}] \
+        [expr {$x + $long / 2.0}] [expr {$y + $across / 2.0}]
 }
 
 proc tag {name layer x y {port 0}} {
