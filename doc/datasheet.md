@@ -197,7 +197,7 @@ The bridge is 3 x 3.11 um, sized from the extraction so that the LSB side, with 
 
 ## Comparator
 
-altshift_comparator is drawn by layout/altshift_comparator.tcl from the kit's generated nfet_01v8 and pfet_01v8 devices. The input pair is a cross-coupled quad of 2/2 um fingers with a shorted dummy finger at both ends of each row, both centroids on the cell's axis. The load, kick-cancellation, neutralisation, regeneration and precharge devices, the int_p trim bank and the int_n balance bank are mirrored about that axis, and int_p, int_n, reg_p and reg_n are wired mirrored with equal lengths, with clk and the tail on the axis. The cell is 46.5 x 46.1 um. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches (comparator). The integration load is 2.6/2 um, sized with the extracted integration nodes so that the trim reaches as far at ss_cold as the former schematic did.
+altshift_comparator is drawn by layout/altshift_comparator.tcl from the kit's generated nfet_01v8 and pfet_01v8 devices. The input pair is a cross-coupled quad of 2/2 um fingers with a shorted dummy finger at both ends of each row, both centroids on the cell's axis. The load, kick-cancellation, neutralisation, regeneration and precharge devices, the int_p trim bank and the int_n balance bank are mirrored about that axis, and int_p, int_n, reg_p and reg_n are wired mirrored with equal lengths, with clk and the tail on the axis. The cell is 46.7 x 46.7 um. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches (comparator). The integration load is 2.6/2 um, sized with the extracted integration nodes so that the trim reaches as far at ss_cold as the former schematic did.
 
 ![Layout of altshift_comparator](img/altshift_comparator.png)
 

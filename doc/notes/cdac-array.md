@@ -216,6 +216,10 @@ The switches sit north of the array between the end of the top track and the top
 
 Every port is labelled in the top cell: top on metal5, b_s1 to b_ld on their metal1 buses, vcm, g_rst, g_shift and vdd on their metal2 rails, lrst and vss on metal1.
 
+### Supply vias
+
+Every vss and vdd via has two cuts at every level, drawn by the strap procedure of layout/draw.tcl: the via4 pairs that tie the metal5 shields to the dummy rows, the substrate ring's stack up to metal4, the switches' supply contacts to the ring and their vdd rails, and the vss and vdd gate taps. Each supply pair on a switch sits on the outer side of its diffusion strip, away from the device's other strip. `signoff run signoff/altshift_cdac.toml --only drc,lvs` at commit f3b0613 passes both checks, and `signoff sim signoff/altshift_cdac.toml array --corner tt --out build/run_array_tt` at the same commit gives code_err_lsb 1.22, top_ground_ff 12.24, topl_ground_ff 52.28 and cp_lsb_ff 16.31, with every excess group coupling within 0.001 fF of those under Results.
+
 ### Verification
 
 | Check | Command | Result |

@@ -53,3 +53,7 @@ The first layout of the comparator moved the trip point at code 16 by +1.11, +0.
 ## Reach taken by the drawn integration nodes
 
 The first layout put 20.4 fF on each integration node, and the trim reach fell by 17 to 19 % against the schematic, which would have failed trim_cover at ss_cold. The second layout brought the wiring from about 13 to about 7.5 fF, but 8 to 10 fF of each node belongs to the generated devices themselves (the poly heads and contacts of 31 trim fingers, the load, the pair's drains and the devices on the node), and the reach still fell by 15 to 17 %. Each femtofarad costs about 1 % of reach and step, so the 2.5 % that the project row comparator_reach_match allows is less than the devices alone take. The integration load was reduced from 4/2 um to 2.6/2 um, which gives the node its former capacitance. The drawn comparator now reaches 9.16 mV up and 10.80 mV down at ss_cold, against 8.99 and 10.56 mV for the schematic with the 4/2 um load. The schematic with the 2.6/2 um load, simulated without its layout, reaches 21 % further and steps 1.48 mV at ff_hot. comparator_reach_match stays in signoff/pending.
+
+## Trip moved by the floating input on the drawn comparator
+
+On the layout of commit ad68851 the trip at code 16 with inp floating on the array's top plate lay 0.86 mV below the trim bench's trip with inp held, at tt with nominal devices, while the held trip moved by less than 0.04 mV against the schematic. eval coupled 1.61 fF into inp. Part of it was wiring: both eval risers crossed the input tracks between the quad's rows on metal3, and inn's track lay next to eval's in the channel above row C. Shortening the kick devices to 0.8 um overshot to +0.95 mV. The eval risers below row C are now on metal4 and the inputs lie two tracks from eval, which brings eval to inp to 1.15 fF and the floating trip to +0.12, +0.45 and -0.25 mV from the held one at tt, ss_cold and ff_hot with the kick devices unchanged (comparator-layout.md, Trip on a floating input). These were development runs of OffsetBench through altshift/offset.py on the extracted cell.

@@ -1,6 +1,6 @@
 # Comparator layout
 
-altshift_comparator is drawn by layout/altshift_comparator.tcl from the kit's generated nfet_01v8 and pfet_01v8 devices, placed without guard rings of their own in rows and wired on fixed metal2 tracks in the channels between the rows, with metal3 risers from channel to channel. The two halves are mirror images about a vertical axis. The inp side (inp, int_p, reg_p and the trim bank) lies west of it and the inn side east. The cell is 46.5 x 46.1 um. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches (`signoff run signoff/altshift_comparator.toml`).
+altshift_comparator is drawn by layout/altshift_comparator.tcl from the kit's generated nfet_01v8 and pfet_01v8 devices, placed without guard rings of their own in rows and wired on fixed metal2 tracks in the channels between the rows, with metal3 risers from channel to channel and a metal4 pair for eval. The two halves are mirror images about a vertical axis. The inp side (inp, int_p, reg_p and the trim bank) lies west of it and the inn side east. The cell is 46.7 x 46.7 um. DRC is clean in the kit's KLayout deck and in Magic's full rules, and LVS matches (`signoff run signoff/altshift_comparator.toml --only drc,lvs` at commit f3b0613).
 
 ![Layout of altshift_comparator](../img/altshift_comparator.png)
 
@@ -22,21 +22,52 @@ altshift_comparator is drawn by layout/altshift_comparator.tcl from the kit's ge
 | regeneration and precharge devices | mirrored about the axis |
 | trim banks | the int_p bank and the int_n balance bank are drawn by the same call with mirrored positions and nets, every unit its own finger of 0.42/0.33 um. The drivers are split into 1.68 um devices under each bank's riser |
 | int_p, int_n, reg_p, reg_n | mirrored risers of equal length (int at 5.665 um from the axis, reg at 6.7 um). int_p and int_n cross the axis below the quad and swap tracks there, so each node runs its own side on the lower track. vss shields run on both sides of the reg pair's tracks |
-| clock and eval | clk and the tail riser on the axis, the eval risers 1.0 um either side of it |
+| clock and eval | clk and the tail riser on the axis. The eval risers run 1.0 um either side of it, on metal3 from the channel below row C to the channel above row P1 and on metal4 from there down to the precharge row, so that no eval riser runs beside the tail riser on one layer |
 | taps | p-tap strips between the nfet rows and n-tap strips in the wells, strapped in metal1, joined by metal1 ladders on both edges (vss) and by straps to the n-taps (vdd) |
+| supply vias | two cuts at every via level on every vss and vdd strap, riser and track contact (the strap procedure of layout/draw.tcl) |
 
 ## Parasitics
 
-Extracted by `signoff extract signoff/altshift_comparator.toml altshift_comparator`, the sum of every capacitor on the net; the extraction in `signoff run signoff/altshift.toml` at commit ad68851 gives the same totals:
+Extracted by `signoff extract signoff/altshift_comparator.toml altshift_comparator`, the sum of every capacitor on the net. The extraction in `signoff run signoff/altshift.toml` at commit ad68851 gives the same totals as the first column.
 
-| Net | Total (fF) | Largest parts (fF) |
-|---|---|---|
-| int_p | 17.26 | vss 10.59, sel4 1.27, vdd 1.01, int_n 0.83, sel3 0.69 |
-| int_n | 17.39 | vss 10.56, ref4 1.27, vdd 1.01, int_p 0.83, ref3 0.69 |
-| reg_p | 10.67 | vss 3.10, reg_n 2.49, vdd 2.13, set 1.03, eval 0.48 |
-| reg_n | 10.66 | vss 3.35, reg_p 2.49, vdd 2.13, rst 1.03, eval 0.48 |
+| Net | Total at ad68851 (fF) | Total at f3b0613 (fF) | Largest parts at f3b0613 (fF) |
+|---|---|---|---|
+| int_p | 17.26 | 17.29 | vss 10.65, sel4 1.27, vdd 1.02, int_n 0.83, sel3 0.69 |
+| int_n | 17.39 | 17.41 | vss 10.61, ref4 1.27, vdd 1.03, int_p 0.83, ref3 0.69 |
+| reg_p | 10.67 | 10.85 | vss 3.17, reg_n 2.54, vdd 2.13, set 1.07, eval 0.50 |
+| reg_n | 10.66 | 10.85 | vss 3.43, reg_p 2.54, vdd 2.13, rst 1.07, eval 0.50 |
+| eval | 20.79 | 18.17 | vss 6.47, vdd 4.08, pre_b 2.77, inp 1.15, inn 1.15, tail 0.77 |
+| pre_b | 11.40 | 11.24 | vss 2.96, eval 2.77, vdd 2.46, clk_b 0.66, qb 0.54 |
+| tail | 5.23 | 4.72 | vss 1.24, eval 0.77, inp 0.76, inn 0.74, int_n 0.43 |
+| inp | 8.30 | 8.25 | vss 3.43, inn 1.46, eval 1.15, tail 0.76, int_p 0.69 |
 
 About 8 to 10 fF of each integration node belongs to the generated devices themselves, mostly the poly heads and contacts of the 31 trim fingers, and the rest to the wiring. The couplings that move the trip point are those from nets that switch during a decision: about 8 mV of trip follows each femtofarad of difference between reg_p and reg_n to eval, and about 1.3 mV for each to pre_b. Both are equal on the final cell. reg_n's 0.25 fF more to vss is matched by reg_p's coupling to t3, which is static.
+
+## Eval, pre_b and the supply vias
+
+eval rises at the start of every evaluation while pre_b falls, and the tail falls as the pair integrates, so a capacitance from eval to either is charged twice over. At commit ad68851 eval and pre_b lay on adjacent tracks of the channel above row C (3.0 fF between them), and both eval risers ran on metal3 from the precharge row to the channel above row P1, 1.0 um from the tail riser on the axis (2.45 fF to tail). Their lower part also crossed the input tracks in the channel between the quad's rows.
+
+The channel above row C now holds these tracks, south to north:
+
+| Track | Net |
+|---|---|
+| 0 | inp west of the axis, inn east of it |
+| 1 | free |
+| 2 | eval |
+| 3 | free |
+| 4 | pre_b |
+| 5 | vss shield |
+| 6 | free |
+| 7 | reg_p |
+| 8 | reg_n |
+| 9 | free |
+| 10 | vss shield |
+| 11 | t0 to t4 west, vss east |
+| 12 | vdd |
+
+inp and inn share a track, because each reaches only its kick device's gate next to its riser (x = -3.2 and +3.2 um), so both lie two pitches from eval. Free tracks on both sides of eval cost less than vss shields there. With shields on tracks 1 and 3, eval to pre_b was 2.49 fF against 2.77 fF, but eval carried 8.29 fF to vss against 6.47 fF, which made the charge of an evaluation larger. Below row C the eval risers are on metal4, one level above the tail riser and the input and integration tracks, from the channel below row C down to the precharge row. Against commit ad68851 this takes eval from 20.79 to 18.17 fF, eval to tail from 2.45 to 0.77 fF and eval to inp from 1.61 to 1.15 fF. tail to inp rises from 0.45 to 0.76 fF, likely because eval's metal3 no longer lies between the tail riser and the input tracks. The remaining coupling from eval to pre_b lies mostly in the eval inverter and its contacts, and that from eval to each input in the kick device, whose gate is the input and whose contacts are eval. reg_p and reg_n see eval and pre_b equally (0.50 and 0.45 fF each).
+
+Every vss and vdd via is a row of two cuts at every level, drawn by the strap procedure of layout/draw.tcl that the array's script also uses. This covers the straps from the precharge row's vdd track to its n-tap (x = -4.6 and +4.6 um), the vdd risers at x = -21.8 and +21.8 um, the ends of the ladders and the shields, and every device contact on a supply track. A two-cut metal1 pad is 0.64 um long, and the first drawing failed met1.2 where the precharge devices' vdd strips lie 0.44 um from an int or tail strip. Each supply pad now leans 0.2 um towards a strip of its own net or off the device's end. Supply contacts less than 1 um apart share one pad and are joined in metal1.
 
 ## Integration load
 
@@ -80,5 +111,26 @@ What the drawing changed:
 - Reach and step. The extracted integration nodes take about 20 % of the step and the reach at every corner, as the 17.3 fF on each node predicts. trim_cover is met, with its least margin at ss_cold (0.81). In the comparator's own configuration, where the array comes from its schematic and the pre-trim sigma is larger, trim_cover is -0.956 at ss_cold (`signoff run signoff/altshift_comparator.toml` at commit ad68851), met with 4 % to spare.
 - Offset. The sigma of the 20 samples falls by 5 to 22 %, although the kit's mismatch factor for the 2/2 um fingers raises the input pair's threshold sigma from 1.77 to 1.89 mV (model). The longer integration on the heavier nodes is a likely cause; no run separates it. The trimmed residual falls with the step.
 - Noise. The estimate falls by 10 % with the heavier integration nodes, and is still over its 250 uV budget at ff_hot (signoff/pending, comparator_noise_budget).
-- Trip on a floating input. The mean pre-trim offset moves by -1.4, -0.7 and -2.1 mV and the small side's trip by -5.6, -3.7 and -7.8 mV (tt, ss_cold, ff_hot), while the trim bench, whose inp is held by 1 kohm, sees the code-16 trip move by less than 0.04 mV. The shift is about four times larger on the small side, as a fixed charge into the top plate would give. The largest extracted coupling from inp to a node that swings in a decision is 1.61 fF to eval (inn has 1.65 fF), which is of the size needed: 1.6 fF times 1.8 V over the top plate's 1.5 pF is 1.9 mV. inn sits on the bench's 10 pF vcm decoupling and keeps its level. No run separates eval from the other couplings. The trim takes the joined shift out, and the joined search's redundancy of 64 LSB (75 mV) takes the small side's, whose worst sample is -21.7 mV at ff_hot. A vss shield between inp and the eval risers would reduce it in a later layout.
+- Trip on a floating input. The mean pre-trim offset moves by -1.4, -0.7 and -2.1 mV and the small side's trip by -5.6, -3.7 and -7.8 mV (tt, ss_cold, ff_hot), while the trim bench, whose inp is held by 1 kohm, sees the code-16 trip move by less than 0.04 mV. The shift is about four times larger on the small side, as a fixed charge into the top plate would give. The largest extracted coupling from inp to a node that swings in a decision is 1.61 fF to eval (inn has 1.65 fF), which is of the size needed: 1.6 fF times 1.8 V over the top plate's 1.5 pF is 1.9 mV. inn sits on the bench's 10 pF vcm decoupling and keeps its level. No run separates eval from the other couplings. The trim takes the joined shift out, and the joined search's redundancy of 64 LSB (75 mV) takes the small side's, whose worst sample is -21.7 mV at ff_hot. The layout at commit f3b0613 takes eval's wiring away from the inputs (Trip on a floating input, below).
 - Power. The comparator draws 4.0, 3.1 and 6.6 uW more at tt, ss_cold and ff_hot, from the wiring capacitance of the nodes that switch in every cycle (int, reg, eval, the clock and the set and reset nets). With rst_n low at tt, where only the clock gate switches, it draws 0.36 uW against 0.19 uW.
+
+## Trip on a floating input
+
+The kick devices were sized on the schematic with the array as the load (doc/notes/comparator-failures.md, Input pair kick on the floating top plate). On the drawn cell their trip with inp floating on the array's top plate is compared with the trim bench's trip, whose inp is held through 1 kohm, both at code 16 with nominal devices. The floating trips are the bisections of OffsetBench (altshift/offset.py) on the deck of altshift.offset.deck, joined over -32 to +32 mV in 10 steps (0.0625 mV resolution) and on the small side over -48 to +48 mV in 9 steps (0.19 mV), with the array, the bootstrap and the centring varactor from their schematics. The comparator is the extracted netlist of the trim_match run folder of the same corner, build/tm_CORNER from `signoff sim signoff/altshift_comparator.toml trim_match --corner CORNER --out build/tm_CORNER` at commit f3b0613, with l of its four kick devices edited where the table gives another length. The held trip is trim_match's drawn trip16_mv, and for 1.05 um the same trim deck on the edited netlist. The schematic rows put cells/altshift_comparator.spice in place of the extracted netlist and take trim_match's trip16_schematic_mv as the held trip.
+
+| Comparator | kick L (um) | Corner | Held (mV) | Floating, joined (mV) | Joined less held (mV) | Floating, small side (mV) |
+|---|---|---|---|---|---|---|
+| drawn, ad68851 | 1.0 | tt | 0.330 | -0.531 | -0.86 | |
+| drawn, ad68851 | 0.8 | tt | | 1.281 | +0.95 | |
+| drawn, f3b0613 | 1.0 | tt | 0.408 | 0.531 | +0.12 | -4.03 |
+| drawn, f3b0613 | 1.0 | ss_cold | 0.327 | 0.781 | +0.45 | -1.41 |
+| drawn, f3b0613 | 1.0 | ff_hot | 0.658 | 0.406 | -0.25 | -7.03 |
+| drawn, f3b0613 | 1.05 | tt | 0.359 | 0.031 | -0.33 | -6.84 |
+| drawn, f3b0613 | 1.05 | ss_cold | 0.290 | 0.469 | +0.18 | -3.66 |
+| drawn, f3b0613 | 1.05 | ff_hot | 0.575 | -0.281 | -0.86 | -11.16 |
+| schematic | 1.0 | tt | 0.368 | 0.531 | +0.16 | -4.41 |
+| schematic | 1.0 | ss_cold | 0.265 | 0.781 | +0.52 | -2.16 |
+| schematic | 1.0 | ff_hot | 0.512 | 0.594 | +0.08 | -7.03 |
+
+The two rows at commit ad68851 were made in the same way on that layout. Taking eval's wiring away from the inputs moved the joined trip at tt by about 1 mV, as far as shortening the kick devices from 1 to 0.8 um had on the former layout. With the kick devices at 2 x 2.2 / 1 um, as in the schematic, the drawn comparator's floating trip now equals the schematic's within the bisection's resolution at tt and ss_cold and lies 0.19 mV below it at ff_hot, and every corner is within 0.5 mV of its held trip. The kick size is therefore kept. Lengthening the kick devices lowers the floating trip by about 9, 5.4 and 12 mV per um at tt, ss_cold and ff_hot, so no length narrows the 0.70 mV spread between ss_cold and ff_hot, which the schematic shows too (0.44 mV). A longer device brings ss_cold nearer its held trip and takes ff_hot further away.
+
