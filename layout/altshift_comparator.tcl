@@ -23,6 +23,7 @@ snap internal
 # row has its gate contacts on the north side, a flipped row on the south side.
 # tracks are listed south to north, and nets that share a track must not overlap.
 # int_p_x and int_n_x are the pieces of int_p and int_n on the far side of the axis in q2s.
+# in cp, eval has a free track on each side, which keeps it off pre_b and the inputs.
 set floor {
     tap  tw n
     chan p0g {{eval}}
@@ -330,8 +331,8 @@ foreach {net x channels} $risers {
     set riser_y($net) [tcl::mathfunc::min {*}$ys]
 }
 
-# eval reaches the precharge row on metal4, one level above the tail riser and the
-# input tracks. on metal3 beside the tail it carried 2.45 fF to a node that swings
+# eval reaches the precharge row on metal4, above the tail riser and the input
+# tracks. on metal3 beside the tail it carried 2.45 fF to a node that swings
 # the other way.
 foreach x {-1.0 1.0} {
     set ys {}
@@ -400,10 +401,11 @@ foreach key [array names contacts] {
     set yt $track_y($channel,$track_of($channel,$net))
     set supply [expr {$net in {vss vdd}}]
     set reach [expr {$supply ? 1.0 : 0.6}]
+    set join [expr {$supply ? 1.0 : 0.7}]
     set last ""
     set via ""
     foreach x $xs {
-        if {$last ne "" && $x - $last < $reach + 0.1 * !$supply} {
+        if {$last ne "" && $x - $last < $join} {
             rect m1 $last [expr {$yt - 0.16}] $x [expr {$yt + 0.16}]
         }
         dot m1 $x $yt 0.32

@@ -65,7 +65,7 @@ The channel above row C now holds these tracks, south to north:
 | 11 | t0 to t4 west, vss east |
 | 12 | vdd |
 
-inp and inn share a track, because each reaches only its kick device's gate next to its riser (x = -3.2 and +3.2 um), so both lie two pitches from eval. Free tracks on both sides of eval cost less than vss shields there. With shields on tracks 1 and 3, eval to pre_b was 2.49 fF against 2.77 fF, but eval carried 8.29 fF to vss against 6.47 fF, which made the charge of an evaluation larger. Below row C the eval risers are on metal4, one level above the tail riser and the input and integration tracks, from the channel below row C down to the precharge row. Against commit ad68851 this takes eval from 20.79 to 18.17 fF, eval to tail from 2.45 to 0.77 fF and eval to inp from 1.61 to 1.15 fF. tail to inp rises from 0.45 to 0.76 fF, likely because eval's metal3 no longer lies between the tail riser and the input tracks. The remaining coupling from eval to pre_b lies mostly in the eval inverter and its contacts, and that from eval to each input in the kick device, whose gate is the input and whose contacts are eval. reg_p and reg_n see eval and pre_b equally (0.50 and 0.45 fF each).
+inp and inn share a track, because each reaches only its kick device's gate next to its riser (x = -3.2 and +3.2 um), so both lie two pitches from eval. Free tracks on both sides of eval cost less than vss shields there. With shields on tracks 1 and 3, eval to pre_b was 2.49 fF against 2.77 fF, but eval carried 8.29 fF to vss against 6.47 fF, which made the charge of an evaluation larger. Below row C the eval risers are on metal4, one level above the tail riser and the input and integration tracks, from the channel below row C down to the precharge row. Against commit ad68851 this takes eval from 20.79 to 18.17 fF, eval to tail from 2.45 to 0.77 fF and eval to inp from 1.61 to 1.15 fF. tail to inp rises from 0.45 to 0.76 fF, likely because eval's metal3 no longer lies between the tail riser and the input tracks. The remaining coupling from eval to pre_b lies mostly in the eval inverter and its contacts, and that from eval to each input in the kick device, whose gate is the input and whose contacts are eval. reg_p and reg_n see eval and pre_b equally (0.50 and 0.45 fF each). The eval pair is the only metal4 in the cell, within x = -1.275 to +1.275 um and y = 0.625 to 19.49 um of its own coordinates, and a level above must keep its metal4 clear of it.
 
 Every vss and vdd via is a row of two cuts at every level, drawn by the strap procedure of layout/draw.tcl that the array's script also uses. This covers the straps from the precharge row's vdd track to its n-tap (x = -4.6 and +4.6 um), the vdd risers at x = -21.8 and +21.8 um, the ends of the ladders and the shields, and every device contact on a supply track. A two-cut metal1 pad is 0.64 um long, and the first drawing failed met1.2 where the precharge devices' vdd strips lie 0.44 um from an int or tail strip. Each supply pad now leans 0.2 um towards a strip of its own net or off the device's end. Supply contacts less than 1 um apart share one pad and are joined in metal1.
 
