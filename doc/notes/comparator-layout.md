@@ -114,6 +114,23 @@ What the drawing changed:
 - Trip on a floating input. The mean pre-trim offset moves by -1.4, -0.7 and -2.1 mV and the small side's trip by -5.6, -3.7 and -7.8 mV (tt, ss_cold, ff_hot), while the trim bench, whose inp is held by 1 kohm, sees the code-16 trip move by less than 0.04 mV. The shift is about four times larger on the small side, as a fixed charge into the top plate would give. The largest extracted coupling from inp to a node that swings in a decision is 1.61 fF to eval (inn has 1.65 fF), which is of the size needed: 1.6 fF times 1.8 V over the top plate's 1.5 pF is 1.9 mV. inn sits on the bench's 10 pF vcm decoupling and keeps its level. No run separates eval from the other couplings. The trim takes the joined shift out, and the joined search's redundancy of 64 LSB (75 mV) takes the small side's, whose worst sample is -21.7 mV at ff_hot. The layout at commit f3b0613 takes eval's wiring away from the inputs (Trip on a floating input, below).
 - Power. The comparator draws 4.0, 3.1 and 6.6 uW more at tt, ss_cold and ff_hot, from the wiring capacitance of the nodes that switch in every cycle (int, reg, eval, the clock and the set and reset nets). With rst_n low at tt, where only the clock gate switches, it draws 0.36 uW against 0.19 uW.
 
+## Figures at commit f3b0613
+
+The layout with eval apart from pre_b and the two-cut supply vias, with the kick devices unchanged, against the records at commit ad68851 above. The trim rows are `signoff sim signoff/altshift_comparator.toml trim_match --corner CORNER --out build/tm_CORNER`, and the power rows `signoff sim signoff/altshift.toml power --corner tt,ss_cold,ff_hot --out build/run_power -j 2`, with the extracted array beside the extracted comparator.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trip at trim code 16, drawn (mV, trim_match) | 0.408 | 0.327 | 0.658 |
+| drawn less schematic, comparator_trip_match (mV, at most 0.3) | +0.040 | +0.062 | +0.145 |
+| reach change against the schematic, comparator_reach_match (%) | -19.5 | -20.8 | -18.4 |
+| largest trim step, drawn (mV) | 0.958 | 0.717 | 1.198 |
+| comparator power over four frames (uW) | 12.18 | 9.13 | 27.09 |
+| the same at commit ad68851 (uW) | 12.47 | 9.35 | 27.82 |
+| comparator's share of the converter's power | 70.4 % | 65.1 % | 69.5 % |
+| converter power over four frames (uW) | 17.30 | 14.02 | 38.97 |
+
+The comparator saves 0.29, 0.22 and 0.74 uW, about 26 fJ an evaluation at tt (44 evaluations in the four frames). The coupling taken off eval predicts about 15 fJ of it: 4.5 fF less when the static nets count once and pre_b and tail, which swing the other way, twice, charged through 1.8 V. Most of what is left on eval belongs to the devices on it (the kick devices' diffusion, counted about twice by the extraction, the eval inverter's drains and the precharge gates), so the wiring alone cannot bring the drawn cell near its schematic's 8.47 uW. Against commit ad68851 the drawn code-16 trip moved by +0.08, +0.06 and +0.14 mV at tt, ss_cold and ff_hot, within comparator_trip_match, and the reach by less than 1 % at every corner. With rst_n low the comparator draws 0.36 uW at tt, as before.
+
 ## Trip on a floating input
 
 The kick devices were sized on the schematic with the array as the load (doc/notes/comparator-failures.md, Input pair kick on the floating top plate). On the drawn cell their trip with inp floating on the array's top plate is compared with the trim bench's trip, whose inp is held through 1 kohm, both at code 16 with nominal devices. The floating trips are the bisections of OffsetBench (altshift/offset.py) on the deck of altshift.offset.deck, joined over -32 to +32 mV in 10 steps (0.0625 mV resolution) and on the small side over -48 to +48 mV in 9 steps (0.19 mV), with the array, the bootstrap and the centring varactor from their schematics. The comparator is the extracted netlist of the trim_match run folder of the same corner, build/tm_CORNER from `signoff sim signoff/altshift_comparator.toml trim_match --corner CORNER --out build/tm_CORNER` at commit f3b0613, with l of its four kick devices edited where the table gives another length. The held trip is trim_match's drawn trip16_mv, and for 1.05 um the same trim deck on the edited netlist. The schematic rows put cells/altshift_comparator.spice in place of the extracted netlist and take trim_match's trip16_schematic_mv as the held trip.
