@@ -65,7 +65,7 @@ The channel above row C now holds these tracks, south to north:
 | 11 | t0 to t4 west, vss east |
 | 12 | vdd |
 
-inp and inn share a track, because each reaches only its kick device's gate next to its riser (x = -3.2 and +3.2 um), so both lie two pitches from eval. Free tracks on both sides of eval cost less than vss shields there. With shields on tracks 1 and 3, eval to pre_b was 2.49 fF against 2.77 fF, but eval carried 8.29 fF to vss against 6.47 fF, which made the charge of an evaluation larger. Below row C the eval risers are on metal4, one level above the tail riser and the input and integration tracks, from the channel below row C down to the precharge row. Against commit ad68851 this takes eval from 20.79 to 18.17 fF, eval to tail from 2.45 to 0.77 fF and eval to inp from 1.61 to 1.15 fF. tail to inp rises from 0.45 to 0.76 fF, likely because eval's metal3 no longer lies between the tail riser and the input tracks. The remaining coupling from eval to pre_b lies mostly in the eval inverter and its contacts, and that from eval to each input in the kick device, whose gate is the input and whose contacts are eval. reg_p and reg_n see eval and pre_b equally (0.50 and 0.45 fF each). The eval pair is the only metal4 in the cell, within x = -1.275 to +1.275 um and y = 0.625 to 19.49 um of its own coordinates, and a level above must keep its metal4 clear of it.
+inp and inn share a track, because each reaches only its kick device's gate next to its riser (x = -3.2 and +3.2 um), so both lie two pitches from eval. Free tracks on both sides of eval cost less than vss shields there. In an extraction with shields on tracks 1 and 3, eval to pre_b was 2.49 fF against 2.77 fF, but eval carried 8.29 fF to vss against 6.47 fF, which weighs more in the charge of an evaluation. That layout was not simulated. Below row C the eval risers are on metal4, above the tail riser (metal3) and the input and integration tracks (metal2), from the channel below row C down to the precharge row. Against commit ad68851 this takes eval from 20.79 to 18.17 fF, eval to tail from 2.45 to 0.77 fF and eval to inp from 1.61 to 1.15 fF. tail to inp rises from 0.45 to 0.76 fF, likely because eval's metal3 no longer lies between the tail riser and the input tracks. The remaining coupling from eval to pre_b likely lies mostly in the eval inverter and its contacts, and that from eval to each input in the kick device, whose gate is the input and whose contacts are eval. No single-device extraction was run to confirm either. reg_p and reg_n see eval and pre_b equally (0.50 and 0.45 fF each). The eval pair is the only metal4 in the cell, within x = -1.275 to +1.275 um and y = 0.625 to 19.49 um of its own coordinates, and a level above must keep its metal4 clear of it.
 
 Every vss and vdd via is a row of two cuts at every level, drawn by the strap procedure of layout/draw.tcl that the array's script also uses. This covers the straps from the precharge row's vdd track to its n-tap (x = -4.6 and +4.6 um), the vdd risers at x = -21.8 and +21.8 um, the ends of the ladders and the shields, and every device contact on a supply track. A two-cut metal1 pad is 0.64 um long, and the first drawing failed met1.2 where the precharge devices' vdd strips lie 0.44 um from an int or tail strip. Each supply pad now leans 0.2 um towards a strip of its own net or off the device's end. Supply contacts less than 1 um apart share one pad and are joined in metal1.
 
@@ -149,5 +149,5 @@ The kick devices were sized on the schematic with the array as the load (doc/not
 | schematic | 1.0 | ss_cold | 0.265 | 0.781 | +0.52 | -2.16 |
 | schematic | 1.0 | ff_hot | 0.512 | 0.594 | +0.08 | -7.03 |
 
-The two rows at commit ad68851 were made in the same way on that layout. Taking eval's wiring away from the inputs moved the joined trip at tt by about 1 mV, as far as shortening the kick devices from 1 to 0.8 um had on the former layout. With the kick devices at 2 x 2.2 / 1 um, as in the schematic, the drawn comparator's floating trip now equals the schematic's within the bisection's resolution at tt and ss_cold and lies 0.19 mV below it at ff_hot, and every corner is within 0.5 mV of its held trip. The kick size is therefore kept. Lengthening the kick devices lowers the floating trip by about 9, 5.4 and 12 mV per um at tt, ss_cold and ff_hot, so no length narrows the 0.70 mV spread between ss_cold and ff_hot, which the schematic shows too (0.44 mV). A longer device brings ss_cold nearer its held trip and takes ff_hot further away.
+The two rows at commit ad68851 were made in the same way on that layout. Taking eval's wiring away from the inputs moved the floating joined trip at tt by 1.06 mV, more than half of the 1.81 mV that shortening the kick devices from 1 to 0.8 um gave on the former layout. With the kick devices at 2 x 2.2 / 1 um, as in the schematic, the drawn comparator's floating trip now equals the schematic's within the bisection's resolution at tt and ss_cold and lies 0.19 mV below it at ff_hot, and every corner is within 0.5 mV of its held trip. The kick size is therefore kept. Lengthening the kick devices lowers the floating trip against the held one by about 9, 5.4 and 12 mV per um at tt, ss_cold and ff_hot, so no length narrows the 0.70 mV spread between ss_cold and ff_hot, which the schematic shows too (0.44 mV). A longer device brings ss_cold nearer its held trip and takes ff_hot further away.
 
