@@ -116,7 +116,7 @@ What the drawing changed:
 
 ## Figures at commit f3b0613
 
-The layout with eval apart from pre_b and the two-cut supply vias, with the kick devices unchanged, against the records at commit ad68851 above. The trim rows are `signoff sim signoff/altshift_comparator.toml trim_match --corner CORNER --out build/tm_CORNER`, and the power rows `signoff sim signoff/altshift.toml power --corner tt,ss_cold,ff_hot --out build/run_power -j 2`, with the extracted array beside the extracted comparator.
+The layout with eval apart from pre_b and the two-cut supply vias, with the kick devices unchanged, against the records at commit ad68851 above. The trim rows are `signoff sim signoff/altshift_comparator.toml trim_match --corner CORNER --out build/tm_CORNER`, the power rows `signoff sim signoff/altshift.toml power --corner tt,ss_cold,ff_hot --out build/run_power -j 2`, with the extracted array beside the extracted comparator, and the offset rows `signoff sim signoff/altshift_comparator.toml offset --corner CORNER --samples 20 --out build/run_offset_CORNER -j 3`, with the array from its schematic.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -128,8 +128,11 @@ The layout with eval apart from pre_b and the two-cut supply vias, with the kick
 | the same at commit ad68851 (uW) | 12.47 | 9.35 | 27.82 |
 | comparator's share of the converter's power | 70.4 % | 65.1 % | 69.5 % |
 | converter power over four frames (uW) | 17.30 | 14.02 | 38.97 |
+| trim_cover in the comparator's configuration, 20 samples (offset) | | 0.840 | |
+| the same at commit ad68851 | | -0.956 | |
+| pre-trim offset, mean and sigma of 20 samples (mV, offset) | | 0.58, 2.78 | |
 
-The comparator saves 0.29, 0.22 and 0.74 uW, about 26 fJ an evaluation at tt (44 evaluations in the four frames). The coupling taken off eval predicts about 15 fJ of it: 4.5 fF less when the static nets count once and pre_b and tail, which swing the other way, twice, charged through 1.8 V. Most of what is left on eval belongs to the devices on it (the kick devices' diffusion, counted about twice by the extraction, the eval inverter's drains and the precharge gates), so the wiring alone cannot bring the drawn cell near its schematic's 8.47 uW. Against commit ad68851 the drawn code-16 trip moved by +0.08, +0.06 and +0.14 mV at tt, ss_cold and ff_hot, within comparator_trip_match, and the reach by less than 1 % at every corner. With rst_n low the comparator draws 0.36 uW at tt, as before.
+The comparator saves 0.29, 0.22 and 0.74 uW, about 26 fJ an evaluation at tt (44 evaluations in the four frames). The coupling taken off eval predicts about 15 fJ of it: 4.5 fF less when the static nets count once and pre_b and tail, which swing the other way, twice, charged through 1.8 V. Most of what is left on eval belongs to the devices on it (the kick devices' diffusion, counted about twice by the extraction, the eval inverter's drains and the precharge gates), so the wiring alone cannot bring the drawn cell near its schematic's 8.47 uW. Against commit ad68851 the drawn code-16 trip moved by +0.08, +0.06 and +0.14 mV at tt, ss_cold and ff_hot, within comparator_trip_match, and the reach by less than 1 % at every corner. With rst_n low the comparator draws 0.36 uW at tt, as before. trim_cover at ss_cold, the least margin in the comparator's configuration, moves from -0.956 to 0.840 (its two bounds are -0.767 and +0.840), because the mean pre-trim offset on the floating top plate moved up with the joined trip.
 
 ## Trip on a floating input
 
