@@ -4,6 +4,8 @@ import math
 import re
 import subprocess
 
+from altshift.loads import with_loads
+
 TRIM_BITS = 5
 TRIM_RESET = 16
 TRIM_MAX = 2**TRIM_BITS - 1
@@ -193,7 +195,8 @@ def with_schematics(netlist_text, cells, folder):
     """The netlist with each named cell appended from folder/CELL.spice.
 
     A configuration that signs off one drawn cell lists that cell alone, so its benches take
-    the others from their schematics. A named cell that the netlist already holds is refused.
+    the others from their schematics, each with its estimated loads where it has a loads file.
+    A named cell that the netlist already holds is refused.
     """
     present = defined_cells(netlist_text)
     texts = [netlist_text.rstrip("\n")]
@@ -203,7 +206,7 @@ def with_schematics(netlist_text, cells, folder):
         path = folder / f"{cell}.spice"
         if not path.is_file():
             raise MeasurementError(f"there is no schematic {path}")
-        texts += [f"* {cell}, schematic", path.read_text().rstrip("\n")]
+        texts += [f"* {cell}, schematic", with_loads(path.read_text(), cell, folder).rstrip("\n")]
     return "\n".join(texts) + "\n"
 
 

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from altshift.loads import with_schematic_loads
 from altshift.model import GROUPS, LARGE, TOP_NODE, UNITS, Array, Comparator, bottom, weights
 from altshift.offset import (PERIOD, TRIM_RESET, MeasurementError, Ngspice, OffsetBench, check_errors,
                              evaluations, missing_cells, parse_value, read_times, trim_bits)
@@ -532,9 +533,17 @@ class Corner:
 
 
 def corner_from_environment(environment=os.environ):
+    """The corner of a command bench. Where the netlist holds the schematic of a drawn cell, as
+    with signoff's --schematic, the netlist is a copy with that cell's estimated loads."""
     def path(name):
         return pathlib.Path(environment[name]).resolve()
 
-    return Corner(path("SIGNOFF_DIR"), path("SIGNOFF_HEADER"), path("SIGNOFF_NETLIST"),
+    workdir, netlist = path("SIGNOFF_DIR"), path("SIGNOFF_NETLIST")
+    text = netlist.read_text()
+    loaded = with_schematic_loads(text, pathlib.Path(__file__).resolve().parents[1] / "cells")
+    if loaded != text:
+        netlist = workdir / "cells_with_loads.spice"
+        netlist.write_text(loaded)
+    return Corner(workdir, path("SIGNOFF_HEADER"), netlist,
                   float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]),
                   float(environment["SIGNOFF_VREF"]), float(environment["SIGNOFF_VCM"]))
