@@ -22,9 +22,9 @@ FLOATING_OHMS = 1e15
 # searches: (low, high) in mV about a prediction and steps, then the whole range and its steps
 # where the trip lies outside. a joined search ends within 0.0625 mV, a small-side one within
 # 0.125 mV (0.1875 mV over the whole range).
-HELD_JOINED = ((-2, 2), 6)
-HELD_SMALL = ((-4, 4), 7)
-FLOAT_JOINED = ((-4, 4), 7)
+HELD_JOINED = ((-1, 1), 5)
+HELD_SMALL = ((-2, 2), 6)
+FLOAT_JOINED = ((-3, 1), 6)
 FLOAT_SMALL = ((-24, 8), 8)
 WIDE_JOINED = ((-32, 32), 10)
 WIDE_SMALL = ((-48, 48), 9)
