@@ -74,7 +74,7 @@ A half trim unit on int_p, switched on after cal_done, would track the step more
 | xsel_*, xref_* | 0.42 um per unit | equal driver bounce per unit |
 | xeval_n, xeval_p | 2 / 0.15, 4 / 0.15 | eval drives the tail, five precharge devices and two 4.4 um cancellation devices |
 
-Every transistor has its junction areas and perimeters (0.29 um diffusion length). The cell adds estimated wire loads of 1 fF on each integration node and 0.5 fF on each regeneration node.
+Every transistor has its junction areas and perimeters (0.29 um diffusion length). The estimated loads of the drawing are kept in cells/altshift_comparator.loads.spice, which every simulation of the schematic places inside the cell and LVS never reads (doc/notes/comparator-layout.md, Estimated loads).
 
 ## Results
 

@@ -1,6 +1,6 @@
 # Comparator design failures
 
-Each entry is a failure met while the comparator and its benches were brought up, with its cause and the fix that is in the cell or bench now. The figures come from plain ngspice runs of development decks at tt unless a corner is named.
+Each entry is a failure met while the comparator and its benches were brought up, with its cause and the fix that is in the cell or bench now, or the fix planned where the cell does not have it yet. The figures come from plain ngspice runs of development decks at tt unless a corner is named.
 
 ## Offset that followed the previous decision
 
@@ -53,3 +53,7 @@ The first layout of the comparator moved the trip point at code 16 by +1.11, +0.
 ## Reach taken by the drawn integration nodes
 
 The first layout put 20.4 fF on each integration node, and the trim reach fell by 17 to 19 % against the schematic, which would have failed trim_cover at ss_cold. The second layout brought the wiring from about 13 to about 7.5 fF, but 8 to 10 fF of each node belongs to the generated devices themselves (the poly heads and contacts of 31 trim fingers, the load, the pair's drains and the devices on the node), and the reach still fell by 15 to 17 %. Each femtofarad costs about 1 % of reach and step, so the 2.5 % that the project row comparator_reach_match allows is less than the devices alone take. The integration load was reduced from 4/2 um to 2.6/2 um, which gives the node its former capacitance. The drawn comparator now reaches 9.16 mV up and 10.80 mV down at ss_cold, against 8.99 and 10.56 mV for the schematic with the 4/2 um load. The schematic with the 2.6/2 um load, simulated without its layout, reaches 21 % further and steps 1.48 mV at ff_hot. comparator_reach_match stays in signoff/pending.
+
+## Trip moved by a floating input
+
+The floating-input case of the trim bench moves the drawn comparator's trip at code 16 by -1.03, -0.34 and -1.53 mV at tt, ss_cold and ff_hot when top floats on the joined array, against at most 0.5 mV in the project row comparator_floating_trip, and by -10.9, -6.8 and -15.9 mV on the small side (doc/notes/comparator-layout.md, Trip on a floating input). When eval rises it couples charge into inp, which a floating top plate keeps as offset. The drawn cell has 1.61 fF from eval to inp, and 0.48 fF of it belongs to the kick devices themselves (their poly-to-contact fringe, from the generated cells extracted alone). The schematic with its estimated loads, 0.69 fF from eval to inp, moves by -0.22, +0.22 and -0.53 mV, so the kick cancellation was balanced on a comparator without that coupling. The fix planned is to size the kick devices again on the extracted cell with the array as the load, aiming the floating trip at the held one, and to keep inp away from the eval risers and tracks. Until then comparator_floating_trip fails at tt and ff_hot.
