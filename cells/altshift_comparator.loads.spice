@@ -3,7 +3,7 @@
 * cell on its own, plus the wiring planned in layout/altshift_comparator.tcl: metal2 track and
 * metal3 riser lengths, metal1 landings and gate bars, times the unit values of lone test wires
 * (doc/notes/comparator-layout.md, Estimated loads). couplings under 0.1 ff, or 0.02 ff among
-* the input, integration, tail, eval and regeneration nets, are taken to vss at both ends.
+* the input, integration, tail, eval, pre_b and regeneration nets, are taken to vss at both ends.
 * ngspice reads the text after '$' as a comment: devices plus wiring, in ff.
 .subckt altshift_comparator_loads inp inn int_p int_n tail eval pre_b reg_p reg_n set rst clk clk_b en gate_s sr_s sr_r q qb q_b dout t0 t1 t2 t3 t4 sel0 sel1 sel2 sel3 sel4 ref0 ref1 ref2 ref3 ref4 vdd vss
 
