@@ -98,7 +98,7 @@ With the estimated loads both rows are met at every corner. The runs are `signof
 | comparator_reach_match, larger change (%, within 2.5 at ss_cold) | -1.94 | -1.99 | -1.90 |
 | largest step, drawn and schematic with loads (mV) | 0.958, 0.980 | 0.717, 0.717 | 1.198, 1.220 |
 
-The estimate lies about 1 fF under the extraction on each integration node, and the extraction counts the diffusion of the nodes that carry a shorted device about twice (doc/notes/extraction-shorted-devices.md), which takes 2 to 3 % of the drawn reach. With each node's drawn diffusion the drawn reach at ss_cold would be 1.2 % (up) and 0.8 % (down) longer than the estimate's.
+The estimate lies about 1 fF under the extraction on each integration node, and the extraction counts the diffusion of the nodes that carry a shorted device about twice (doc/notes/extraction-shorted-devices.md), which takes 1.7 to 3.0 % of the drawn reach. With each node's drawn diffusion the drawn reach at ss_cold would be 1.2 % (up) and 1.0 % (down) longer than the estimate's.
 
 ## Trip on a floating input
 
@@ -116,7 +116,7 @@ The figures come from the same runs as the table above. The held trips in this d
 
 ## Drawn against schematic
 
-Both columns come from the same benches at commit ad68851 on the extracted array. Drawn is `signoff run signoff/altshift.toml` on a clean clone (trim, offset with 20 mismatch samples a corner, model) and `signoff sim signoff/altshift.toml power --corner tt,ss_cold,ff_hot`. Schematic is `signoff sim signoff/altshift.toml BENCH --corner tt,ss_cold,ff_hot` for the same four benches on a clone whose signoff/altshift.toml had the [[cell]] of altshift_comparator taken out, so that the comparator came from cells/altshift_comparator.spice. Both have the 2.6/2 um integration load. The schematic column was run before the estimated loads existed and carries none of them.
+Both columns come from the same benches at commit ad68851 on the extracted array. Drawn is `signoff run signoff/altshift.toml` on a clean clone (trim, offset with 20 mismatch samples a corner, model) and `signoff sim signoff/altshift.toml power --corner tt,ss_cold,ff_hot`. Schematic is `signoff sim signoff/altshift.toml BENCH --corner tt,ss_cold,ff_hot` for the same four benches on a clone whose signoff/altshift.toml had the [[cell]] of altshift_comparator taken out, so that the comparator came from cells/altshift_comparator.spice. Both have the 2.6/2 um integration load. The schematic column was run before the estimated loads existed and carries none of them. The drawn column's reach, noise and power include the extraction's double count of the diffusion on nets with a shorted device (doc/notes/extraction-shorted-devices.md).
 
 | Figure | tt drawn | tt schematic | ss_cold drawn | ss_cold schematic | ff_hot drawn | ff_hot schematic |
 |---|---|---|---|---|---|---|
