@@ -38,7 +38,7 @@ puts [drc listall why]
 writeall force
 gds write shorted_device.gds
 
-# magic's own extraction, flat, every capacitor kept
+# magic's own extraction of the cell as drawn, every capacitor kept
 extract all
 ext2spice format ngspice
 ext2spice cthresh 0

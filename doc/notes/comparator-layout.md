@@ -98,7 +98,7 @@ With the estimated loads both rows are met at every corner. The runs are `signof
 | comparator_reach_match, larger change (%, within 2.5 at ss_cold) | -1.94 | -1.99 | -1.90 |
 | largest step, drawn and schematic with loads (mV) | 0.958, 0.980 | 0.717, 0.717 | 1.198, 1.220 |
 
-The estimate lies about 1 fF under the extraction on each integration node, and the extraction counts the diffusion of the nodes that carry a shorted device about twice (doc/notes/extraction-shorted-devices.md), which takes 1.7 to 3.0 % of the drawn reach. With each node's drawn diffusion the drawn reach at ss_cold would be 1.2 % (up) and 1.0 % (down) longer than the estimate's.
+The estimate lies about 1 fF under the extraction on each integration node, and the extraction counts the diffusion of the nodes that carry a shorted device 1.5 to 1.8 times (doc/notes/extraction-shorted-devices.md), which takes 1.7 to 3.0 % of the drawn reach. With each node's drawn diffusion the drawn reach at ss_cold would be 1.2 % (up) and 1.0 % (down) longer than the estimate's.
 
 ## Trip on a floating input
 

@@ -1,13 +1,12 @@
 # Extraction of devices with drain and source on one net
 
-The comparator has three kinds of MOS device whose drain and source are one net: the neutralisation pair (xneu_p, xneu_n, diffusion on int_n and int_p), the kick cancellation pair (xkick_p, xkick_n, on eval) and the 31 varactor units of each trim bank (on sel0 to sel4 and ref0 to ref4). The integration load (on vss) is a fourth. For such a device the extracted netlist counts the net's diffusion about twice, so the junction capacitance that the drawn comparator is simulated with is too large on those nets.
+The comparator has three kinds of MOS device whose drain and source are one net: the neutralisation pair (xneu_p, xneu_n, diffusion on int_n and int_p), the kick cancellation pair (xkick_p, xkick_n, on eval) and the 31 varactor units of each trim bank (on sel0 to sel4 and ref0 to ref4). The integration load (on vss) is a fourth. For such a device the extracted netlist counts the net's diffusion 1.5 to 1.8 times, so the junction capacitance that the drawn comparator is simulated with is too large on those nets.
 
 ## Single-device case
 
 tests/cases/shorted_device/ holds one neutralisation device as the comparator draws it: the kit's generated nfet_01v8 (w = 2 um, l = 0.15 um, one finger, no guard ring), its two diffusion strips joined in metal1 as net a, the gate on g and a p-tap on vss. shorted_device.tcl draws it with the project's drawing helpers, and the configuration there serves `signoff extract` alone.
 
 ```
-make layout
 magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tests/cases/shorted_device/shorted_device.tcl
 signoff extract tests/cases/shorted_device/shorted_device.toml shorted_device
 ```
@@ -18,7 +17,7 @@ The script reports no DRC error in Magic's rules, and the match against shorted_
 |---|---|---|---|
 | drawn: two strips of 2 x 0.29 um | | | 1.16 |
 | `signoff extract` (flattened GDS) | 0.58 | 1.16 | 1.74 |
-| Magic, the drawn cell flattened first, `extract all` and `ext2spice` | 0.58 | 1.16 | 1.74 |
+| Magic, the drawn cell flattened first (`flatten`), then `extract all` and `ext2spice` | 0.58 | 1.16 | 1.74 |
 | Magic, the cell as drawn with the device in its generated subcell, `extract all` and `ext2spice` (the script's last step) | 0.58 | 0.58 | 1.16 |
 
 Where the device is extracted in a flat cell, the source takes the whole node's diffusion and the drain keeps its own strip, so the node is counted 1.5 times in one device. With the device in its own subcell each strip is counted once, but `signoff extract` flattens the GDS before it extracts. Perimeters follow the areas (pd 4.58 um, ps 9.16 um against 9.16 um drawn).
