@@ -1,6 +1,6 @@
 # Comparator design failures
 
-Each entry is a failure met while the comparator and its benches were brought up, with its cause and the fix that is in the cell or bench now. The figures come from plain ngspice runs of development decks at tt unless a corner is named.
+Each entry is a failure met while the comparator and its benches were brought up, with its cause and the fix that is in the cell or bench now, or the fix planned where the cell does not have it yet. The figures come from plain ngspice runs of development decks at tt unless a corner is named.
 
 ## Offset that followed the previous decision
 
@@ -57,3 +57,6 @@ The first layout put 20.4 fF on each integration node, and the trim reach fell b
 ## Trip moved by the floating input on the drawn comparator
 
 On the layout of commit ad68851 the trip at code 16 with inp floating on the array's top plate lay 0.86 mV below the trim bench's trip with inp held, at tt with nominal devices, while the held trip moved by less than 0.04 mV against the schematic. eval coupled 1.61 fF into inp. Part of it was wiring: both eval risers crossed the input tracks between the quad's rows on metal3, and inn's track lay next to eval's in the channel above row C. Shortening the kick devices to 0.8 um overshot to +0.95 mV. The eval risers below row C are now on metal4 and the inputs lie two tracks from eval, which brings eval to inp to 1.15 fF and the floating trip to +0.12, +0.45 and -0.25 mV from the held one at tt, ss_cold and ff_hot with the kick devices unchanged (comparator-layout.md, Trip on a floating input). These were development runs of OffsetBench through altshift/offset.py on the extracted cell.
+## Trip moved by a floating input
+
+The floating-input case of the trim bench moves the drawn comparator's trip at code 16 by -1.03, -0.34 and -1.53 mV at tt, ss_cold and ff_hot when top floats on the joined array, against at most 0.5 mV in the project row comparator_floating_trip, and by -10.9, -6.8 and -15.9 mV on the small side (doc/notes/comparator-layout.md, Trip on a floating input). When eval rises it couples charge into inp, which a floating top plate keeps as offset. The drawn cell has 1.61 fF from eval to inp, and 0.48 fF of it belongs to the kick devices themselves (their poly-to-contact fringe, from the generated cells extracted alone). The schematic with its estimated loads, 0.69 fF from eval to inp, moves by -0.22, +0.22 and -0.53 mV, so the kick cancellation was balanced on a comparator without that coupling. The fix planned is to size the kick devices again on the extracted cell with the array as the load, aiming the floating trip at the held one, and to keep inp away from the eval risers and tracks. Until then comparator_floating_trip fails at tt and ff_hot.
