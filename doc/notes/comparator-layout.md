@@ -128,9 +128,10 @@ The layout with eval apart from pre_b and the two-cut supply vias, with the kick
 | the same at commit ad68851 (uW) | 12.47 | 9.35 | 27.82 |
 | comparator's share of the converter's power | 70.4 % | 65.1 % | 69.5 % |
 | converter power over four frames (uW) | 17.30 | 14.02 | 38.97 |
-| trim_cover in the comparator's configuration, 20 samples (offset) | | 0.840 | |
-| the same at commit ad68851 | | -0.956 | |
-| pre-trim offset, mean and sigma of 20 samples (mV, offset) | | 0.58, 2.78 | |
+| trim_cover in the comparator's configuration, 20 samples (offset) | 0.721 | 0.840 | 0.678 |
+| the same at commit ad68851, ss_cold only | | -0.956 | |
+| pre-trim offset, mean and sigma of 20 samples (mV, offset) | 0.39, 3.25 | 0.58, 2.78 | 0.39, 3.83 |
+| offset after the trim in conversion, worst of 20 samples (mV, offset) | 0.434 | 0.361 | 0.531 |
 
 The comparator saves 0.29, 0.22 and 0.74 uW, about 26 fJ an evaluation at tt (44 evaluations in the four frames). The coupling taken off eval predicts about 15 fJ of it: 4.5 fF less when the static nets count once and pre_b and tail, which swing the other way, twice, charged through 1.8 V. Most of what is left on eval belongs to the devices on it (the kick devices' diffusion, counted about twice by the extraction, the eval inverter's drains and the precharge gates), so the wiring alone cannot bring the drawn cell near its schematic's 8.47 uW. Against commit ad68851 the drawn code-16 trip moved by +0.08, +0.06 and +0.14 mV at tt, ss_cold and ff_hot, within comparator_trip_match, and the reach by less than 1 % at every corner. With rst_n low the comparator draws 0.36 uW at tt, as before. trim_cover at ss_cold, the least margin in the comparator's configuration, moves from -0.956 to 0.840 (its two bounds are -0.767 and +0.840). The mean of the run at commit ad68851 is not recorded, and the rise of the floating joined trip (Trip on a floating input, below) is the likely cause.
 
