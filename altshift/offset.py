@@ -22,12 +22,21 @@ GRID_STEP = 0.1e-9
 GRID_BEFORE = 0.75e-9
 GRID_AFTER = 4e-9
 
+# where the first, narrower bisection windows are placed: the trim's reach either way from code 16
+# (9 to 18 mV over the corners) and the small-side trip less the joined one (about -8.7 mV at tt)
+REACH = 14e-3
+SMALL_SHIFT = -8e-3
+
 NEEDED_CELLS = ("altshift_comparator", "altshift_cdac", "altshift_bootstrap", "altshift_centre")
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class MeasurementError(RuntimeError):
+    pass
+
+
+class OutsideRange(MeasurementError):
     pass
 
 
@@ -78,10 +87,20 @@ def grid_points(windows):
     return points
 
 
-def majority(decisions):
-    if len(decisions) % 2 == 0 or not decisions:
+def majority(decisions, count=None):
+    """More than half of count votes say dout = 1.
+
+    The votes may stop once they settle the majority, as two equal votes of three do.
+    """
+    count = len(decisions) if count is None else count
+    if count % 2 == 0 or not decisions or len(decisions) > count:
         raise ValueError("a majority needs an odd number of decisions")
-    return 2 * sum(1 for d in decisions if d) > len(decisions)
+    ones = sum(1 for d in decisions if d)
+    if 2 * ones > count:
+        return True
+    if 2 * (len(decisions) - ones) > count:
+        return False
+    raise ValueError(f"{len(decisions)} of {count} votes leave the majority open")
 
 
 def logic_level(volts, supply):
@@ -107,9 +126,21 @@ def bisect_trip(decide, low, high, steps):
         else:
             low = middle
     if low == start_low or high == start_high:
-        raise MeasurementError(
+        raise OutsideRange(
             f"trip outside the search range {start_low * 1e3:.1f} to {start_high * 1e3:.1f} mV")
     return 0.5 * (low + high)
+
+
+def window_near(low, high, steps, guess, depth):
+    """A narrower bisection range about guess, with its steps, that ends where [low, high] would.
+
+    The window is two adjacent nodes of the bisection of [low, high] at depth, whose common edge
+    is the node edge nearest guess. A trip inside it meets the same probes after the first and
+    ends in the same final bracket, in depth - 1 fewer runs.
+    """
+    width = (high - low) / 2**depth
+    edge = low + width * min(max(round((guess - low) / width), 1), 2**depth - 1)
+    return edge - width, edge + width, steps - depth + 1
 
 
 def trim_search(decide_votes, start=TRIM_RESET):
@@ -125,7 +156,7 @@ def trim_search(decide_votes, start=TRIM_RESET):
     for bit in reversed(range(TRIM_BITS)):
         trial = code | (1 << bit)
         votes = decide_votes(trial)
-        keep = majority(votes)
+        keep = majority(votes, VOTES)
         history.append((trial, list(votes), keep))
         if keep:
             code = trial
@@ -393,30 +424,57 @@ class OffsetBench:
     def trip(self, code, low, high, steps, joined=True, converting=False):
         return bisect_trip(self.decide(code, joined, converting), low, high, steps)
 
-    def trip_near(self, code, guess, width, steps, low, high, wide_steps, converting=False):
+    def trip_within(self, code, low, high, steps, guess, depths, joined=True, converting=False):
+        """The bisection of [low, high], begun in a window about guess at each depth in turn.
+
+        A window that misses the trip costs its runs and the next one is tried, the whole range last.
+        """
+        for depth in depths:
+            try:
+                return self.trip(code, *window_near(low, high, steps, guess, depth), joined, converting)
+            except OutsideRange:
+                pass
+        return self.trip(code, low, high, steps, joined, converting)
+
+    def trip_near(self, code, guess, width, steps, low, high, wide_steps, depths=(), converting=False):
         """Bisection around a prediction, repeated over the whole range if it misses."""
         try:
-            return self.trip(code, guess - width, guess + width, steps, converting=converting)
-        except MeasurementError:
+            return self.trip_within(code, guess - width, guess + width, steps, guess, depths,
+                                    converting=converting)
+        except OutsideRange:
             return self.trip(code, low, high, wide_steps, converting=converting)
 
+    def votes(self, code):
+        """The trim search's votes at code with inp = inn.
+
+        A transient is the same up to its stop time whatever follows, so a run that stops once the
+        first votes settle the majority gives the votes of the full run. The full run is taken only
+        when they disagree.
+        """
+        votes = self.decisions(code, 0.0, VOTES // 2 + 1)
+        if len(set(votes)) == 1:
+            return votes
+        return self.decisions(code, 0.0, VOTES)
+
     def measure(self):
-        trip_centre = self.trip(TRIM_RESET, -32e-3, 32e-3, 10)
+        trip_centre = self.trip_within(TRIM_RESET, -32e-3, 32e-3, 10, 0.0, (3, 2))
         pre = trip_centre
         trip_down = trip_up = None
         if pre < 0:
-            trip_up = self.trip(TRIM_MAX, trip_centre + 2e-3, trip_centre + 26e-3, 8)
+            trip_up = self.trip_within(TRIM_MAX, trip_centre + 2e-3, trip_centre + 26e-3, 8,
+                                       trip_centre + REACH, (2,))
             step = (trip_up - trip_centre) / (TRIM_MAX - TRIM_RESET)
         else:
-            trip_down = self.trip(0, trip_centre - 26e-3, trip_centre - 2e-3, 8)
+            trip_down = self.trip_within(0, trip_centre - 26e-3, trip_centre - 2e-3, 8, trip_centre - REACH, (2,))
             step = (trip_centre - trip_down) / TRIM_RESET
 
-        final, history = trim_search(lambda code: self.decisions(code, 0.0, VOTES))
+        final, history = trim_search(self.votes)
         guess = trip_centre + (final - TRIM_RESET) * step
-        trip_search = self.trip_near(final, guess, 3e-3, 7, -32e-3, 32e-3, 11)
-        trip_final = self.trip_near(final, trip_search, 3e-3, 7, -32e-3, 32e-3, 11, converting=True)
+        trip_search = self.trip_near(final, guess, 3e-3, 7, -32e-3, 32e-3, 11, (2,))
+        trip_final = self.trip_near(final, trip_search, 3e-3, 7, -32e-3, 32e-3, 11, (3, 2), converting=True)
 
-        trip_small = self.trip(TRIM_RESET, -48e-3, 48e-3, 9, joined=False)
+        trip_small = self.trip_within(TRIM_RESET, -48e-3, 48e-3, 9, trip_centre + SMALL_SHIFT, (3,),
+                                      joined=False)
 
         figures = {
             "pre_mv": pre * 1e3,

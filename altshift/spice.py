@@ -10,8 +10,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from altshift.model import GROUPS, LARGE, TOP_NODE, UNITS, Array, Comparator, bottom, weights
-from altshift.offset import (PERIOD, TRIM_RESET, MeasurementError, Ngspice, OffsetBench, check_errors,
-                             evaluations, missing_cells, parse_value, read_times, trim_bits)
+from altshift.offset import (PERIOD, REACH, SMALL_SHIFT, TRIM_RESET, MeasurementError, Ngspice, OffsetBench,
+                             OutsideRange, check_errors, evaluations, missing_cells, parse_value, read_times,
+                             trim_bits, window_near)
 from altshift.offset import deck as offset_deck
 
 AC_FREQUENCY = 1e6
@@ -307,6 +308,17 @@ class TripBench(OffsetBench):
         steps = max(1, math.ceil(math.log2((high - low) / TRIP_RESOLUTION)))
         return super().trip(code, low, high, steps, joined, converting)
 
+    def trip_about(self, code, low, high, guess, depths, joined=True, converting=False):
+        """trip(code, low, high), begun in a window about guess at each depth in turn (see window_near)."""
+        steps = max(1, math.ceil(math.log2((high - low) / TRIP_RESOLUTION)))
+        for depth in depths:
+            window_low, window_high, _ = window_near(low, high, steps, guess, depth)
+            try:
+                return super().trip(code, window_low, window_high, steps - depth + 1, joined, converting)
+            except OutsideRange:
+                pass
+        return super().trip(code, low, high, steps, joined, converting)
+
     def integration_time(self):
         """Time from eval rising to the latch nodes leaving vdd, with inp 1 mV above inn."""
         self.set_code(TRIM_RESET)
@@ -341,14 +353,15 @@ class TripBench(OffsetBench):
     def measure(self):
         """Trips at the reset code, both ends and every single bit, the small-side trip and the
         joined trip at the reset code with hiz_large falling as at the join."""
-        trips = {16: self.trip(16, -TRIP_SPAN, TRIP_SPAN)}
-        trips[0] = self.trip(0, trips[16] - TRIP_SPAN, trips[16])
-        trips[31] = self.trip(31, trips[16], trips[16] + TRIP_SPAN)
+        trips = {16: self.trip_about(16, -TRIP_SPAN, TRIP_SPAN, 0.0, (3, 2))}
+        trips[0] = self.trip_about(0, trips[16] - TRIP_SPAN, trips[16], trips[16] - REACH, (2,))
+        trips[31] = self.trip_about(31, trips[16], trips[16] + TRIP_SPAN, trips[16] + REACH, (2,))
         step = (trips[16] - trips[0]) / 16
         for code in (1, 2, 4, 8):
             trips[code] = self.trip(code, trips[0] - TRIP_MARGIN, trips[0] + 2 * code * step + TRIP_MARGIN)
-        small = self.trip(16, -SMALL_SPAN, SMALL_SPAN, joined=False)
-        centre = self.trip(16, trips[16] - CENTRE_SPAN, trips[16] + CENTRE_SPAN, converting=True) - trips[16]
+        small = self.trip_about(16, -SMALL_SPAN, SMALL_SPAN, trips[16] + SMALL_SHIFT, (3,), joined=False)
+        centre = self.trip_about(16, trips[16] - CENTRE_SPAN, trips[16] + CENTRE_SPAN, trips[16], (3,),
+                                 converting=True) - trips[16]
         try:
             comparator = Comparator.from_trips(trips, small - trips[16], centre)
         except ValueError as error:
