@@ -35,6 +35,22 @@ def test_bisection_refuses_trip_outside_range():
         offset.bisect_trip(decide, -32e-3, 32e-3, 10)
 
 
+@pytest.mark.parametrize("depth", [2, 3, 4])
+@pytest.mark.parametrize("trip_mv", [-13.3, -5.0, -0.01, 0.0, 2.7, 7.99])
+def test_window_ends_in_the_bracket_of_the_whole_range(trip_mv, depth):
+    decide = comparator(lambda code: trip_mv * 1e-3)(16)
+    low, high, steps = offset.window_near(-32e-3, 32e-3, 10, trip_mv * 1e-3 + 1e-3, depth)
+    assert high - low == pytest.approx(64e-3 / 2 ** (depth - 1))
+    assert steps == 11 - depth
+    whole = offset.bisect_trip(decide, -32e-3, 32e-3, 10)
+    assert offset.bisect_trip(decide, low, high, steps) == pytest.approx(whole, abs=1e-15)
+
+
+def test_window_stays_inside_the_range():
+    assert offset.window_near(-48e-3, 48e-3, 9, -60e-3, 3) == pytest.approx((-48e-3, -24e-3, 7))
+    assert offset.window_near(-48e-3, 48e-3, 9, 60e-3, 3) == pytest.approx((24e-3, 48e-3, 7))
+
+
 # trim search
 
 def run_search(trip_of_code):
@@ -73,6 +89,29 @@ def test_majority():
     assert not offset.majority([0, 0, 1]) and not offset.majority([1, 0, 0])
     with pytest.raises(ValueError):
         offset.majority([1, 0])
+
+
+def test_majority_of_votes_stopped_early():
+    assert offset.majority([1, 1], 3) and not offset.majority([0, 0], 3)
+    with pytest.raises(ValueError):
+        offset.majority([1, 0], 3)
+    with pytest.raises(ValueError):
+        offset.majority([1, 1, 0, 1], 3)
+
+
+def test_search_takes_the_third_vote_only_when_two_disagree():
+    class Votes(offset.OffsetBench):
+        def __init__(self):
+            self.taken = []
+
+        def decisions(self, code, difference, votes=1, joined=True, converting=False):
+            self.taken.append(votes)
+            return [True, code == 16, False][:votes]
+
+    bench = Votes()
+    assert bench.votes(24) == [True, False, False] and bench.taken == [2, 3]
+    bench = Votes()
+    assert bench.votes(16) == [True, True] and bench.taken == [2]
 
 
 # cover
