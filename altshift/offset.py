@@ -18,14 +18,16 @@ RESET_FALL = 0.5 * PERIOD
 SHIFT_FALL = 1.5 * PERIOD
 READ_MARGIN = 0.5e-9
 CLOCK_TO_OUTPUT = 1e-9
-GRID_STEP = 0.1e-9
+GRID_STEP = 0.25e-9
 GRID_BEFORE = 0.75e-9
 GRID_AFTER = 4e-9
 
 # where the first, narrower bisection windows are placed: the trim's reach either way from code 16
-# (9 to 18 mV over the corners) and the small-side trip less the joined one (about -8.7 mV at tt)
+# (9 to 18 mV over the corners), the small-side trip less the joined one (about -8.7 mV at tt) and
+# the centring varactor's move of the joined trip (0.26 to 0.59 mV)
 REACH = 14e-3
 SMALL_SHIFT = -8e-3
+CENTRING = 0.375e-3
 
 NEEDED_CELLS = ("altshift_comparator", "altshift_cdac", "altshift_bootstrap", "altshift_centre")
 
@@ -72,8 +74,10 @@ def read_times(votes, joined=True):
 def grid_points(windows):
     """PWL corners every GRID_STEP around each evaluation.
 
-    Their breakpoints hold the time step at GRID_STEP while the latch decides. A coarser
-    step there moved the trip by up to 3 mV, while the rest of the run needs no such step.
+    ngspice restarts with a tenth of the last step after each breakpoint, so corners 0.25 ns
+    apart keep the step at 0.13 ns or below while the latch decides, in about four steps a
+    corner. Without them the step grew to tmax there and moved the trip by up to 3 mV, while
+    the rest of the run needs no such step.
     """
     points = [(0.0, 0)]
     level = 0
@@ -436,10 +440,15 @@ class OffsetBench:
                 pass
         return self.trip(code, low, high, steps, joined, converting)
 
-    def trip_near(self, code, guess, width, steps, low, high, wide_steps, depths=(), converting=False):
-        """Bisection around a prediction, repeated over the whole range if it misses."""
+    def trip_near(self, code, guess, width, steps, low, high, wide_steps, depths=(), place=None,
+                  converting=False):
+        """Bisection around a prediction, repeated over the whole range if it misses.
+
+        The narrower windows are placed about place, guess where none is given.
+        """
+        place = guess if place is None else place
         try:
-            return self.trip_within(code, guess - width, guess + width, steps, guess, depths,
+            return self.trip_within(code, guess - width, guess + width, steps, place, depths,
                                     converting=converting)
         except OutsideRange:
             return self.trip(code, low, high, wide_steps, converting=converting)
@@ -465,13 +474,15 @@ class OffsetBench:
                                        trip_centre + REACH, (2,))
             step = (trip_up - trip_centre) / (TRIM_MAX - TRIM_RESET)
         else:
-            trip_down = self.trip_within(0, trip_centre - 26e-3, trip_centre - 2e-3, 8, trip_centre - REACH, (2,))
+            trip_down = self.trip_within(0, trip_centre - 26e-3, trip_centre - 2e-3, 8,
+                                         trip_centre - REACH, (2,))
             step = (trip_centre - trip_down) / TRIM_RESET
 
         final, history = trim_search(self.votes)
         guess = trip_centre + (final - TRIM_RESET) * step
         trip_search = self.trip_near(final, guess, 3e-3, 7, -32e-3, 32e-3, 11, (2,))
-        trip_final = self.trip_near(final, trip_search, 3e-3, 7, -32e-3, 32e-3, 11, (3, 2), converting=True)
+        trip_final = self.trip_near(final, trip_search, 3e-3, 7, -32e-3, 32e-3, 11, (4, 2),
+                                    trip_search + CENTRING, converting=True)
 
         trip_small = self.trip_within(TRIM_RESET, -48e-3, 48e-3, 9, trip_centre + SMALL_SHIFT, (3,),
                                       joined=False)

@@ -10,9 +10,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from altshift.model import GROUPS, LARGE, TOP_NODE, UNITS, Array, Comparator, bottom, weights
-from altshift.offset import (PERIOD, REACH, SMALL_SHIFT, TRIM_RESET, MeasurementError, Ngspice, OffsetBench,
-                             OutsideRange, check_errors, evaluations, missing_cells, parse_value, read_times,
-                             trim_bits, window_near)
+from altshift.offset import (CENTRING, PERIOD, REACH, SMALL_SHIFT, TRIM_RESET, MeasurementError, Ngspice,
+                             OffsetBench, OutsideRange, check_errors, evaluations, missing_cells, parse_value,
+                             read_times, trim_bits, window_near)
 from altshift.offset import deck as offset_deck
 
 AC_FREQUENCY = 1e6
@@ -360,8 +360,8 @@ class TripBench(OffsetBench):
         for code in (1, 2, 4, 8):
             trips[code] = self.trip(code, trips[0] - TRIP_MARGIN, trips[0] + 2 * code * step + TRIP_MARGIN)
         small = self.trip_about(16, -SMALL_SPAN, SMALL_SPAN, trips[16] + SMALL_SHIFT, (3,), joined=False)
-        centre = self.trip_about(16, trips[16] - CENTRE_SPAN, trips[16] + CENTRE_SPAN, trips[16], (3,),
-                                 converting=True) - trips[16]
+        centre = self.trip_about(16, trips[16] - CENTRE_SPAN, trips[16] + CENTRE_SPAN, trips[16] + CENTRING,
+                                 (4, 3), converting=True) - trips[16]
         try:
             comparator = Comparator.from_trips(trips, small - trips[16], centre)
         except ValueError as error:
