@@ -22,8 +22,11 @@ AGREE_CELLS = ("altshift_bootstrap", "altshift_cdac", "altshift_comparator", "al
 CODE_NODES = tuple(f"v(code{bit})" for bit in range(10))
 TRIM_NODES = tuple(f"v(xadc.t{bit})" for bit in range(TRIM_BITS))
 DONE_NODE = "v(done)"
-REFERENCE_CURRENT = "i(vreference)"
-VECTORS = (DONE_NODE,) + CODE_NODES + TRIM_NODES + (REFERENCE_CURRENT,)
+REFERENCE_CHARGE = "v(reference_charge)"
+VECTORS = (DONE_NODE,) + CODE_NODES + TRIM_NODES + (REFERENCE_CHARGE,)
+
+# the conversion bench integrates each source's branch current on a node, 1 V for each nC
+CHARGE_SCALE = 1e-9
 
 
 SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -38,15 +41,25 @@ def spice_number(text):
 
 
 def conversion_timing(root):
-    """Time step and stop time of the conversion bench's one tran line."""
+    """Time step, stop time and largest step of the conversion bench's one tran line.
+
+    Without a largest step ngspice takes the smaller of the time step and a fiftieth of the run.
+    """
     text = (root / "benches/conv.sp").read_text()
-    found = re.findall(r"^\s*tran\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    found = re.findall(r"^[ \t]*tran[ \t]+(\S+)[ \t]+(\S+)(?:[ \t]+(\S+)[ \t]+(\S+))?[ \t]*$", text,
+                       re.MULTILINE | re.IGNORECASE)
     if len(found) != 1:
         raise MeasurementError(f"the conversion bench holds {len(found)} tran lines, not one")
-    step, stop = (spice_number(field) for field in found[0])
+    step, stop = (spice_number(field) for field in found[0][:2])
     if not 0 < step < stop:
         raise MeasurementError(f"the conversion bench's tran line has step {step:g} s and stop {stop:g} s")
-    return step, stop
+    if not found[0][2]:
+        return step, stop, min(step, stop / 50)
+    start, largest = (spice_number(field) for field in found[0][2:])
+    if start != 0 or not step <= largest < stop:
+        raise MeasurementError(f"the conversion bench's tran line starts at {start:g} s with largest step"
+                               f" {largest:g} s")
+    return step, stop, largest
 
 
 def conversion_circuit(root):
@@ -91,12 +104,12 @@ def deck(header, netlist, title, circuit):
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", circuit, ".end"]) + "\n"
 
 
-def transient(spice, listing, step, stop):
+def transient(spice, listing, step, stop, largest):
     """Run the transient and write the saved vectors to listing, one time column."""
     if listing.exists():
         listing.unlink()
     check_errors(spice.command("save " + " ".join(VECTORS)))
-    check_errors(spice.command(f"tran {step:g} {stop:g}"))
+    check_errors(spice.command(f"tran {step:g} {stop:g} 0 {largest:g}"))
     check_errors(spice.command(f"set wr_singlescale\nset wr_vecnames\nwrdata {listing.name} "
                                + " ".join(VECTORS)))
     if not listing.exists():
@@ -115,13 +128,13 @@ def run_conversion(root, corner, name, title, circuit):
     if not (root / "build/cosim/altshift_cosim.so").exists():
         raise MeasurementError("the sequencer library is missing, run make cosim")
 
-    step, stop = conversion_timing(root)
+    step, stop, largest = conversion_timing(root)
     deck_path = corner.workdir / f"{name}.sp"
     deck_path.write_text(deck(corner.header, corner.netlist, title, circuit))
     listing = corner.workdir / f"{name}.txt"
     spice = Ngspice(deck_path, corner.workdir, corner.workdir / f"{name}.log")
     try:
-        transient(spice, listing, step, stop)
+        transient(spice, listing, step, stop, largest)
     finally:
         spice.close()
     return parse_listing(listing.read_text(), stop)
@@ -214,20 +227,17 @@ def frame_window(rises, frame, lead=FRAME_LEAD):
     return rises[frame - 1] - lead, rises[frame] - lead
 
 
-def frame_charge(time, current, start, stop):
-    """Charge that a source delivers between start and stop from its branch current.
+def frame_charge(time, charge, start, stop):
+    """Charge that a source delivers between start and stop, from the integral of its branch current.
 
-    ngspice's branch current flows into the positive terminal, so a delivering source reads negative.
+    ngspice's branch current flows into the positive terminal, so the integral of a delivering
+    source falls.
     """
     time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
+    charge = np.asarray(charge, dtype=float)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is outside the transient")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.concatenate(([np.interp(start, time, current)], current[inside],
-                             [np.interp(stop, time, current)]))
-    return -float(np.trapezoid(values, points))
+    return -CHARGE_SCALE * float(np.interp(stop, time, charge) - np.interp(start, time, charge))
 
 
 def worst_difference(first, second):

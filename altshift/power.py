@@ -45,7 +45,8 @@ def split_supplies(core_text, netlist_text):
     """altshift_core with every block on its own vdd net, each fed from vdd through a 0 V probe.
 
     Every instance with a vdd pin must belong to a block, so that the probes add up to the
-    supply current.
+    supply current. Each probe's current is integrated on charge_BLOCK, 1 V for each nC, as the
+    conversion bench integrates its sources.
     """
     ports = subckt_ports(netlist_text + "\n" + core_text)
     if "altshift_core" not in ports:
@@ -60,6 +61,9 @@ def split_supplies(core_text, netlist_text):
         elif head.startswith(".ends") and inside:
             for block in sorted(used):
                 out.append(f"vprobe_{block} vdd vdd_{block} 0")
+                out.append(f"bcharge_{block} 0 charge_{block} i=1e-3*i(vprobe_{block})")
+                out.append(f"ccharge_{block} charge_{block} 0 1p")
+                out.append(f"rcharge_{block} charge_{block} 0 1t")
             inside = False
         elif inside and head.startswith("x"):
             cell = fields[-1].lower()

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from altshift.agree import (CENTRES, DONE_NODE, REFERENCE_CURRENT, conversion_circuit, crossings, either_side,
+from altshift.agree import (CENTRES, DONE_NODE, REFERENCE_CHARGE, conversion_circuit, crossings, either_side,
                             frame_charge, frame_window, input_levels, read_codes, read_trim, run_conversion,
                             worst_difference)
 from altshift.model import Converter
@@ -43,7 +43,7 @@ def main():
     transistor_trim = read_trim(columns, supply)
     rises = crossings(columns["time"], columns[DONE_NODE], supply / 2, rising=True)
     windows = {k: frame_window(rises, k) for k in mid_frames}
-    transistor_charges = {k: frame_charge(columns["time"], columns[REFERENCE_CURRENT], *windows[k])
+    transistor_charges = {k: frame_charge(columns["time"], columns[REFERENCE_CHARGE], *windows[k])
                           for k in mid_frames}
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
 

@@ -31,11 +31,34 @@ rinput vin_source vin 1k
 xadc vdd 0 vref vcm vin clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done cal_done
 + altshift
 
+* charge drawn from vsupply and vreference in nC, integrated by the simulator on its own steps
+* A mean of the branch current over the listed points missed the charge of the reference by 1.2 %
+* where the steps between clock edges are long, while this integral is the charge that the
+* simulator conserves. 1 Tohm gives each node the dc path that the operating point needs, and
+* its 1 s time constant loses 1e-5 of the charge in a run.
+bsupply_charge 0 supply_charge i=1e-3*i(vsupply)
+csupply_charge supply_charge 0 1p
+rsupply_charge supply_charge 0 1t
+breference_charge 0 reference_charge i=1e-3*i(vreference)
+creference_charge reference_charge 0 1p
+rreference_charge reference_charge 0 1t
+
+* time step grid, no connection to the circuit
+* Its corners repeat every clock period and are breakpoints, after each of which ngspice restarts
+* with a small step, so the step stays at 0.1 ns or below from 0.25 ns before each rising clock
+* edge to 4 ns after it (sampling and bottom-plate switching) and from 0.75 ns before each falling
+* edge to 4 ns after it (comparator decision). Elsewhere it may grow to 1 ns.
+vgrid grid 0 pwl(0n 0 0.25n 1 0.5n 0 0.75n 1 1n 0 1.25n 1 1.5n 0 1.75n 1 2n 0 2.25n 1 2.5n 0
++ 2.75n 1 3n 0 3.25n 1 3.5n 0 3.75n 1 4n 0 31n 1 31.25n 0 31.5n 1 31.75n 0 32n 1 32.25n 0 32.5n 1
++ 32.75n 0 33n 1 33.25n 0 33.5n 1 33.75n 0 34n 1 34.25n 0 34.5n 1 34.75n 0 35n 1 35.25n 0 61.75n 1
++ 62n 0 62.25n 1 62.5n 0 r=0)
+rgrid grid 0 1meg
+
 .control
 set num_threads=1
 save v(vdd) v(vref_source) v(done) v(cal_done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-+ v(code8) v(code9) i(vsupply) i(vreference)
-tran 0.1n 9.6u
++ v(code8) v(code9) v(supply_charge) v(reference_charge)
+tran 0.1n 9.6u 0 1n
 
 meas tran supply_volts avg v(vdd) from=0 to=9u
 meas tran reference_volts avg v(vref_source) from=0 to=9u
@@ -85,8 +108,13 @@ print err_lsb
 * eight whole frames after the trim, at 1 MS/s
 let from = calibrated + period
 let until = from + 8u
-meas tran supply_current avg i(vsupply) from=$&from to=$&until
-meas tran reference_current avg i(vreference) from=$&from to=$&until
+meas tran supply_from find v(supply_charge) at=$&from
+meas tran supply_until find v(supply_charge) at=$&until
+meas tran reference_from find v(reference_charge) at=$&from
+meas tran reference_until find v(reference_charge) at=$&until
+let supply_current = 1e-9 * (supply_until - supply_from) / (until - from)
+let reference_current = 1e-9 * (reference_until - reference_from) / (until - from)
+print supply_current reference_current
 let power_uw = -1e6 * (supply_current * supply_volts + reference_current * reference_volts)
 print power_uw
 .endc

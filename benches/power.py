@@ -5,7 +5,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from altshift.agree import CENTRES, conversion_circuit
+from altshift.agree import CENTRES, CHARGE_SCALE, conversion_circuit, conversion_timing
 from altshift.offset import MeasurementError, Ngspice, check_errors, missing_cells, parse_value
 from altshift.power import split_supplies
 from altshift.spice import corner_from_environment, print_figures, run_bench
@@ -60,25 +60,29 @@ def main():
         ".end",
     ]) + "\n")
 
-    probes = {block: f"i(v.xadc.xcore.vprobe_{block})" for block in blocks}
+    probes = {block: f"v(xadc.xcore.charge_{block})" for block in blocks}
     spice = Ngspice(deck_path, workdir, workdir / "power.log")
     try:
-        check_errors(spice.command("save v(cal_done) i(vsupply) i(vreference) " + " ".join(probes.values())))
-        check_errors(spice.command(f"tran 0.1n {STOP_TIME:g}"))
+        check_errors(spice.command("save v(cal_done) v(supply_charge) v(reference_charge) "
+                                   + " ".join(probes.values())))
+        step, _, largest = conversion_timing(ROOT)
+        check_errors(spice.command(f"tran {step:g} {STOP_TIME:g} 0 {largest:g}"))
         calibrated = measure(spice, "calibrated", f"when v(cal_done)={supply / 2:.6g} rise=1")
         start = calibrated + PERIOD
         stop = start + FRAMES * FRAME
         if stop > STOP_TIME:
             raise MeasurementError(f"{FRAMES} frames after cal_done end past the transient")
 
-        def average(name, current, window):
-            return measure(spice, name, f"avg {current} from={window[0]:.6g} to={window[1]:.6g}")
+        def average(name, charge, window):
+            first = measure(spice, f"{name}_from", f"find {charge} at={window[0]:.6g}")
+            last = measure(spice, f"{name}_until", f"find {charge} at={window[1]:.6g}")
+            return CHARGE_SCALE * (last - first) / (window[1] - window[0])
 
         frames = {block: average(f"frames_{block}", probe, (start, stop)) for block, probe in probes.items()}
         reset = {block: average(f"reset_{block}", probe, RESET_WINDOW) for block, probe in probes.items()}
-        supply_current = -average("frames_supply", "i(vsupply)", (start, stop))
-        reference_current = -average("frames_reference", "i(vreference)", (start, stop))
-        reset_supply = -average("reset_supply", "i(vsupply)", RESET_WINDOW)
+        supply_current = -average("frames_supply", "v(supply_charge)", (start, stop))
+        reference_current = -average("frames_reference", "v(reference_charge)", (start, stop))
+        reset_supply = -average("reset_supply", "v(supply_charge)", RESET_WINDOW)
     finally:
         spice.close()
 

@@ -34,11 +34,22 @@ rinput vin_source vin 1k
 xadc vdd 0 vref vcm vin clk rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done cal_done
 + altshift
 
+* time step grid, no connection to the circuit
+* Its corners repeat every clock period and are breakpoints, after each of which ngspice restarts
+* with a small step, so the step stays at 0.1 ns or below from 0.25 ns before each rising clock
+* edge to 4 ns after it (sampling and bottom-plate switching) and from 0.75 ns before each falling
+* edge to 4 ns after it (comparator decision). Elsewhere it may grow to 1 ns.
+vgrid grid 0 pwl(0n 0 0.25n 1 0.5n 0 0.75n 1 1n 0 1.25n 1 1.5n 0 1.75n 1 2n 0 2.25n 1 2.5n 0
++ 2.75n 1 3n 0 3.25n 1 3.5n 0 3.75n 1 4n 0 31n 1 31.25n 0 31.5n 1 31.75n 0 32n 1 32.25n 0 32.5n 1
++ 32.75n 0 33n 1 33.25n 0 33.5n 1 33.75n 0 34n 1 34.25n 0 34.5n 1 34.75n 0 35n 1 35.25n 0 61.75n 1
++ 62n 0 62.25n 1 62.5n 0 r=0)
+rgrid grid 0 1meg
+
 .control
 set num_threads=1
 save v(vdd) v(done) v(cal_done) v(rst_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 + v(code7) v(code8) v(code9) v(xadc.t0) v(xadc.t1) v(xadc.t2) v(xadc.t3) v(xadc.t4)
-tran 0.1n 5.9u
+tran 0.1n 5.9u 0 1n
 
 meas tran supply_volts avg v(vdd) from=1.5u to=5.9u
 let half = supply_volts / 2

@@ -145,23 +145,30 @@ def test_codes_refuse_a_bit_between_the_rails():
 
 # charge of a frame
 
+def integral(time, current):
+    """The charge node of a branch current, 1 V for each nC."""
+    steps = np.diff(time) * 0.5 * (current[1:] + current[:-1])
+    return np.concatenate(([0.0], np.cumsum(steps))) / agree.CHARGE_SCALE
+
+
 def test_frame_charge_of_a_constant_delivery():
     # 2 mA out of the source for 10 ns is 20 pC, interpolated at both ends of the window
     time = np.linspace(0, 100e-9, 101)
-    current = np.full(time.shape, -2e-3)
-    assert agree.frame_charge(time, current, 20.5e-9, 30.5e-9) == pytest.approx(20e-12, rel=1e-9)
+    charge = integral(time, np.full(time.shape, -2e-3))
+    assert agree.frame_charge(time, charge, 20.5e-9, 30.5e-9) == pytest.approx(20e-12, rel=1e-9)
 
 
 def test_frame_charge_counts_only_the_window():
     time = np.linspace(0, 100e-9, 1001)
     current = np.where((time > 40e-9) & (time < 50e-9), -1e-3, 0.0)
     current = current + np.where((time > 70e-9) & (time < 80e-9), -5e-3, 0.0)
-    assert agree.frame_charge(time, current, 30e-9, 60e-9) == pytest.approx(10e-12, rel=2e-2)
+    assert agree.frame_charge(time, integral(time, current), 30e-9, 60e-9) == pytest.approx(10e-12, rel=2e-2)
 
 
 def test_frame_charge_of_a_returned_charge_is_negative():
     time = np.linspace(0, 10e-9, 11)
-    assert agree.frame_charge(time, np.full(time.shape, 1e-3), 0, 10e-9) == pytest.approx(-10e-12)
+    charge = integral(time, np.full(time.shape, 1e-3))
+    assert agree.frame_charge(time, charge, 0, 10e-9) == pytest.approx(-10e-12)
 
 
 def test_frame_charge_refuses_a_window_outside_the_run():
@@ -237,22 +244,29 @@ def test_spice_number_refuses_garbled_text(text):
 
 
 def test_conversion_timing_is_the_benchs_tran_line():
-    step, stop = agree.conversion_timing(ROOT)
+    step, stop, largest = agree.conversion_timing(ROOT)
     tran = [line.split() for line in (ROOT / "benches/conv.sp").read_text().splitlines()
             if line.strip().startswith("tran ")]
     assert len(tran) == 1
-    assert (step, stop) == pytest.approx((agree.spice_number(tran[0][1]), agree.spice_number(tran[0][2])))
+    assert (step, stop, largest) == pytest.approx([agree.spice_number(tran[0][k]) for k in (1, 2, 4)])
 
 
 def conversion_bench(tmp_path, control):
-    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches").mkdir(parents=True)
     (tmp_path / "benches/conv.sp").write_text("title\nvinput a 0 1\n.control\n" + control + ".endc\n.end\n")
     return tmp_path
 
 
 def test_conversion_timing_reads_a_changed_stop(tmp_path):
-    root = conversion_bench(tmp_path, "save v(a)\ntran 0.2n 12.5u\nmeas tran x avg v(a)\n")
-    assert agree.conversion_timing(root) == pytest.approx((0.2e-9, 12.5e-6))
+    root = conversion_bench(tmp_path, "save v(a)\ntran 0.2n 12.5u 0 2n\nmeas tran x avg v(a)\n")
+    assert agree.conversion_timing(root) == pytest.approx((0.2e-9, 12.5e-6, 2e-9))
+
+
+def test_conversion_timing_without_largest_step_is_ngspices_default(tmp_path):
+    root = conversion_bench(tmp_path / "long", "tran 0.1n 2u\n")
+    assert agree.conversion_timing(root) == pytest.approx((0.1e-9, 2e-6, 0.1e-9))
+    root = conversion_bench(tmp_path / "short", "tran 0.1n 2n\n")
+    assert agree.conversion_timing(root) == pytest.approx((0.1e-9, 2e-9, 0.04e-9))
 
 
 @pytest.mark.parametrize("control", [
@@ -260,6 +274,8 @@ def test_conversion_timing_reads_a_changed_stop(tmp_path):
     "tran 0.1n 9.6u\ntran 0.1n 9.7u\n",
     "tran 0.1n 9.6x\n",
     "tran 9.6u 0.1n\n",
+    "tran 0.1n 9.6u 1u 1n\n",
+    "tran 0.1n 9.6u 0 0.01n\n",
 ])
 def test_conversion_timing_refuses_a_missing_double_or_garbled_tran(tmp_path, control):
     with pytest.raises(MeasurementError):
