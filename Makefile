@@ -25,13 +25,29 @@ rtl-test:
 	vvp -n $(BUILD)/rtl/tb_sequencer | tee $(BUILD)/rtl/tb_sequencer.log
 	grep -q '^[0-9]* passed, 0 failed$$' $(BUILD)/rtl/tb_sequencer.log
 
-# every sign-off runs even when one fails, and any failure fails the target
+# The converter's sign-off runs beside the array's and then the comparator's, on CONVERTER_CORES and
+# BLOCK_CORES, which share the 8 cores of CI in proportion to their benches' time. Each writes its
+# own log, and the logs are printed in turn once both have ended. Every sign-off runs even when one
+# fails, and any failure fails the target.
+CONVERTER_CORES ?= 5
+BLOCK_CORES ?= 3
+TEST_LOGS := $(BUILD)/test
 test: $(COSIM) layout
 	$(PYTHON) -m pytest -q tests
+	rm -rf $(TEST_LOGS) && mkdir -p $(TEST_LOGS)
+	(signoff run signoff/altshift.toml -j $(CONVERTER_CORES) > $(TEST_LOGS)/altshift.log 2>&1; \
+	  echo $$? > $(TEST_LOGS)/altshift.status) & \
+	for config in altshift_cdac altshift_comparator; do \
+	  signoff run signoff/$$config.toml -j $(BLOCK_CORES) > $(TEST_LOGS)/$$config.log 2>&1; \
+	  echo $$? > $(TEST_LOGS)/$$config.status; \
+	done; \
+	wait; \
 	status=0; \
-	signoff run signoff/altshift_cdac.toml || status=1; \
-	signoff run signoff/altshift_comparator.toml || status=1; \
-	signoff run signoff/altshift.toml || status=1; \
+	for config in altshift_cdac altshift_comparator altshift; do \
+	  echo "== signoff run signoff/$$config.toml"; \
+	  cat $(TEST_LOGS)/$$config.log; \
+	  test "$$(cat $(TEST_LOGS)/$$config.status 2>/dev/null)" = 0 || status=1; \
+	done; \
 	exit $$status
 
 # datasheet curves: the model's records, the trim and offset benches at every corner, then doc/plots.py
