@@ -28,7 +28,7 @@ xadc vdd 0 vref vcm vin clk rst_n code0 code1 code2 code3 code4 code5 code6 code
 
 * time step grid, no connection to the circuit
 * Its corners repeat every clock period and are breakpoints, after each of which ngspice restarts
-* with a small step, so the step stays at 0.1 ns or below from 0.25 ns before each rising clock
+* with a small step, so the step stays at 0.13 ns or below from 0.25 ns before each rising clock
 * edge to 4 ns after it (sampling and bottom-plate switching) and from 0.75 ns before each falling
 * edge to 4 ns after it (comparator decision). Elsewhere it may grow to 1 ns.
 vgrid grid 0 pwl(0n 0 0.25n 1 0.5n 0 0.75n 1 1n 0 1.25n 1 1.5n 0 1.75n 1 2n 0 2.25n 1 2.5n 0
