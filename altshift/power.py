@@ -46,7 +46,8 @@ def split_supplies(core_text, netlist_text):
 
     Every instance with a vdd pin must belong to a block, so that the probes add up to the
     supply current. Each probe's current is integrated on charge_BLOCK, 1 V for each nC, as the
-    conversion bench integrates its sources.
+    conversion bench integrates its sources, and the deck must hold these nodes at 0 V for the
+    operating point (.ic).
     """
     ports = subckt_ports(netlist_text + "\n" + core_text)
     if "altshift_core" not in ports:
@@ -63,7 +64,6 @@ def split_supplies(core_text, netlist_text):
                 out.append(f"vprobe_{block} vdd vdd_{block} 0")
                 out.append(f"bcharge_{block} 0 charge_{block} i=1e-3*i(vprobe_{block})")
                 out.append(f"ccharge_{block} charge_{block} 0 1p")
-                out.append(f"rcharge_{block} charge_{block} 0 1t")
             inside = False
         elif inside and head.startswith("x"):
             cell = fields[-1].lower()

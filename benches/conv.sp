@@ -34,14 +34,14 @@ xadc vdd 0 vref vcm vin clk rst_n code0 code1 code2 code3 code4 code5 code6 code
 * charge drawn from vsupply and vreference in nC, integrated by the simulator on its own steps
 * A mean of the branch current over the listed points missed the charge of the reference by 1.2 %
 * where the steps between clock edges are long, while this integral is the charge that the
-* simulator conserves. 1 Tohm gives each node the dc path that the operating point needs, and
-* its 1 s time constant loses 1e-5 of the charge in a run.
+* simulator conserves. The nodes have no dc path, so .ic holds them at 0 V for the operating
+* point. A resistor in its place would settle at the operating point's current and leave that
+* current out of the integral.
 bsupply_charge 0 supply_charge i=1e-3*i(vsupply)
 csupply_charge supply_charge 0 1p
-rsupply_charge supply_charge 0 1t
 breference_charge 0 reference_charge i=1e-3*i(vreference)
 creference_charge reference_charge 0 1p
-rreference_charge reference_charge 0 1t
+.ic v(supply_charge)=0 v(reference_charge)=0
 
 * time step grid, no connection to the circuit
 * Its corners repeat every clock period and are breakpoints, after each of which ngspice restarts

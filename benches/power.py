@@ -57,6 +57,7 @@ def main():
         f".include {header}",
         f".include {netlist}",
         circuit,
+        ".ic " + " ".join(f"v(xadc.xcore.charge_{block})=0" for block in blocks),
         ".end",
     ]) + "\n")
 
