@@ -81,4 +81,6 @@ The currents of conv changed with both the measurement and the steps. build/fine
 
 The reference current holds within 0.06 % through both changes. The supply current rose by 0.24 % with the measurement, by 0.32 % with the grid (fine_conv against new_conv) and by 0.12 % with the operating point's current, 0.68 % in all, which moves power_uw by 0.57 % (the limit is 25 uW). The grid's share is about as large as the resolution of the old supply figure. A largest step of 0.5 ns outside the windows, which would show whether the supply charge follows the step there, has not been run.
 
+The power bench shows the same pattern: its VREF power held within 0.06 %, the vdd power of the switching blocks rose by 0.2 to 0.7 %, and the small power with rst_n low (a window of 95 ns) rose by 2.4 %.
+
 The conv benches at ss_cold and ff_hot (build/new_conv_ss_cold, build/new_conv_ff_hot, the grid with the 1 Tohm nodes) ran to the end and read every code exactly with cal_cycles 20.
