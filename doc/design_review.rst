@@ -168,3 +168,38 @@ The plan's section on the work beyond the specification was reviewed by reading,
      - A recalibration does not fit in a frame, because the trim takes 19 cycles and a frame's code leaves on the first edge of the next frame. ngspice holds one temperature per analysis and restarts the sequencer at trim code 16, so a -40 C code cannot be carried into a 125 C run, and the corners give no temperature slope.
      - recal waits for the frame's done, runs the 19-cycle trim and resumes on a frame boundary. The proof forces the trim bench's -40 C code at 125 C and then converts at 125 C with recal asserted in the middle of a frame. The slope is taken at fixed process and supply.
      - Not built yet: an RTL bench with recal in every cycle of a frame and during reset, and the 125 C recalibration run.
+
+Review of the drawn comparator
+------------------------------
+
+The drawn comparator was reviewed from its layout script, its schematic and a fresh extraction, with single generated devices extracted alone, bisections of the trip at code 16 at tt with nominal devices and the energy of four evaluations. The drawing answers each finding as below. The trim_match figures are from ``signoff sim signoff/altshift_comparator.toml trim_match --corner tt,ss_cold,ff_hot`` at commit 878a1c7 (build/tm_merged).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - serious
+     - eval couples 1.61 fF into inp, much of it the kick devices' own fringe. With inp floating on the top plate the trip at code 16 moves by -0.86 mV at tt, which the trim bench, whose inp is held, cannot see. It takes most of trim_cover's margin at ss_cold (-0.956 in the comparator's configuration) and puts the small side's trip 8.66 mV below the joined one.
+     - The eval risers run on metal4 below row C and the inputs lie two tracks from eval, which brings eval to inp to 1.15 fF. The kick devices were sized again on the extracted cell with the array as the load (0.8 and 1.05 um tried, doc/notes/comparator-layout.md), and 2 x 2.2 / 1 um was kept, because no length narrows the spread between ss_cold and ff_hot.
+     - Project row ``comparator_floating_trip`` (``benches/trim_match.py``, floating joined trip less held trip within 0.5 mV): +0.03, +0.41 and -0.28 mV at tt, ss_cold and ff_hot. The same bench prints the small side and the schematic with its estimated loads. ``comparator_trim_cover`` in ``signoff run signoff/altshift_comparator.toml``.
+   * - C2
+     - moderate
+     - The drawn comparator takes 1177 fJ an evaluation against 795 fJ for its schematic. eval carries 20.8 fF, with 3.0 fF to pre_b, which swings the other way, and 2.45 fF to the tail riser.
+     - eval has a free track on each side in the channel above row C, so it lies two tracks from pre_b and from the inputs. Its risers span only the channels that it serves, on metal4 below row C, and the tail riser stays on the axis on metal3. eval falls to 18.17 fF, eval to pre_b to 2.77 fF and eval to tail to 0.77 fF.
+     - The power bench's comparator share, drawn against schematic (``signoff sim signoff/altshift.toml power --corner tt,ss_cold,ff_hot``): 12.18, 9.13 and 27.09 uW against 12.47, 9.35 and 27.82 uW before (doc/notes/comparator-layout.md). Most of what remains on eval is in the devices on it.
+   * - C3
+     - moderate
+     - For a device whose drain and source are one net, the extracted netlist gives the source the whole node's diffusion and the drain its own share too, so int_p carries 4.93 um2 of diffusion against 2.755 um2 drawn.
+     - No drawing change. ``tests/cases/shorted_device`` extracts one neutralisation device alone and shows the same count (ad 0.58 and as 1.16 um2 against 1.16 um2 drawn). With the drawn areas in a copy of the netlist, the reach is 1.7 to 3.0 % longer and an evaluation's energy 1.5 to 2.9 % lower (doc/notes/extraction-shorted-devices.md).
+     - ``signoff/pending`` row ``extraction_shorted_diffusion`` (tool). The reach, noise and power figures of the drawn comparator include the double count.
+   * - C4
+     - moderate
+     - The precharge row's supply and its n-well bias pass through single-cut vias, because the drawing helper draws one cut per level.
+     - ``strap`` in layout/draw.tcl draws two cuts at every via level, and every supply strap and riser of the comparator and the array uses it.
+     - Read in layout/altshift_comparator.tcl and layout/altshift_cdac.tcl. DRC and LVS in ``signoff run signoff/altshift_comparator.toml`` and ``signoff run signoff/altshift_cdac.toml``.

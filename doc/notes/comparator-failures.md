@@ -52,11 +52,10 @@ The first layout of the comparator moved the trip point at code 16 by +1.11, +0.
 
 ## Reach taken by the drawn integration nodes
 
-The first layout put 20.4 fF on each integration node, and the trim reach fell by 17 to 19 % against the schematic, which would have failed trim_cover at ss_cold. The second layout brought the wiring from about 13 to about 7.5 fF, but 8 to 10 fF of each node belongs to the generated devices themselves (the poly heads and contacts of 31 trim fingers, the load, the pair's drains and the devices on the node), and the reach still fell by 15 to 17 %. Each femtofarad costs about 1 % of reach and step, so the 2.5 % that the project row comparator_reach_match allows is less than the devices alone take. The integration load was reduced from 4/2 um to 2.6/2 um, which gives the node its former capacitance. The drawn comparator now reaches 9.16 mV up and 10.80 mV down at ss_cold, against 8.99 and 10.56 mV for the schematic with the 4/2 um load. The schematic with the 2.6/2 um load, simulated without its layout, reaches 21 % further and steps 1.48 mV at ff_hot. comparator_reach_match stays in signoff/pending.
+The first layout put 20.4 fF on each integration node, and the trim reach fell by 17 to 19 % against the schematic, which would have failed trim_cover at ss_cold. The second layout brought the wiring from about 13 to about 7.5 fF, but 8 to 10 fF of each node belongs to the generated devices themselves (the poly heads and contacts of 31 trim fingers, the load, the pair's drains and the devices on the node), and the reach still fell by 15 to 17 %. Each femtofarad costs about 1 % of reach and step, so the 2.5 % that the project row comparator_reach_match allows is less than the devices alone take. The integration load was reduced from 4/2 um to 2.6/2 um, which gives the node its former capacitance. The drawn comparator now reaches 9.16 mV up and 10.80 mV down at ss_cold, against 8.99 and 10.56 mV for the schematic with the 4/2 um load. The schematic with the 2.6/2 um load, simulated without its layout, reaches 21 % further and steps 1.48 mV at ff_hot. comparator_reach_match now compares the drawing with the schematic and its estimated loads (cells/altshift_comparator.loads.spice), and is met at every corner (-1.49, -1.59 and -1.19 % at tt, ss_cold and ff_hot, trim_match at commit 878a1c7).
 
-## Trip moved by the floating input on the drawn comparator
-
-On the layout of commit ad68851 the trip at code 16 with inp floating on the array's top plate lay 0.86 mV below the trim bench's trip with inp held, at tt with nominal devices, while the held trip moved by less than 0.04 mV against the schematic. eval coupled 1.61 fF into inp. Part of it was wiring: both eval risers crossed the input tracks between the quad's rows on metal3, and inn's track lay next to eval's in the channel above row C. Shortening the kick devices to 0.8 um overshot to +0.95 mV. The eval risers below row C are now on metal4 and the inputs lie two tracks from eval, which brings eval to inp to 1.15 fF and the floating trip to +0.12, +0.45 and -0.25 mV from the held one at tt, ss_cold and ff_hot with the kick devices unchanged (comparator-layout.md, Trip on a floating input). These were development runs of OffsetBench through altshift/offset.py on the extracted cell.
 ## Trip moved by a floating input
 
-The floating-input case of the trim bench moves the drawn comparator's trip at code 16 by -1.03, -0.34 and -1.53 mV at tt, ss_cold and ff_hot when top floats on the joined array, against at most 0.5 mV in the project row comparator_floating_trip, and by -10.9, -6.8 and -15.9 mV on the small side (doc/notes/comparator-layout.md, Trip on a floating input). When eval rises it couples charge into inp, which a floating top plate keeps as offset. The drawn cell has 1.61 fF from eval to inp, and 0.48 fF of it belongs to the kick devices themselves (their poly-to-contact fringe, from the generated cells extracted alone). The schematic with its estimated loads, 0.69 fF from eval to inp, moves by -0.22, +0.22 and -0.53 mV, so the kick cancellation was balanced on a comparator without that coupling. The fix planned is to size the kick devices again on the extracted cell with the array as the load, aiming the floating trip at the held one, and to keep inp away from the eval risers and tracks. Until then comparator_floating_trip fails at tt and ff_hot.
+The floating-input case of the trim bench moved the drawn comparator's trip at code 16 by -1.03, -0.34 and -1.53 mV at tt, ss_cold and ff_hot when top floated on the joined array, against at most 0.5 mV in the project row comparator_floating_trip, and by -10.9, -6.8 and -15.9 mV on the small side (layout of commit 22103db, trim_match at commit 66b5a0a). When eval rises it couples charge into inp, which a floating top plate keeps as offset, while the trim bench holds inp through 1 kohm and saw less than 0.04 mV. The drawn cell had 1.61 fF from eval to inp. Part of it was wiring, because both eval risers crossed the input tracks between the quad's rows on metal3 and inn's track lay next to eval's in the channel above row C, and 0.48 fF belonged to the kick devices themselves (their poly-to-contact fringe, from the generated cells extracted alone). The schematic with its estimated loads has 0.69 fF from eval to inp.
+
+The kick devices were first sized again on the extracted cell. At 0.8 um the tt shift went from -0.86 to +0.95 mV, about 1.8 mV for 0.2 um, and a length near 0.9 um would have balanced the coupling that the wiring added. The wiring was taken away from the inputs instead, so that the kick devices balance only their own fringe. The eval risers below row C were then moved to metal4 and the inputs put two tracks from eval (comparator-layout.md, Eval, pre_b and the supply vias), which brings eval to inp to 1.15 fF. With the kick devices at their former 2.2/1 um the shift is now +0.03, +0.41 and -0.28 mV (`signoff sim signoff/altshift_comparator.toml trim_match --corner tt,ss_cold,ff_hot` at commit 878a1c7), and a length of 1.05 um, also tried, took ff_hot to -0.86 mV. The kick devices stay at 1 um.

@@ -136,13 +136,14 @@ The trim bench's inp is held through 1 kohm, so it cannot see charge that the co
 
 | Floating trip less held trip at code 16 (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| joined, drawn (comparator_floating_trip, within 0.5) | -1.031 | -0.344 | -1.531 |
+| joined, drawn (comparator_floating_trip, within 0.5) | +0.031 | +0.406 | -0.281 |
+| joined, drawn, layout of commit 22103db | -1.031 | -0.344 | -1.531 |
 | joined, schematic with loads | -0.219 | +0.219 | -0.531 |
-| small side, drawn | -10.94 | -6.81 | -15.94 |
+| small side, drawn | -4.94 | -2.06 | -8.19 |
+| small side, drawn, layout of commit 22103db | -10.94 | -6.81 | -15.94 |
 | small side, schematic with loads | -6.56 | -3.81 | -9.94 |
 
-The figures come from the same runs as the table above. The held trips in this deck lie 0.03 to 0.16 mV from the trim bench's, and the small side's held trip 0.3 to 0.7 mV above the joined one, so each shift is taken within its own deck and side. The drawn comparator misses comparator_floating_trip at tt and ff_hot (doc/notes/comparator-failures.md, Trip moved by a floating input).
-
+The drawn rows are `signoff sim signoff/altshift_comparator.toml trim_match --corner tt,ss_cold,ff_hot` at commit 878a1c7 (build/tm_merged), with eval apart from the inputs (Eval, pre_b and the supply vias, above), and the rows of the layout of commit 22103db the same bench at commit 66b5a0a. The held trips in this deck lie 0.03 to 0.16 mV from the trim bench's, and the small side's held trip 0.3 to 0.7 mV above the joined one, so each shift is taken within its own deck and side. The sizing runs of the kick devices below took the trim bench's trip as the held one, so their shifts differ from these by up to 0.16 mV.
 
 ## Drawn against schematic
 
@@ -195,7 +196,7 @@ The layout with eval apart from pre_b and the two-cut supply vias, with the kick
 
 The comparator saves 0.29, 0.22 and 0.74 uW, about 26 fJ an evaluation at tt (44 evaluations in the four frames). The coupling taken off eval predicts about 15 fJ of it: 4.5 fF less when the static nets count once and pre_b and tail, which swing the other way, twice, charged through 1.8 V. Most of what is left on eval belongs to the devices on it (the kick devices' diffusion, counted about twice by the extraction, the eval inverter's drains and the precharge gates), so the wiring alone cannot bring the drawn cell near its schematic's 8.47 uW. Against commit ad68851 the drawn code-16 trip moved by +0.08, +0.06 and +0.14 mV at tt, ss_cold and ff_hot, within comparator_trip_match, and the reach by less than 1 % at every corner. With rst_n low the comparator draws 0.36 uW at tt, as before. trim_cover at ss_cold, the least margin in the comparator's configuration, moves from -0.956 to 0.840 (its two bounds are -0.767 and +0.840). The mean of the run at commit ad68851 is not recorded, and the rise of the floating joined trip (Trip on a floating input, below) is the likely cause.
 
-## Trip on a floating input
+## Sizing of the kick devices on the drawn cell
 
 The kick devices were sized on the schematic with the array as the load (doc/notes/comparator-failures.md, Input pair kick on the floating top plate). On the drawn cell their trip with inp floating on the array's top plate is compared with the trim bench's trip, whose inp is held through 1 kohm, both at code 16 with nominal devices. The floating trips are the bisections of OffsetBench (altshift/offset.py) on the deck of altshift.offset.deck, joined over -32 to +32 mV in 10 steps (0.0625 mV resolution) and on the small side over -48 to +48 mV in 9 steps (0.19 mV), with the array, the bootstrap and the centring varactor from their schematics. The comparator is the extracted netlist of the trim_match run folder of the same corner, build/tm_CORNER from `signoff sim signoff/altshift_comparator.toml trim_match --corner CORNER --out build/tm_CORNER` at commit f3b0613, with l of its four kick devices edited where the table gives another length. The held trip is trim_match's drawn trip16_mv, and for 1.05 um the same trim deck on the edited netlist. The schematic rows put cells/altshift_comparator.spice in place of the extracted netlist and take trim_match's trip16_schematic_mv as the held trip.
 
