@@ -70,12 +70,12 @@ inp and inn share a track, because each reaches only its kick device's gate next
 Every vss and vdd via is a row of two cuts at every level, drawn by the strap procedure of layout/draw.tcl that the array's script also uses. This covers the straps from the precharge row's vdd track to its n-tap (x = -4.6 and +4.6 um), the vdd risers at x = -21.8 and +21.8 um, the ends of the ladders and the shields, and every device contact on a supply track. A two-cut metal1 pad is 0.64 um long, and the first drawing failed met1.2 where the precharge devices' vdd strips lie 0.44 um from an int or tail strip. Each supply pad now leans 0.2 um towards a strip of its own net or off the device's end. Supply contacts less than 1 um apart share one pad and are joined in metal1.
 ## Estimated loads
 
-The schematic is simulated with the loads that the drawing is expected to add, kept in cells/altshift_comparator.loads.spice as the subcircuit altshift_comparator_loads (111 capacitors, each net to vss and to the neighbours that it couples to). altshift/loads.py places one instance of it inside altshift_comparator wherever the schematic is simulated: the schematic side of the trim bench, cells that a bench appends from their schematics (`with_schematics` in altshift/offset.py), and every command bench whose netlist holds the schematic, as with `signoff sim --schematic` or a configuration without the cell's layout key. LVS reads the schematic alone. The plain decks (benches/trim.sp, benches/conv.sp and the others) simulate the netlist that signoff gives them, so where such a deck runs the bare schematic it carries no loads; benches/array.sp includes the comparator's schematic for the array's own sign-off, without loads.
+The schematic is simulated with the loads that the drawing is expected to add, kept in cells/altshift_comparator.loads.spice as the subcircuit altshift_comparator_loads (112 capacitors, each net to vss and to the neighbours that it couples to). altshift/loads.py places one instance of it inside altshift_comparator wherever the schematic is simulated: the schematic side of the trim bench, cells that a bench appends from their schematics (`with_schematics` in altshift/offset.py), and every command bench whose netlist holds the schematic, as with `signoff sim --schematic` or a configuration without the cell's layout key. LVS reads the schematic alone. The plain decks (benches/trim.sp, benches/conv.sp and the others) simulate the netlist that signoff gives them, so where such a deck runs the bare schematic it carries no loads; benches/array.sp includes the comparator's schematic for the array's own sign-off, without loads.
 
 Each capacitor is the sum of two parts, given in its comment as devices plus wiring in fF:
 
 - The generated devices' own capacitance. Every generated cell of the drawing was extracted by Magic on its own (hierarchical `extract all` of build/layout/altshift_comparator with `ext2spice hierarchy on` and `cthresh 0`), and each cell's capacitors were added to the nets that its instance connects.
-- The wiring planned in layout/altshift_comparator.tcl: the metal2 track of each net over its span in each channel, the metal3 risers, the metal1 landings from the devices to their tracks and the metal1 gate bars, with the lengths that the script computes, times unit values that Magic extracts from lone test wires.
+- The wiring planned in layout/altshift_comparator.tcl: the metal2 track of each net over its span in each channel, the metal3 risers, eval's metal4 risers, the metal1 landings from the devices to their tracks and the metal1 gate bars, with the lengths that the script computes, times unit values that Magic extracts from lone test wires. Two tracks of a channel couple across a free track between them, and not across an occupied one.
 
 | Test structure, extracted alone | Value |
 |---|---|
@@ -85,21 +85,30 @@ Each capacitor is the sum of two parts, given in its comment as devices plus wir
 | metal3, 0.3 um wide, to substrate | 0.087 fF/um |
 | metal3 to a parallel riser 0.7, 1.0, 1.5 or 2.0 um away | 0.093, 0.067, 0.046, 0.035 fF/um |
 | metal1, 0.23 um wide, to substrate | 0.088 fF/um |
+| metal2 to the track two pitches away, the track between free | 0.045 fF/um |
+| metal2 to substrate, less for each side with such a track | 0.031 fF/um |
 | metal3 over one metal2 track | 0.068 fF |
+| metal4, 0.3 um wide, to substrate | 0.077 fF/um |
+| metal4 to a parallel metal3 riser 0.7, 1.0, 1.5 or 2.0 um away | 0.020, 0.012, 0.006, 0.003 fF/um |
+| metal4 over one metal2 track | 0.029 fF |
 
-Couplings under 0.1 fF (0.02 fF among inp, inn, int_p, int_n, tail, eval, pre_b, reg_p and reg_n) are taken to vss at both ends. The estimate leaves out the vias, the supply straps and the wiring's coupling to the devices below it, so it lies 3 to 15 % under the extraction:
+Couplings under 0.1 fF (0.02 fF among inp, inn, int_p, int_n, tail, eval, pre_b, reg_p and reg_n) are taken to vss at both ends. The estimate leaves out the vias, the supply straps and the wiring's coupling to the devices below it, so it lies 6 to 16 % under the extraction on every net but eval. eval's estimate lies 3 % over, likely because its metal4 risers are counted at a lone wire's value to substrate, while in the drawing the tracks and devices below them take part of it. The estimate was made from the layout script at commit 690db2d, and the extraction is `signoff extract signoff/altshift_comparator.toml altshift_comparator` after `make cosim layout` at the same commit:
 
-| Net | Estimate (fF) | Drawn, extracted (fF) |
+| Net or pair | Estimate (fF) | Drawn, extracted (fF) |
 |---|---|---|
-| inp, inn | 7.20, 7.18 | 8.30, 8.29 |
-| int_p, int_n | 16.29, 16.48 | 17.26, 17.39 |
-| eval | 20.18 | 20.79 |
-| pre_b | 9.96 | 11.40 |
-| reg_p, reg_n | 9.11, 9.11 | 10.67, 10.66 |
-| tail | 4.54 | 5.23 |
-| sel4, ref4 | 14.40, 14.47 | 15.32, 15.43 |
+| inp, inn | 7.13, 6.98 | 8.25, 8.10 |
+| int_p, int_n | 16.23, 16.41 | 17.29, 17.41 |
+| eval | 18.72 | 18.17 |
+| pre_b | 9.82 | 11.24 |
+| reg_p, reg_n | 9.48, 9.48 | 10.85, 10.85 |
+| tail | 3.97 | 4.72 |
+| sel4, ref4 | 14.45, 14.52 | 15.38, 15.49 |
+| eval to pre_b | 1.54 | 2.77 |
+| eval to tail | 0.45 | 0.77 |
+| eval to inp, to inn | 0.63, 0.63 | 1.15, 1.15 |
+| tail to inp, to inn | 0.35, 0.35 | 0.76, 0.74 |
 
-Of each integration node's estimate, 8.6 fF is the devices' own and 7.7 fF wiring. The estimate was made from the script at commit 22103db; a change of the drawing's wiring needs a new one.
+Against the former estimate, made from the script at commit 22103db, eval falls from 20.18 to 18.72 fF and eval to tail from 2.02 to 0.45 fF, while tail to vss rises from 1.32 to 2.31 fF, because the tail riser no longer has eval's metal3 on both sides. The free tracks beside eval take eval to pre_b from 1.80 to 1.54 fF. inp and inn fall by 0.07 and 0.20 fF, with eval's metal4 over their tracks and inn's shorter landing on the shared track. reg_p and reg_n rise by 0.37 fF, and the trim drivers and selects by up to 0.2 fF, with the longer risers and landings of the taller channel above row C. Coupling across a free track, new in this estimate, also adds 0.20 fF from rst to q in the latch's channel. Of each integration node's estimate, 8.6 fF is the devices' own and 7.7 fF wiring. A change of the drawing's wiring needs a new estimate.
 
 ## Integration load
 
@@ -116,19 +125,21 @@ Each row is `signoff sim signoff/altshift_comparator.toml trim_match --corner ss
 
 The schematic with the 2.6/2 um load, simulated without any loads, steps 1.48 mV at ff_hot, and the drawn comparator 1.20 mV. Against that bare schematic the drawn reach was 21.1 % short at ss_cold (doc/notes/comparator-failures.md, Reach taken by the drawn integration nodes). comparator_reach_match and comparator_trip_match now compare the drawing with the schematic and its estimated loads.
 
-With the estimated loads both rows are met at every corner. The runs are `signoff sim signoff/altshift_comparator.toml trim_match --corner CORNER --out build/tm_CORNER -j 2` at commit 66b5a0a:
+With the estimated loads both rows are met at every corner. The runs are `signoff sim signoff/altshift_comparator.toml trim_match --corner tt --out build/tm_loads2_tt -j 2` and the same with `--corner ss_cold,ff_hot --out build/tm_loads2_corners` at commit 16ccc14, on the layout of commit f3b0613 with the estimate made from it:
 
 | Trim bench, nominal devices | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trip at code 16, drawn (mV) | 0.330 | 0.271 | 0.514 |
-| trip at code 16, schematic with loads (mV) | 0.358 | 0.282 | 0.583 |
-| comparator_trip_match, drawn less schematic (mV, within 0.3) | -0.028 | -0.011 | -0.069 |
-| reach up, drawn and schematic with loads (mV) | 12.18, 12.38 | 9.16, 9.31 | 15.29, 15.51 |
-| reach down, drawn and schematic with loads (mV) | 14.38, 14.67 | 10.80, 11.02 | 18.06, 18.41 |
-| comparator_reach_match, larger change (%, within 2.5 at ss_cold) | -1.94 | -1.99 | -1.90 |
-| largest step, drawn and schematic with loads (mV) | 0.958, 0.980 | 0.717, 0.717 | 1.198, 1.220 |
+| trip at code 16, drawn (mV) | 0.408 | 0.327 | 0.658 |
+| trip at code 16, schematic with loads (mV) | 0.356 | 0.279 | 0.591 |
+| comparator_trip_match, drawn less schematic (mV, within 0.3) | +0.052 | +0.047 | +0.067 |
+| reach up, drawn and schematic with loads (mV) | 12.25, 12.40 | 9.20, 9.31 | 15.33, 15.55 |
+| reach down, drawn and schematic with loads (mV) | 14.45, 14.69 | 10.84, 11.04 | 18.19, 18.45 |
+| comparator_reach_match, larger change (%, within 2.5) | -1.64 | -1.78 | -1.42 |
+| largest step, drawn and schematic with loads (mV) | 0.958, 0.980 | 0.717, 0.739 | 1.198, 1.220 |
 
-The estimate lies about 1 fF under the extraction on each integration node, and the extraction counts the diffusion of the nodes that carry a shorted device 1.5 to 1.8 times (doc/notes/extraction-shorted-devices.md), which takes 1.7 to 3.0 % of the drawn reach. With each node's drawn diffusion the drawn reach at ss_cold would be 1.2 % (up) and 1.0 % (down) longer than the estimate's.
+The same bench at commit 66b5a0a, on the layout of commit 22103db with the estimate made from that layout's script, gave comparator_trip_match of -0.028, -0.011 and -0.069 mV and comparator_reach_match of -1.94, -1.99 and -1.90 % at tt, ss_cold and ff_hot.
+
+The estimate lies about 1 fF under the extraction on each integration node, and the extraction counts the diffusion of the nodes that carry a shorted device 1.5 to 1.8 times (doc/notes/extraction-shorted-devices.md), which takes 1.7 to 3.0 % of the drawn reach. With each node's drawn diffusion the drawn reach at ss_cold would be about 1.6 % (up) and 1.2 % (down) longer than the estimate's, taking the corrections of 2.8 and 3.0 % that the runs at commit 66b5a0a imply.
 
 ## Trip on a floating input
 
@@ -138,12 +149,12 @@ The trim bench's inp is held through 1 kohm, so it cannot see charge that the co
 |---|---|---|---|
 | joined, drawn (comparator_floating_trip, within 0.5) | +0.031 | +0.406 | -0.281 |
 | joined, drawn, layout of commit 22103db | -1.031 | -0.344 | -1.531 |
-| joined, schematic with loads | -0.219 | +0.219 | -0.531 |
+| joined, schematic with loads | -0.219 | +0.219 | -0.406 |
 | small side, drawn | -4.94 | -2.06 | -8.19 |
 | small side, drawn, layout of commit 22103db | -10.94 | -6.81 | -15.94 |
-| small side, schematic with loads | -6.56 | -3.81 | -9.94 |
+| small side, schematic with loads | -6.19 | -3.44 | -9.31 |
 
-The drawn rows are `signoff sim signoff/altshift_comparator.toml trim_match --corner tt,ss_cold,ff_hot` at commit 878a1c7 (build/tm_merged), with eval apart from the inputs (Eval, pre_b and the supply vias, above), and the rows of the layout of commit 22103db the same bench at commit 66b5a0a. The held trips in this deck lie 0.03 to 0.16 mV from the trim bench's, and the small side's held trip 0.3 to 0.7 mV above the joined one, so each shift is taken within its own deck and side. The sizing runs of the kick devices below took the trim bench's trip as the held one, so their shifts differ from these by up to 0.16 mV.
+The drawn rows and the schematic rows are the trim_match runs at commit 16ccc14 above (build/tm_loads2_tt and build/tm_loads2_corners), with eval apart from the inputs (Eval, pre_b and the supply vias, above) and the estimate made from that layout. The drawn rows equal those of the same bench at commit 878a1c7 (build/tm_merged), and the rows of the layout of commit 22103db are the same bench at commit 66b5a0a. The held trips in this deck lie 0.03 to 0.16 mV from the trim bench's, and the small side's held trip 0.3 to 0.6 mV above the joined one, so each shift is taken within its own deck and side. The sizing runs of the kick devices below took the trim bench's trip as the held one, so their shifts differ from these by up to 0.16 mV.
 
 ## Drawn against schematic
 
