@@ -52,7 +52,7 @@ The first layout of the comparator moved the trip point at code 16 by +1.11, +0.
 
 ## Reach taken by the drawn integration nodes
 
-The first layout put 20.4 fF on each integration node, and the trim reach fell by 17 to 19 % against the schematic, which would have failed trim_cover at ss_cold. The second layout brought the wiring from about 13 to about 7.5 fF, but 8 to 10 fF of each node belongs to the generated devices themselves (the poly heads and contacts of 31 trim fingers, the load, the pair's drains and the devices on the node), and the reach still fell by 15 to 17 %. Each femtofarad costs about 1 % of reach and step, so the 2.5 % that the project row comparator_reach_match allows is less than the devices alone take. The integration load was reduced from 4/2 um to 2.6/2 um, which gives the node its former capacitance. The drawn comparator now reaches 9.16 mV up and 10.80 mV down at ss_cold, against 8.99 and 10.56 mV for the schematic with the 4/2 um load. The schematic with the 2.6/2 um load, simulated without its layout, reaches 21 % further and steps 1.48 mV at ff_hot. comparator_reach_match now compares the drawing with the schematic and its estimated loads (cells/altshift_comparator.loads.spice), and is met at every corner (-1.49, -1.59 and -1.19 % at tt, ss_cold and ff_hot, trim_match at commit 878a1c7).
+The first layout put 20.4 fF on each integration node, and the trim reach fell by 17 to 19 % against the schematic, which would have failed trim_cover at ss_cold. The second layout brought the wiring from about 13 to about 7.5 fF, but 8 to 10 fF of each node belongs to the generated devices themselves (the poly heads and contacts of 31 trim fingers, the load, the pair's drains and the devices on the node), and the reach still fell by 15 to 17 %. Each femtofarad costs about 1 % of reach and step, so the 2.5 % that the project row comparator_reach_match allows is less than the devices alone take. The integration load was reduced from 4/2 um to 2.6/2 um, which gives the node its former capacitance. The drawn comparator now reaches 9.16 mV up and 10.80 mV down at ss_cold, against 8.99 and 10.56 mV for the schematic with the 4/2 um load. The schematic with the 2.6/2 um load, simulated without its layout, reaches 21 % further and steps 1.48 mV at ff_hot. comparator_reach_match now compares the drawing with the schematic and its estimated loads (cells/altshift_comparator.loads.spice), and is met at every corner (-1.64, -1.78 and -1.42 % at tt, ss_cold and ff_hot, trim_match at commit 16ccc14).
 
 ## Trip moved by a floating input
 
