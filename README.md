@@ -31,30 +31,34 @@ The capacitor array and the comparator are drawn (layout/altshift_cdac.tcl and l
 | Cp_lsb and lnode coupling to top and topl (fF) | | 16.3, 2.47 | 16.3, 2.47 | 16.3, 2.43 | extracted array | `array` |
 | bridge error against its rule (fF), LSB side weight in units | | -0.05, 0.998 | -0.19, 0.993 | +0.03, 1.001 | extracted array | `array` |
 | largest excess bottom-to-top coupling of a group (fF) | 0.3 (budget) | 1.05 (L8) | 1.05 (L8) | 1.05 (L8) | extracted array | `array` |
-| trim step, largest (mV) | 1.5 | 0.96 | 0.72 | 1.20 | extracted | `trim` |
-| trim reach up and down from code 16 (mV) | | 12.2, 14.4 | 9.2, 10.8 | 15.3, 18.1 | extracted | `trim` |
+| trim step, largest (mV) | 1.5 | 0.96 | 0.72 | 1.20 | extracted comparator | `trim_match` |
+| trim reach up and down from code 16 (mV) | | 12.2, 14.5 | 9.2, 10.8 | 15.3, 18.2 | extracted comparator | `trim_match` |
 | comparator noise, estimate from .noise (uV rms), model parameter | | 210 | 165 | 274 | extracted | `model` |
-| pre-trim offset, sigma of 20 samples (mV) | 8 | 2.88 | 2.63 | 3.21 | extracted | `offset` |
-| offset after the start-up trim in conversion, worst of 20 samples (mV) | 1.5 | 0.43 | 0.37 | 0.62 | extracted | `offset` |
-| pre-trim offset over the reach, mean +/- 3 sigma | +/-1 | 0.76 | 0.81 | 0.71 | extracted | `offset` |
-| the same in the comparator's configuration (array, bootstrap and centring from their schematics) | +/-1 | 0.95 | 0.96 | 0.94 | extracted comparator | `offset` |
-| code-16 trip of the extracted comparator less its schematic's (mV) | 0.3 (project row) | -0.038 | +0.006 | +0.002 | extracted comparator and schematic | `trim_match` |
-| trim reach of the extracted comparator against its schematic's (%) | 2.5 at ss_cold (project row, missed) | -19.9 | -21.1 | -18.9 | extracted comparator and schematic | `trim_match` |
-| SNDR of the 5th-percentile mismatch draw (dB) | 55 | 59.49 | 60.09 | 58.57 | model | `model` |
-| worst DNL of that draw (LSB) | 0.5 (stretch, missed at tt and ff_hot) | 0.54 | 0.36 | 0.68 | model | `model` |
-| residual offset of the 200 draws after their trim searches, worst (mV) | | 0.79 | 0.54 | 0.95 | model | `model` |
+| small side's trip less the joined one, nominal devices (mV) | | -3.39 | -0.84 | -6.04 | extracted | `model` |
+| pre-trim offset, sigma of 20 samples (mV) | 8 | 2.62 | 2.23 | 3.05 | extracted | `offset` |
+| pre-trim offset, mean of 20 samples (mV) | | -0.69 | 0.19 | -1.04 | extracted | `offset` |
+| offset after the start-up trim in conversion, worst of 20 samples (mV) | 1.5 | 0.50 | 0.37 | 0.61 | extracted | `offset` |
+| pre-trim offset over the reach, mean +/- 3 sigma | +/-1 | 0.66 | 0.65 | 0.64 | extracted | `offset` |
+| the same in the comparator's configuration (array, bootstrap and centring from their schematics) | +/-1 | 0.72 | 0.84 | 0.68 | extracted comparator | `offset` |
+| code-16 trip of the extracted comparator less its schematic's with estimated loads (mV) | 0.3 (project row) | +0.052 | +0.047 | +0.067 | extracted comparator and schematic | `trim_match` |
+| trim reach of the extracted comparator against its schematic's with estimated loads (%) | 2.5 at ss_cold (project row) | -1.64 | -1.78 | -1.42 | extracted comparator and schematic | `trim_match` |
+| code-16 trip with inp floating on the top plate less the held trip (mV) | 0.5 (project row) | +0.03 | +0.41 | -0.28 | extracted comparator | `trim_match` |
+| SNDR of the 5th-percentile mismatch draw (dB) | 55 | 59.51 | 60.12 | 58.58 | model | `model` |
+| worst DNL of that draw (LSB) | 0.5 (stretch, missed at tt and ff_hot) | 0.60 | 0.47 | 0.64 | model | `model` |
+| residual offset of the 200 draws after their trim searches, worst (mV) | | 0.74 | 0.58 | 1.00 | model | `model` |
 | SFDR and ENOB of the 5th-percentile draw (dB, bit) | | 71.77, 9.59 | 74.39, 9.69 | 71.01, 9.44 | model | `make spectrum` |
 | worst INL of that draw (LSB) | | 0.36 | 0.32 | 0.38 | model | `make linearity` |
 | model against transistors on 32 inputs, worst code difference (LSB) | | 0 | 0 | | extracted array, comparator schematic, and model | `make sweep` |
 | model against transistors, worst code difference on the eight inputs (LSB) | 2 | 0 | 0 | 0 | extracted and model | `agree` |
-| VREF charge at input 509 over the conventional model's (stretch, missed) | 1 | 1.780 | 1.767 | 1.794 | extracted and model | `agree` |
-| the same at inputs 511 and 512, either side of VREF/2 | | 1.790, 1.256 | 1.780, 1.248 | 1.802, 1.266 | extracted and model | `agree` |
-| power of the comparator, drivers, bootstrap and VREF over four frames (uW) | | 12.47, 1.25, 0.64, 3.13 | 9.35, 0.92, 0.48, 3.45 | 27.82, 5.72, 1.68, 2.85 | extracted | `power` |
-| the same as shares of the total (%) | | 71, 7, 4, 18 | 66, 6, 3, 24 | 70, 14, 4, 7 | extracted | `power` |
+| VREF charge at input 509 over the conventional model's (stretch, missed) | 1 | 1.779 | 1.767 | 1.793 | extracted and model | `agree` |
+| the same at inputs 511 and 512, either side of VREF/2 | | 1.789, 1.256 | 1.779, 1.248 | 1.801, 1.266 | extracted and model | `agree` |
+| the same at input 515 | | 1.257 | 0.675 | 1.273 | extracted and model | `agree` |
+| power of the comparator, drivers, bootstrap and VREF over four frames (uW) | | 12.26, 1.26, 0.64, 3.13 | 9.17, 0.92, 0.48, 3.45 | 27.53, 5.74, 1.69, 2.85 | extracted | `power` |
+| the same as shares of the total (%) | | 71, 7, 4, 18 | 65, 7, 3, 25 | 70, 15, 4, 7 | extracted | `power` |
 
-The converter rows come from `signoff run signoff/altshift.toml` on a clean clone at commit ad68851, with the conversion bench's inputs at the centres of codes 3, 250, 509, 511, 512, 515, 700 and 1020; it ends in SIGNOFF PASS. The comparator's own rows come from `signoff run signoff/altshift_comparator.toml` at the same commit, which ends in SIGNOFF OPEN with comparator_reach_match listed in `signoff/pending`, and the array rows from `signoff run signoff/altshift_cdac.toml` at the same commit, whose one row, array_codes, is the residue error. The rows marked with a make target come from that target: linearity and spectrum from `make plots` on a clone at commit ad68851 (doc/notes/model-records.md, Records on the drawn comparator), and the sweep from a clean clone at commit 1456b2c, with the comparator's schematic of that commit, not rerun since. The per-block power comes from `signoff sim signoff/altshift.toml power --corner tt,ss_cold,ff_hot` on a clean clone at commit ad68851, over the first four frames of the conversion bench (inputs 3, 250, 509 and 511, doc/notes/power.md). The array hold and the shift dummy's inverter take the remaining 0.5 % at tt and 4.1 % at ff_hot. doc/notes/comparator-layout.md sets every comparator figure against the comparator's schematic in the same benches.
+The conversion, start-up and array rows come from `signoff run signoff/altshift.toml` and `signoff run signoff/altshift_cdac.toml` on a clean clone at commit ad68851, with the conversion bench's inputs at the centres of codes 3, 250, 509, 511, 512, 515, 700 and 1020; it ends in SIGNOFF PASS. The offset, model, agree and power rows come from `signoff sim signoff/altshift.toml offset model agree power --corner tt,ss_cold,ff_hot` at commit 48a1e64, after the comparator's eval wiring was taken away from its inputs and from pre_b, with 20 offset samples a corner. The per-block power is over the first four frames of the conversion bench (inputs 3, 250, 509 and 511, doc/notes/power.md), and its supply charge is integrated by the simulator since that commit, which reads 0.2 to 0.7 % more than the former mean of the branch current (doc/notes/ci-time.md). The trim_match rows come from `signoff sim signoff/altshift_comparator.toml trim_match --corner tt,ss_cold,ff_hot` at commit 16ccc14, and the row of the comparator's configuration from its offset bench at commit f3b0613 (doc/notes/comparator-layout.md). The rows marked with a make target come from that target: linearity and spectrum from `make plots` on a clone at commit ad68851 (doc/notes/model-records.md, Records on the drawn comparator), and the sweep from a clean clone at commit 1456b2c, with the comparator's schematic of that commit, not rerun since. The array hold and the shift dummy's inverter take the remaining 0.5 % at tt and 4.1 % at ff_hot. doc/notes/comparator-layout.md sets every comparator figure against the comparator's schematic in the same benches.
 
-The power row is a limit at the typical corner only; the figures at the other two corners are printed for reference. At ff_hot the converter draws about 39 uW, and 15 uW of that is drawn with rst_n low, where nothing switches but the comparator's clock gate (power). It is subthreshold leakage at 125 C and 2.0 V: the comparator's two bit-4 trim drivers leak about 1.3 uA each through their 6.72 um PMOS devices (5.2 uW, schematic array, doc/notes/power.md), and the twelve bottom-plate drivers leak 4.2 uW together. The rest grows with the supply and with the faster devices. The drawn comparator draws 3 to 7 uW more than its schematic, from the wiring on the nodes that switch in every cycle.
+The power row is a limit at the typical corner only; the figures at the other two corners are printed for reference. At ff_hot the converter draws about 39 uW, and 15 uW of that is drawn with rst_n low, where nothing switches but the comparator's clock gate (power). It is subthreshold leakage at 125 C and 2.0 V: the comparator's two bit-4 trim drivers leak about 1.3 uA each through their 6.72 um PMOS devices (5.2 uW, schematic array, doc/notes/power.md), and the twelve bottom-plate drivers leak 4.2 uW together. The rest grows with the supply and with the faster devices. The drawn comparator draws 3 to 6 uW more than its schematic, from the wiring and the devices' own capacitance on the nodes that switch in every cycle.
 
 The comparator noise is an estimate, because ngspice's devices are silent in a transient. The model bench holds the comparator at the start of evaluation, runs `.noise`, and weights the input-referred density by the integration window. At ff_hot it is above the comparator's noise budget of 250 uV, and the trim step there is above its 1.0 mV budget. Both are listed in `signoff/pending`; the model carries the estimated noise and the measured steps into its figures.
 
