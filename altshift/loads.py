@@ -7,8 +7,8 @@ def loads_path(cell, folder):
     return folder / f"{cell}.loads.spice"
 
 
-def _logical_lines(text):
-    """SPICE lines with their '+' continuations joined."""
+def joined_lines(text):
+    """SPICE lines with their + continuations joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -19,7 +19,7 @@ def _logical_lines(text):
 
 
 def _subckt_ports(text, name):
-    for line in _logical_lines(text):
+    for line in joined_lines(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             return words[2:]
@@ -55,7 +55,7 @@ def with_loads(netlist_text, cell, folder):
 def _subckt_lines(text, cell):
     """The device lines of CELL's subcircuit, normalised, or None where text does not define it."""
     lines = None
-    for line in _logical_lines(text):
+    for line in joined_lines(text):
         words = line.lower().split()
         if not words or words[0].startswith("*"):
             continue

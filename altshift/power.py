@@ -2,6 +2,7 @@
 
 import re
 
+from altshift.loads import joined_lines
 from altshift.offset import MeasurementError
 
 # instance name prefix of each block in altshift_core
@@ -12,17 +13,6 @@ BLOCKS = (
     ("array", "xdac"),
     ("hold", "xhold"),
 )
-
-
-def joined_lines(text):
-    """SPICE lines with their + continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def subckt_ports(netlist_text):
