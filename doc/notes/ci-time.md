@@ -91,4 +91,4 @@ With every change above, `signoff sim signoff/altshift.toml offset model agree p
 
 The offset bench runs 120 samples in CI (20 at each of three corners in both configurations), about 280 CPU-minutes at full load, and the rest of CI adds about 120 CPU-minutes (agree, conv, model, startup and trim at three corners, the faults, trim_match, the array's benches and the flow). That is about 50 minutes on 8 cores however the sign-offs share them, so CI on this machine stays above 30 minutes. The CI row of signoff/pending gives the measured wall time.
 
-A transient of the offset deck spends about 70 % of its time points before the first evaluation (0 to 90 ns of a 100 ns run: the reset, the top plate's release and the enable), and that prefix is the same for every probe of one code and load. ngspice's snsave can store the state at a stop point, but in a new pipe-mode process a resume after snload ran no analysis, so the prefix is still simulated for every probe. Applying the input difference after the prefix would also change the circuit that the bench measures, because inn couples into the floating top plate, and it has not been tried.
+A transient of the offset deck spends about 70 % of its time points before the first evaluation (0 to 90 ns of a 100 ns run: the reset, the top plate's release and the enable), and that prefix is the same for every probe of one code and load. ngspice's snsave stores the state at a stop point (85 ns in a copy of a tt sample's deck), but snload reads the whole circuit again (1.9 s, more than the 1.4 s of a whole 100 ns transient), and an `alter` of vinn between snload and resume did not change the decision even at 20 mV, so the prefix is still simulated for every probe. Applying the input difference after the prefix would also change the circuit that the bench measures, because inn couples into the floating top plate, and it has not been tried.
