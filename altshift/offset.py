@@ -25,7 +25,7 @@ GRID_BEFORE = 0.75e-9
 GRID_AFTER = 4e-9
 
 # where the first, narrower bisection windows are placed: the trim's reach either way from code 16
-# (9 to 18 mV over the corners), the small-side trip less the joined one (about -8.7 mV at tt) and
+# (9 to 18 mV over the corners), the small-side trip less the joined one (1 to 6 mV below) and
 # the centring varactor's move of the joined trip (0.26 to 0.59 mV)
 REACH = 14e-3
 SMALL_SHIFT = -8e-3

@@ -89,6 +89,8 @@ The conv benches at ss_cold and ff_hot (build/new_conv_ss_cold, build/new_conv_f
 
 With every change above, `signoff sim signoff/altshift.toml offset model agree power --corner tt,ss_cold,ff_hot --out build/after -j 8` at commit 48a1e64, alone on the machine, took 12416 s of user time in 32.8 min. The offset bench's 60 samples took 18.8 min of it on eight workers, about 140 s a sample. One sample alone on an idle machine takes about 90 s (`signoff sim signoff/altshift.toml offset --corner tt --samples 2 -j 2`, build/prof_offset), so a fully loaded machine stretches each transient by about half.
 
-The offset bench runs 120 samples in CI (20 at each of three corners in both configurations), about 280 CPU-minutes at full load, and the rest of CI adds about 120 CPU-minutes (agree, conv, model, startup and trim at three corners, the faults, trim_match, the array's benches and the flow). That is about 50 minutes on 8 cores however the sign-offs share them, so CI on this machine stays above 30 minutes. The CI row of signoff/pending gives the measured wall time.
+The offset bench runs 120 samples in CI (20 at each of three corners in both configurations), about 280 CPU-minutes at full load, and the rest of CI adds about 120 CPU-minutes (agree, conv, model, startup and trim at three corners, the faults, trim_match, the array's benches and the flow). That is about 50 minutes on 8 cores however the sign-offs share them, so CI on this machine stays above 30 minutes.
+
+`bash .ci/run` on a clean clone of commit 370151a with ../shared beside it and an empty HOME took 65 min 20 s of wall time and 25260 s of user time, and ended with SIGNOFF PASS in all three configurations. The converter's sign-off on 5 cores set the length: its rows took 3277 s and its faults 614 s. The comparator's rows took 3052 s on 3 cores after the array's sign-off. The 421 CPU-minutes would take 53 minutes on 8 cores with no idle core.
 
 A transient of the offset deck spends about 70 % of its time points before the first evaluation (0 to 90 ns of a 100 ns run: the reset, the top plate's release and the enable), and that prefix is the same for every probe of one code and load. ngspice's snsave stores the state at a stop point (85 ns in a copy of a tt sample's deck), but snload reads the whole circuit again (1.9 s, more than the 1.4 s of a whole 100 ns transient), and an `alter` of vinn between snload and resume did not change the decision even at 20 mV, so the prefix is still simulated for every probe. Applying the input difference after the prefix would also change the circuit that the bench measures, because inn couples into the floating top plate, and it has not been tried.
