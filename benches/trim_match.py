@@ -6,8 +6,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from altshift.loads import with_loads
-from altshift.offset import (TRIM_RESET, MeasurementError, Ngspice, OffsetBench, check_errors, deck,
-                             format_figures, missing_cells, with_schematics)
+from altshift.offset import (TRIM_RESET, MeasurementError, Ngspice, OffsetBench, OutsideRange, check_errors,
+                             deck, format_figures, missing_cells, with_schematics)
 from altshift.spice import corner_from_environment, run_bench
 from altshift.trim import compare, run_trim, trim_deck
 
@@ -42,7 +42,7 @@ def trip_about(bench, guess, search, wide, joined):
     (low, high), steps = search
     try:
         return bench.trip(TRIM_RESET, guess + low * 1e-3, guess + high * 1e-3, steps, joined=joined)
-    except MeasurementError:
+    except OutsideRange:
         (low, high), steps = wide
         return bench.trip(TRIM_RESET, low * 1e-3, high * 1e-3, steps, joined=joined)
 
