@@ -403,7 +403,11 @@ class OffsetBench:
             self.hiz = hiz
 
     def decisions(self, code, difference, votes=1, joined=True, converting=False):
-        """dout at the rising edges after each evaluation, for inp - inn = difference.
+        """dout at the rising edges after each evaluation, with inn set to vcm less difference.
+
+        inp is on the top plate as its reset leaves it, below vcm by the reset switch's charge
+        injection, so difference is referred to that level and not to inp - inn (the trim_match
+        bench adds a resistor that can hold top at vcm instead).
 
         converting lets hiz_large fall before the evaluation, as at the join of a conversion,
         where the centring varactor moves top; the trim search runs with it low.

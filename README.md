@@ -37,7 +37,7 @@ The capacitor array and the comparator are drawn (layout/altshift_cdac.tcl and l
 | small side's trip less the joined one, nominal devices (mV) | | -3.39 | -0.84 | -6.04 | extracted | `model` |
 | pre-trim offset, sigma of 20 samples (mV) | 8 | 2.62 | 2.23 | 3.05 | extracted | `offset` |
 | pre-trim offset, mean of 20 samples (mV) | | -0.69 | 0.19 | -1.04 | extracted | `offset` |
-| offset after the start-up trim in conversion, worst of 20 samples (mV) | 1.5 | 0.50 | 0.37 | 0.61 | extracted | `offset` |
+| offset after the start-up trim in conversion, worst of 20 samples (mV), referred to the top plate after its reset | 1.5 | 0.50 | 0.37 | 0.61 | extracted | `offset` |
 | pre-trim offset over the reach, mean +/- 3 sigma | +/-1 | 0.66 | 0.65 | 0.64 | extracted | `offset` |
 | the same in the comparator's configuration (array, bootstrap and centring from their schematics) | +/-1 | 0.72 | 0.84 | 0.68 | extracted comparator | `offset` |
 | code-16 trip of the extracted comparator less its schematic's with estimated loads (mV) | 0.3 (project row) | +0.052 | +0.047 | +0.067 | extracted comparator and schematic | `trim_match` |

@@ -73,7 +73,7 @@ cal_done rose 20 cycles after the release at every corner (conv) and at every cr
 
 ## Trim
 
-The trim switches MOS varactors on one integration node of the comparator, and its trip point rises with the code. The code reaches 15 steps up and 16 down from code 16. The search stops on the highest code whose trip point is still below zero, and a varactor on the top plate (altshift_centre) raises the trip point by about half a trim step at the join of every conversion, so the residual offset is centred on zero.
+The trim switches MOS varactors on one integration node of the comparator, and its trip point rises with the code. The code reaches 15 steps up and 16 down from code 16. The search stops on the highest code whose trip point is still below the top plate's level after its reset, and a varactor on the top plate (altshift_centre) raises the trip point by about half a trim step at the join of every conversion, so the residual offset is centred on zero.
 
 | Figure (extracted, trim) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -88,7 +88,7 @@ The trim bench drives the trim code of the extracted comparator from the bench a
 
 ## Offset
 
-The offset bench draws one mismatch sample per run, loads the extracted comparator with the extracted array, the shift switch and the reset release, and runs the sequencer's trim search. The plot shows each sample's offset before the trim against its absolute value after the trim in conversion, for 20 samples at each corner. The dashed line is the specification's 1.5 mV limit.
+The offset bench draws one mismatch sample per run, loads the extracted comparator with the extracted array, the shift switch and the reset release, and runs the sequencer's trim search. The plot shows each sample's offset before the trim against its absolute value after the trim in conversion, for 20 samples at each corner. The dashed line is the specification's 1.5 mV limit. Every offset here is the comparator's trip referred to the top plate's level after the frame's reset, as the trim sees it, so the search nulls the reset switch's charge injection together with the comparator's own offset. Against vcm at the comparator's own pins the trimmed trip lies lower by that injection, and it exceeds 1.5 mV in some samples at tt and ff_hot.
 
 ![Offset before and after the start-up trim, 20 mismatch samples at each corner](img/offset_samples.png)
 
@@ -101,7 +101,7 @@ The offset bench draws one mismatch sample per run, loads the extracted comparat
 | residual as the search leaves it (mV) | -0.78 to -0.05 | -0.63 to -0.05 | -1.06 to -0.13 |
 | move of the centring varactor (mV) | 0.30 to 0.40 | 0.21 to 0.26 | 0.45 to 0.54 |
 | residual in conversion (mV) | -0.42 to 0.30 | -0.37 to 0.20 | -0.62 to 0.36 |
-| offset after the trim, worst (mV), at most 1.5 | 0.43 | 0.37 | 0.62 |
+| offset after the trim, worst (mV), referred to the top plate after its reset, at most 1.5 | 0.43 | 0.37 | 0.62 |
 | small-side offset at code 16 (mV) | -15.5 to -5.9 | -10.4 to -1.8 | -21.7 to -10.2 |
 
 The plot and the table come from the runs offset_tt, offset_ss_cold and offset_ff_hot, whose samples are those of the sign-off run. The small side's offset is not trimmed, and the joined search's redundancy of 64 LSB (75 mV) absorbs it. On the drawn comparator it lies 4 to 8 mV lower than on its schematic, because the floating top plate takes a kick from the comparator's wiring that the trim bench, whose inp is held through 1 kohm, does not see (see Comparator).
@@ -116,7 +116,7 @@ The plot and the table come from the runs offset_tt, offset_ss_cold and offset_f
 | power at 1 MS/s without the sequencer (uW) | 25 at tt and 1.8 V | 17.03 | 13.66 | 39.18 | extracted | signoff |
 | pre-trim offset, sigma of 20 samples (mV) | 8 | 2.62 | 2.23 | 3.05 | extracted | benches |
 | pre-trim offset, mean of 20 samples (mV) | | -0.69 | 0.19 | -1.04 | extracted | benches |
-| offset after the trim in conversion, worst of 20 samples (mV) | 1.5 | 0.50 | 0.37 | 0.61 | extracted | benches |
+| offset after the trim in conversion, worst of 20 samples (mV), referred to the top plate after its reset | 1.5 | 0.50 | 0.37 | 0.61 | extracted | benches |
 | pre-trim offset over the trim reach, mean plus 3 sigma | 1 | 0.66 | 0.65 | 0.64 | extracted | benches |
 | the same in the comparator's configuration, the other cells from their schematics | 1 | 0.72 | 0.84 | 0.68 | extracted comparator | comparator |
 | code-16 trip of the extracted comparator less its schematic's with estimated loads (mV) | 0.3 (project row) | +0.052 | +0.047 | +0.067 | extracted comparator and schematic | trim_match |
