@@ -93,4 +93,6 @@ The offset bench runs 120 samples in CI (20 at each of three corners in both con
 
 `bash .ci/run` on a clean clone of commit 370151a with ../shared beside it and an empty HOME took 65 min 20 s of wall time and 25260 s of user time, and ended with SIGNOFF PASS in all three configurations. The converter's sign-off on 5 cores set the length: its rows took 3277 s and its faults 614 s. The comparator's rows took 3052 s on 3 cores after the array's sign-off. The 421 CPU-minutes would take 53 minutes on 8 cores with no idle core.
 
+`bash .ci/run` on a clean clone of commit 33daa67, which differs from 370151a only in documents, comments and the trim bench's fallback, with ../shared beside it and an empty HOME, took 28 min 28 s of wall time (its user time was not recorded) and ended with SIGNOFF PASS in all three configurations. The converter's rows took 1351 s and its faults 329 s, and the comparator's rows 1166 s. An offset sample of the converter's configuration took about 45 s of wall time (tt sample 1, from its command files' times), against about 140 s in the run at 370151a. The same benches, samples and corners ran in both, so the wall time follows the machine's speed and load, and the 30-minute budget was met in the faster run by 92 s.
+
 A transient of the offset deck spends about 70 % of its time points before the first evaluation (0 to 90 ns of a 100 ns run: the reset, the top plate's release and the enable), and that prefix is the same for every probe of one code and load. ngspice's snsave stores the state at a stop point (85 ns in a copy of a tt sample's deck), but snload reads the whole circuit again (1.9 s, more than the 1.4 s of a whole 100 ns transient), and an `alter` of vinn between snload and resume did not change the decision even at 20 mV, so the prefix is still simulated for every probe. Applying the input difference after the prefix would also change the circuit that the bench measures, because inn couples into the floating top plate, and it has not been tried.

@@ -42,7 +42,7 @@ The fixed integration load is a MOS capacitor of 4 / 2 um on each node. A MOS ca
 
 ### Residual centring
 
-The trim search keeps a bit when dout is 1, so it stops on the highest code whose trip is still below zero, and the residual lies between minus one step and zero. altshift_centre moves it up by about half a step in conversion. The cell is an nfet_01v8 of 0.42 / 0.2 um with its gate on top and its drain and source on hiz_large, placed in altshift_core. hiz_large is low through the whole trim search, rises while the top plate is reset, and falls at the join of every conversion. When it falls the channel forms, and the charge that it draws, with the overlap charge of the 1.6 to 2.0 V swing, pulls the floating top plate down by about half a trim step. Both terms scale with the supply and the threshold much as the trim step does, because the step follows the pair's overdrive. In a development deck (array, bootstrap, comparator in reset, hiz falling 31 ns after the reset release) the varactor moved top by -0.38, -0.27 and -0.54 mV at tt, ss_cold and ff_hot, against half the largest trim step of 0.41, 0.31 and 0.51 mV.
+The trim search keeps a bit when dout is 1, so it stops on the highest code whose trip is still below the top plate's level after its reset, and the residual against that level lies between minus one step and zero. altshift_centre moves it up by about half a step in conversion. The cell is an nfet_01v8 of 0.42 / 0.2 um with its gate on top and its drain and source on hiz_large, placed in altshift_core. hiz_large is low through the whole trim search, rises while the top plate is reset, and falls at the join of every conversion. When it falls the channel forms, and the charge that it draws, with the overlap charge of the 1.6 to 2.0 V swing, pulls the floating top plate down by about half a trim step. Both terms scale with the supply and the threshold much as the trim step does, because the step follows the pair's overdrive. In a development deck (array, bootstrap, comparator in reset, hiz falling 31 ns after the reset release) the varactor moved top by -0.38, -0.27 and -0.54 mV at tt, ss_cold and ff_hot, against half the largest trim step of 0.41, 0.31 and 0.51 mV.
 
 The offset bench measures the residual both ways on every mismatch sample (`signoff sim signoff/altshift.toml offset --corner CORNER --samples 20`, reltol = 1e-5). search_mv is the residual as the search leaves it, residual_mv the residual in conversion.
 
